@@ -1,0 +1,28 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+SIM_DIR := build/signoff/intquadvco.sim.qvco/spec/qvco/tt
+
+.PHONY: all deps sim test test-scripts signoff pending clean
+
+all: test
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+sim: deps
+	signoff sim signoff/intquadvco.toml qvco --corner tt
+	$(PYTHON) scripts/plot_outputs.py $(SIM_DIR)/qvco.txt build/qvco_outputs.png
+
+test: deps test-scripts signoff pending
+
+test-scripts:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+coverage over band codes and vtune
+.include fixture.spice
+
+.control
+save $probes
+foreach code 0 1 2 3 4 5 6 7
+  foreach control 0 1.2
+    alterparam band=$code
+    alterparam vtune=$control
+    reset
+    tran 2p 16n 0 2p
+    wrdata coverage{$code}v{$control}.txt $probes
+  end
+end
+.endc
+.end

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import vcomeasure as measure
+
+TANK_I = ["v(xdut.i_tp)", "v(xdut.i_tn)"]
+TANK_Q = ["v(xdut.q_tp)", "v(xdut.q_tn)"]
+OUT_I = ["v(i_p)", "v(i_n)"]
+OUT_Q = ["v(q_p)", "v(q_n)"]
+SUPPLY = ["i(vsupply)"]
+
+# the tank floor rejects a dead core; the buffer outputs swing less, so theirs is lower
+TANK_FLOOR = 0.2
+OUTPUT_FLOOR = 0.1
+
+
+def load(name, stop):
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+    names = TANK_I + TANK_Q + OUT_I + OUT_Q + SUPPLY
+    t, columns = measure.read_waveform(path, names, until=stop)
+    signals = dict(zip(names, columns))
+    return t, {
+        "tank_i": signals[TANK_I[0]] - signals[TANK_I[1]],
+        "tank_q": signals[TANK_Q[0]] - signals[TANK_Q[1]],
+        "out_i": signals[OUT_I[0]] - signals[OUT_I[1]],
+        "out_q": signals[OUT_Q[0]] - signals[OUT_Q[1]],
+        "supply": -signals[SUPPLY[0]],
+    }
+
+
+def last(stop, length=3e-9):
+    return (stop - length, stop)
+
+
+def tank_frequency(t, signals, window):
+    return measure.frequency(t, signals["tank_i"], window, floor=TANK_FLOOR)
+
+
+def tank_amplitude(t, signals, window):
+    return min(measure.amplitude(t, signals[name], window, floor=TANK_FLOOR)
+               for name in ("tank_i", "tank_q"))
+
+
+def output_phase(t, signals, window):
+    return measure.iq_phase(t, signals["out_i"], signals["out_q"], window, floor=OUTPUT_FLOOR)
+
+
+def qvco():
+    stop = 25e-9
+    window = last(stop, 5e-9)
+    t, signals = load("qvco.txt", stop)
+    swing = min(2 * measure.amplitude(t, signals[name], window, floor=OUTPUT_FLOOR)
+                for name in ("out_i", "out_q"))
+    inside = (t >= window[0]) & (t <= window[1])
+    current = measure.np.trapezoid(signals["supply"][inside], t[inside]) / (window[1] - window[0])
+    return [
+        ("freq_ghz", tank_frequency(t, signals, window) / 1e9),
+        ("out_vpp", swing),
+        ("idd_ma", current * 1e3),
+        ("phase_deg", output_phase(t, signals, window)),
+        ("tank_v", tank_amplitude(t, signals, window)),
+    ]
+
+
+def coverage():
+    stop = 16e-9
+    window = last(stop)
+    bands = []
+    least = None
+    for code in range(8):
+        pair = []
+        for control in ("0", "1.2"):
+            t, signals = load(f"coverage{code}v{control}.txt", stop)
+            pair.append(tank_frequency(t, signals, window))
+            amplitude = tank_amplitude(t, signals, window)
+            least = amplitude if least is None else min(least, amplitude)
+        bands.append(pair)
+    summary = measure.coverage(bands)
+    return [(name, summary[name]) for name in ("low_ghz", "high_ghz", "overlap_mhz")] + [
+        ("least_tank_v", least)]
+
+
+def pushing():
+    stop = 20e-9
+    window = last(stop)
+    pairs = []
+    least = None
+    for code in (0, 4, 7):
+        pair = []
+        for level in ("1.08", "1.32"):
+            t, signals = load(f"pushing{code}v{level}.txt", stop)
+            pair.append(tank_frequency(t, signals, window))
+            amplitude = tank_amplitude(t, signals, window)
+            least = amplitude if least is None else min(least, amplitude)
+        pairs.append(pair)
+    return [("shift_mhz", measure.pushing_shift(pairs)), ("least_tank_v", least)]
+
+
+def startup():
+    stop = 32e-9
+    enable = 2e-9
+    t, signals = load("startup.txt", stop)
+    times = [measure.t90(t, signals[name], enable, last(stop, 4e-9), floor=OUTPUT_FLOOR)
+             for name in ("out_i", "out_q")]
+    return [("t90_ns", max(times) * 1e9)]
+
+
+def iq():
+    stop = 25e-9
+    window = last(stop, 5e-9)
+    errors = []
+    figures = []
+    for kick in ("0", "5m"):
+        for code in (0, 4, 7):
+            t, signals = load(f"iq{code}k{kick}.txt", stop)
+            phase = output_phase(t, signals, window)
+            errors.append(measure.quadrature_error(phase))
+            label = "wrong_start" if kick != "0" else "phase"
+            figures.append((f"{label}_band{code}_deg", phase))
+    return [("error_deg", measure.worst_error(errors))] + figures
+
+
+BENCHES = {
+    "qvco": qvco,
+    "coverage": coverage,
+    "pushing": pushing,
+    "startup": startup,
+    "iq": iq,
+}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[sys.argv[1]]()
+    except measure.MeasurementError as error:
+        print(f"post.py {sys.argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

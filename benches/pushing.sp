@@ -1,0 +1,16 @@
+pushing over supply at fixed band and vtune 0.6 V
+.include fixture.spice
+
+.control
+save $probes
+foreach code 0 4 7
+  foreach level 1.08 1.32
+    alterparam band=$code
+    alterparam supply=$level
+    reset
+    tran 2p 20n 0 2p
+    wrdata pushing{$code}v{$level}.txt $probes
+  end
+end
+.endc
+.end

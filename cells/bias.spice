@@ -1,0 +1,109 @@
+.subckt bias en trim0 trim1 trim2 vbn_i vbn_q vbn_buf vdd vss
+
+* enable and trim inverters
+xen_inv_p en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xen_inv_n en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xen_buf_p en_b en_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xen_buf_n en_b en_n vss vss sg13_lv_nmos w=1u l=0.13u
+xtrim0_inv_p trim0_n trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xtrim0_inv_n trim0_n trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtrim1_inv_p trim1_n trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xtrim1_inv_n trim1_n trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtrim2_inv_p trim2_n trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xtrim2_inv_n trim2_n trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* beta multiplier, 1:4, short L to keep the loop fast after enable
+xref_1x ngate ngate vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xref_4x pdiode ngate source_4x vss sg13_lv_nmos w=4u l=0.5u ng=2
+xref_rs source_4x vss vss rppd w=1u l=18.7u
+xref_pdiode pdiode pdiode vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1
+xref_pmirror ngate pmirror vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1
+* keeps the diode's noise bandwidth off the mirror gate
+xref_rgate pdiode pmirror vss rppd w=1u l=19u
+
+* copy at 4x onto the gate line of every slice, so the line settles outside the loop
+xcopy_n pgate ngate vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+xcopy_diode pgate pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8
+
+* start-up
+* the enable edge lifts kick through the cap at once, so the kick does not wait for the weak pull.
+* en_b rises after en_n has released xoff_kick, so a slow edge on the pin does not shrink the step
+xcouple_kick en_b kick cap_cmim w=6.5u l=6.5u
+xstart_pull kick en_n vdd vdd sg13_lv_pmos w=0.5u l=2u
+xstart_sense kick ngate vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xstart_inject pdiode kick ngate vss sg13_lv_nmos w=4u l=0.5u
+* also drags the slice gate line down while the loop starts, kept weak because a stronger drag
+* overshoots the tails at slow_cold
+xstart_line pgate kick vss vss sg13_lv_nmos w=0.6u l=0.5u
+
+* enable clamps
+xoff_pgate pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xoff_pdiode pdiode en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xoff_pmirror pmirror en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xoff_ngate ngate en_n vss vss sg13_lv_nmos w=1u l=0.13u
+xoff_kick kick en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoff_follower follower en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoff_vgs_mirror vgs_mirror en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xoff_i vbn_i en_n vss vss sg13_lv_nmos w=1u l=0.13u
+xoff_q vbn_q en_n vss vss sg13_lv_nmos w=1u l=0.13u
+xoff_buf vbn_buf en_n vss vss sg13_lv_nmos w=1u l=0.13u
+
+* trim slice gates, each pulled to vdd while its bit is low
+xslice0_pass_n pgate trim0 slice0 vss sg13_lv_nmos w=4u l=0.13u
+xslice0_pass_p pgate trim0_n slice0 vdd sg13_lv_pmos w=2u l=0.13u
+xslice0_off slice0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xslice1_pass_n pgate trim1 slice1 vss sg13_lv_nmos w=4u l=0.13u
+xslice1_pass_p pgate trim1_n slice1 vdd sg13_lv_pmos w=2u l=0.13u
+xslice1_off slice1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xslice2_pass_n pgate trim2 slice2 vss sg13_lv_nmos w=4u l=0.13u
+xslice2_pass_p pgate trim2_n slice2 vdd sg13_lv_pmos w=2u l=0.13u
+xslice2_off slice2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* core line i, 12 fixed units and slices of 1, 2, 4
+xi_fixed vbn_i pgate vdd vdd sg13_lv_pmos w=24u l=0.25u ng=12
+xi_slice0 vbn_i slice0 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
+xi_slice1 vbn_i slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
+xi_slice2 vbn_i slice2 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
+xi_diode vbn_i vbn_i vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* core line q
+xq_fixed vbn_q pgate vdd vdd sg13_lv_pmos w=24u l=0.25u ng=12
+xq_slice0 vbn_q slice0 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
+xq_slice1 vbn_q slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
+xq_slice2 vbn_q slice2 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
+xq_diode vbn_q vbn_q vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* vgs/r current for the buffers
+xvgs_bias follower pgate vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
+xvgs_sense follower vgs_top vss vss sg13_lv_nmos w=20u l=0.5u ng=2
+xvgs_follow vgs_mirror follower vgs_top vss sg13_lv_nmos w=20u l=0.5u ng=2
+xvgs_r vgs_top vss vss rppd w=1u l=26.8u
+xvgs_diode vgs_mirror vgs_mirror vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2
+
+* buffer line, about 45% constant-gm and 55% vgs/r, which holds i*r_load over the corners
+xbuf_beta vbn_buf pgate vdd vdd sg13_lv_pmos w=14u l=0.25u ng=7
+xbuf_vgs vbn_buf vgs_mirror vdd vdd sg13_lv_pmos w=40u l=0.25u ng=8
+xbuf_diode vbn_buf vbn_buf vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* wire loads, estimated
+cw_pgate pgate vss 10f
+cw_pdiode pdiode vss 2f
+cw_pmirror pmirror vss 2f
+cw_ngate ngate vss 2f
+cw_kick kick vss 2f
+cw_source_4x source_4x vss 1f
+cw_slice0 slice0 vss 3f
+cw_slice1 slice1 vss 3f
+cw_slice2 slice2 vss 3f
+cw_en_n en_n vss 2f
+cw_en_b en_b vss 2f
+cw_trim0_n trim0_n vss 2f
+cw_trim1_n trim1_n vss 2f
+cw_trim2_n trim2_n vss 2f
+cw_follower follower vss 2f
+cw_vgs_top vgs_top vss 2f
+cw_vgs_mirror vgs_mirror vss 5f
+cw_vbn_i vbn_i vss 30f
+cw_vbn_q vbn_q vss 30f
+cw_vbn_buf vbn_buf vss 40f
+.ends

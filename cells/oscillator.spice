@@ -1,0 +1,16 @@
+.subckt oscillator tp tn cp cn vbn vtune band0 band1 band2 vdd vss
+
+xcore tp tn cp cn vbn vss core
+xvaractor tp tn vtune vss varactor
+xbank tp tn band0 band1 band2 vdd vss band_bank
+
+* fixed tank capacitance, sets the top band
+xcfix tp tn cap_cmim w=10.5u l=10.5u
+
+* wire loads, estimated
+cw_tp tp vss 8f
+cw_tn tn vss 8f
+cw_vtune vtune vss 5f
+cw_vbn vbn vss 5f
+
+.ends oscillator

@@ -1,0 +1,257 @@
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "scripts" / "vcomeasure.py"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import vcomeasure as vm  # noqa: E402
+
+NOISE_SEED = 20261223
+STEP = 1e-12
+
+
+def write_wrdata(path, t, columns):
+    lines = [" " + "".join(f"{name:<16}" for name in ["time", *columns]) + "\n"]
+    for k in range(t.size):
+        values = [t[k], *(column[k] for column in columns.values())]
+        lines.append(" " + "  ".join(f"{value:.8e}" for value in values) + " \n")
+    path.write_text("".join(lines))
+    return path
+
+
+def sine(t, frequency, amplitude, degrees=0.0):
+    return amplitude * np.sin(2 * math.pi * frequency * t - math.radians(degrees))
+
+
+def time_axis(stop, offset=0.37e-12):
+    # offset keeps crossings between samples, so interpolation is exercised
+    return np.arange(0.0, stop + 2 * STEP, STEP) + offset
+
+
+# frequency
+
+def test_frequency_of_known_sine(tmp_path):
+    t = time_axis(10e-9)
+    path = write_wrdata(tmp_path / "tank.dat", t, {
+        "v(t_p)": 1.2 + sine(t, 5.873e9, 0.25, 33.0),
+        "v(t_n)": 1.2 - sine(t, 5.873e9, 0.25, 33.0),
+    })
+    time, (p, n) = vm.read_waveform(path, ["v(t_p)", "v(t_n)"], until=9e-9)
+    assert vm.frequency(time, p - n, (4e-9, 9e-9)) == pytest.approx(5.873e9, rel=2e-6)
+
+
+def test_first_rising_crossing_is_interpolated_on_the_rising_edge():
+    t = time_axis(1e-9)
+    delay = 23.4e-12
+    crossings = vm.rising_crossings(t, np.sin(2 * math.pi * 6e9 * (t - delay)))
+    assert crossings[0] == pytest.approx(delay, abs=0.01e-12)
+    assert crossings[1] - crossings[0] == pytest.approx(1 / 6e9, rel=1e-6)
+
+
+def test_frequency_refuses_a_signal_below_the_floor():
+    t = time_axis(5e-9)
+    with pytest.raises(vm.MeasurementError, match="below the floor"):
+        vm.frequency(t, sine(t, 6e9, 0.15), (1e-9, 5e-9))
+    assert vm.frequency(t, sine(t, 6e9, 0.15), (1e-9, 5e-9), floor=0.1) == \
+        pytest.approx(6e9, rel=2e-6)
+
+
+def test_frequency_refuses_a_growing_envelope():
+    t = time_axis(5e-9)
+    growing = (0.3 + 0.1 * t / 5e-9) * np.sin(2 * math.pi * 6e9 * t)
+    with pytest.raises(vm.MeasurementError, match="not steady"):
+        vm.frequency(t, growing, (1e-9, 5e-9))
+
+
+def filtered_noise(t):
+    rng = np.random.default_rng(NOISE_SEED)
+    white = rng.standard_normal(t.size)
+    # two-pole resonator at 6 GHz with Q of 10, as a dead tank rings on noise
+    radius = math.exp(-math.pi * 6e9 / 10 * STEP)
+    a1 = 2 * radius * math.cos(2 * math.pi * 6e9 * STEP)
+    a2 = -radius * radius
+    ringing = np.zeros(t.size)
+    for k in range(2, t.size):
+        ringing[k] = white[k] + a1 * ringing[k - 1] + a2 * ringing[k - 2]
+    return 1e-3 * ringing / ringing[t.size // 2:].std()
+
+
+def test_noise_in_a_dead_tank_never_reads_as_a_frequency(tmp_path):
+    t = time_axis(20e-9)
+    noise = filtered_noise(t)
+    path = write_wrdata(tmp_path / "dead.dat", t, {"v(t_p)": 1.2 + noise / 2,
+                                                   "v(t_n)": 1.2 - noise / 2})
+    time, (p, n) = vm.read_waveform(path, ["v(t_p)", "v(t_n)"], until=20e-9)
+    with pytest.raises(vm.MeasurementError, match="below the floor"):
+        vm.frequency(time, p - n, (10e-9, 20e-9))
+    with pytest.raises(vm.MeasurementError, match="not steady"):
+        vm.frequency(time, p - n, (10e-9, 20e-9), floor=0.0)
+
+
+def test_amplitude_is_half_peak_to_peak():
+    t = time_axis(3e-9)
+    assert vm.amplitude(t, 0.02 + sine(t, 6.2e9, 0.27), (1e-9, 3e-9)) == \
+        pytest.approx(0.27, rel=1e-3)
+
+
+# I/Q phase
+
+def quadrature_pair(lag_degrees, q_offset=0.0):
+    t = time_axis(6e-9)
+    i = sine(t, 6.1e9, 0.6)
+    q = sine(t, 6.1e9, 0.6, lag_degrees) + q_offset
+    return t, i, q
+
+
+def test_q_lagging_by_90_reads_plus_90():
+    t, i, q = quadrature_pair(90.0)
+    phase = vm.iq_phase(t, i, q, (2e-9, 6e-9))
+    assert phase == pytest.approx(90.0, abs=0.01)
+    assert vm.quadrature_error(phase) == pytest.approx(0.0, abs=0.01)
+
+
+def test_swapped_i_and_q_read_minus_90():
+    t, i, q = quadrature_pair(90.0)
+    phase = vm.iq_phase(t, q, i, (2e-9, 6e-9))
+    assert phase == pytest.approx(-90.0, abs=0.01)
+    assert vm.quadrature_error(phase) == pytest.approx(180.0, abs=0.01)
+
+
+@pytest.mark.parametrize("lag, expected", [(37.5, 37.5), (-120.0, -120.0), (200.0, -160.0)])
+def test_phase_is_wrapped(lag, expected):
+    t, i, q = quadrature_pair(lag)
+    assert vm.iq_phase(t, i, q, (2e-9, 6e-9)) == pytest.approx(expected, abs=0.01)
+
+
+def test_phase_uses_rising_edges():
+    # an offset of half the amplitude on Q moves its rising edges 30 degrees
+    # earlier and its falling edges 30 degrees later
+    t, i, q = quadrature_pair(90.0, q_offset=0.3)
+    assert vm.iq_phase(t, i, q, (2e-9, 6e-9)) == pytest.approx(60.0, abs=0.05)
+
+
+def test_phase_refuses_a_dead_q():
+    t, i, _ = quadrature_pair(90.0)
+    with pytest.raises(vm.MeasurementError, match="Q: amplitude"):
+        vm.iq_phase(t, i, sine(t, 6.1e9, 0.05, 90.0), (2e-9, 6e-9))
+
+
+def test_phase_refuses_unlocked_cores():
+    t, i, _ = quadrature_pair(90.0)
+    with pytest.raises(vm.MeasurementError, match="not locked"):
+        vm.iq_phase(t, i, sine(t, 6.2e9, 0.6, 90.0), (2e-9, 6e-9))
+
+
+# envelope timing
+
+def test_t90_of_exponential_start_up():
+    t = time_axis(30e-9)
+    enable, tau = 2e-9, 3e-9
+    growth = np.where(t > enable, 1 - np.exp(-(t - enable) / tau), 0.0)
+    v = 0.5 * growth * np.sin(2 * math.pi * 5.9e9 * t)
+    assert vm.t90(t, v, enable, (26e-9, 30e-9)) == \
+        pytest.approx(tau * math.log(10), abs=0.02e-9)
+
+
+# waveform files
+
+def test_fixed_case_reads():
+    t, (p, n) = vm.read_waveform(CASES / "sine_6ghz.dat", ["v(i_p)", "V(I_N)"], until=1e-9)
+    assert t.size == 101
+    assert t[-1] == pytest.approx(1e-9)
+    assert p[0] == pytest.approx(1.05 + 0.3 * math.sin(0.3), abs=1e-8)
+    assert vm.frequency(t, p - n, (0.0, 1e-9)) == pytest.approx(6e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("truncated_midline.dat", "truncated mid-line"),
+    ("truncated_at_line.dat", "before the window end"),
+    ("garbled.dat", "non-numeric"),
+    ("short_row.dat", "2 values, 3 expected"),
+    ("time_repeats.dat", "time does not increase"),
+    ("absent.dat", "cannot read"),
+])
+def test_damaged_files_fail(case, reason):
+    with pytest.raises(vm.MeasurementError, match=reason):
+        vm.read_waveform(CASES / case, ["v(i_p)", "v(i_n)"], until=1e-9)
+
+
+def test_missing_column_fails():
+    with pytest.raises(vm.MeasurementError, match="no column v\\(q_p\\)"):
+        vm.read_waveform(CASES / "sine_6ghz.dat", ["v(i_p)", "v(q_p)"])
+
+
+def run_cli(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments],
+                          capture_output=True, text=True, check=False)
+
+
+def test_cli_prints_frequency():
+    result = run_cli("frequency", str(CASES / "sine_6ghz.dat"), "--signal", "v(i_p)", "v(i_n)",
+                     "--window", "0", "1e-9")
+    assert result.returncode == 0
+    name, value = result.stdout.strip().split(" = ")
+    assert name == "freq_ghz"
+    assert float(value) == pytest.approx(6.0, rel=1e-3)
+
+
+def test_cli_fails_on_a_garbled_file_with_one_line():
+    result = run_cli("frequency", str(CASES / "garbled.dat"), "--signal", "v(i_p)", "v(i_n)",
+                     "--window", "0", "1e-9")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert "non-numeric" in result.stderr
+
+
+# summaries
+
+GHZ = 1e9
+
+
+def test_coverage_least_overlap_both_orders():
+    # overlaps of 100 and 30 MHz, then 30 and 100 MHz
+    first = [(6.4, 6.1), (6.2, 5.9), (5.93, 5.6)]
+    second = [(6.4, 6.1), (6.13, 5.83), (5.93, 5.6)]
+    for bands in (first, second):
+        result = vm.coverage([(a * GHZ, b * GHZ) for a, b in bands])
+        assert result["overlap_mhz"] == pytest.approx(30.0)
+
+
+def test_coverage_reports_a_gap_as_negative():
+    result = vm.coverage([(6.4 * GHZ, 6.1 * GHZ), (6.02 * GHZ, 5.7 * GHZ)])
+    assert result["overlap_mhz"] == pytest.approx(-80.0)
+
+
+def test_coverage_span_both_orders_of_vtune():
+    rising = vm.coverage([(6.1 * GHZ, 6.4 * GHZ), (5.6 * GHZ, 6.2 * GHZ)])
+    falling = vm.coverage([(6.4 * GHZ, 6.1 * GHZ), (6.2 * GHZ, 5.6 * GHZ)])
+    for result in (rising, falling):
+        assert result["low_ghz"] == pytest.approx(5.6)
+        assert result["high_ghz"] == pytest.approx(6.4)
+        assert result["overlap_mhz"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("errors", [[1.5, 4.2, 0.3], [4.2, 0.3, 1.5], [0.3, 1.5, 4.2]])
+def test_worst_error_in_any_order(errors):
+    assert vm.worst_error(errors) == 4.2
+
+
+def test_worst_error_of_nothing_fails():
+    with pytest.raises(vm.MeasurementError):
+        vm.worst_error([])
+
+
+@pytest.mark.parametrize("pairs", [
+    [(6.000e9, 6.040e9), (5.800e9, 5.710e9)],
+    [(5.800e9, 5.710e9), (6.000e9, 6.040e9)],
+])
+def test_pushing_shift_takes_the_largest_magnitude_in_either_order(pairs):
+    assert vm.pushing_shift(pairs) == pytest.approx(90.0)
