@@ -9,9 +9,9 @@ set stop 16e-9
 set window [list [expr {$stop - 3e-9}] $stop]
 set most_runs 8
 
-# first guesses, corrected from each run
+# first guesses, corrected from each run; the frequency falls as vtune rises
 set band_step 150e6
-set tuning_slope 250e6
+set tuning_slope -250e6
 
 # ngspice reads its settings from the folder it runs in, one thread a run
 set init [open [file join $run_dir .spiceinit] w]
@@ -79,27 +79,29 @@ if {$guess != $band} {
     set band $guess
 }
 
-# secant on vtune, stepping the band where vtune runs out
+# secant on vtune, stepping the band once vtune has run out at one end
 while {abs($frequency - $target) > $tolerance} {
     if {$runs >= $most_runs} {
         puts stderr "no band and vtune within [expr {$tolerance / 1e6}] MHz of 6.2 GHz after $runs runs"
         exit 1
     }
-    set wanted [expr {$vtune + ($target - $frequency) / $tuning_slope}]
     set previous_band $band
-    if {$wanted > 1.2 && $vtune == 1.2 && $band > 0} {
-        incr band -1
+    set next [clip [expr {$vtune + ($target - $frequency) / $tuning_slope}]]
+    if {$next == $vtune} {
+        if {$frequency < $target && $band > 0} {
+            incr band -1
+        } elseif {$frequency > $target && $band < 7} {
+            incr band
+        } else {
+            puts stderr "6.2 GHz lies outside every band, nearest [expr {$frequency / 1e9}] GHz at band $band"
+            exit 1
+        }
         set next 0.6
-    } elseif {$wanted < 0 && $vtune == 0 && $band < 7} {
-        incr band
-        set next 0.6
-    } else {
-        set next [clip $wanted]
     }
     set result [expr {[simulate $band $next] * 1e9}]
-    if {$next != $vtune && $band == $previous_band} {
+    if {$band == $previous_band} {
         set slope [expr {($result - $frequency) / ($next - $vtune)}]
-        if {$slope > 20e6} { set tuning_slope $slope }
+        if {$slope < -20e6} { set tuning_slope $slope }
     }
     set vtune $next
     set frequency $result

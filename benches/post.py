@@ -64,37 +64,31 @@ def qvco():
     ]
 
 
-def coverage():
-    stop = 16e-9
+def sweep(names, stop):
+    """Tank frequency of each run, and the least tank amplitude over all of them."""
     window = last(stop)
-    bands = []
-    least = None
-    for code in range(8):
-        pair = []
-        for control in ("0", "1.2"):
-            t, signals = load(f"coverage{code}v{control}.txt", stop)
-            pair.append(tank_frequency(t, signals, window))
-            amplitude = tank_amplitude(t, signals, window)
-            least = amplitude if least is None else min(least, amplitude)
-        bands.append(pair)
+    frequencies = []
+    amplitudes = []
+    for name in names:
+        t, signals = load(name, stop)
+        frequencies.append(tank_frequency(t, signals, window))
+        amplitudes.append(tank_amplitude(t, signals, window))
+    return frequencies, min(amplitudes)
+
+
+def coverage():
+    names = [f"coverage{code}v{control}.txt" for code in range(8) for control in ("0", "1.2")]
+    frequencies, least = sweep(names, 16e-9)
+    bands = [frequencies[k:k + 2] for k in range(0, len(frequencies), 2)]
     summary = measure.coverage(bands)
     return [(name, summary[name]) for name in ("low_ghz", "high_ghz", "overlap_mhz")] + [
         ("least_tank_v", least)]
 
 
 def pushing():
-    stop = 20e-9
-    window = last(stop)
-    pairs = []
-    least = None
-    for code in (0, 4, 7):
-        pair = []
-        for level in ("1.08", "1.32"):
-            t, signals = load(f"pushing{code}v{level}.txt", stop)
-            pair.append(tank_frequency(t, signals, window))
-            amplitude = tank_amplitude(t, signals, window)
-            least = amplitude if least is None else min(least, amplitude)
-        pairs.append(pair)
+    names = [f"pushing{code}v{level}.txt" for code in (0, 4, 7) for level in ("1.08", "1.32")]
+    frequencies, least = sweep(names, 20e-9)
+    pairs = [frequencies[k:k + 2] for k in range(0, len(frequencies), 2)]
     return [("shift_mhz", measure.pushing_shift(pairs)), ("least_tank_v", least)]
 
 
@@ -108,11 +102,11 @@ def startup():
 
 
 def iq():
-    stop = 25e-9
+    stop = 20e-9
     window = last(stop, 5e-9)
     errors = []
     figures = []
-    for kick in ("0", "5m"):
+    for kick in ("0", "2m"):
         for code in (0, 4, 7):
             t, signals = load(f"iq{code}k{kick}.txt", stop)
             phase = output_phase(t, signals, window)
@@ -122,12 +116,33 @@ def iq():
     return [("error_deg", measure.worst_error(errors))] + figures
 
 
+def detune():
+    stop = 25e-9
+    window = last(stop, 5e-9)
+    added = 2e-15
+    phases = []
+    for tank in ("i", "q"):
+        t, signals = load(f"detune_{tank}.txt", stop)
+        phases.append(output_phase(t, signals, window))
+        frequency = tank_frequency(t, signals, window)
+
+    # the tank capacitance that resonates 1 nH at the measured frequency
+    tank = 1 / ((2 * measure.math.pi * frequency) ** 2 * 1e-9)
+    per_added = abs(phases[1] - phases[0]) / 2
+    return [
+        ("deg_per_0p1pct", per_added * 2 * 1e-3 * tank / added),
+        ("phase_i_detuned_deg", phases[0]),
+        ("phase_q_detuned_deg", phases[1]),
+    ]
+
+
 BENCHES = {
     "qvco": qvco,
     "coverage": coverage,
     "pushing": pushing,
     "startup": startup,
     "iq": iq,
+    "detune": detune,
 }
 
 
@@ -135,14 +150,7 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        figures = BENCHES[sys.argv[1]]()
-    except measure.MeasurementError as error:
-        print(f"post.py {sys.argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report(f"post.py {sys.argv[1]}", BENCHES[sys.argv[1]])
 
 
 if __name__ == "__main__":

@@ -60,20 +60,24 @@ xslice2_pass_p pgate trim2_n slice2 vdd sg13_lv_pmos w=2u l=0.13u
 xslice2_off slice2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * core line i, 12 fixed units and slices of 1, 2, 4
-xi_fixed vbn_i pgate vdd vdd sg13_lv_pmos w=24u l=0.25u ng=12
+* the fixed part is 4 constant-gm units and 8 units' worth of vgs/r, which lifts the tail at
+* slow_cold from 2.4 to 3.4 mA, where the tank swing was too small for the buffers
+xi_fixed vbn_i pgate vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
+xi_vgs vbn_i vgs_mirror vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6
 xi_slice0 vbn_i slice0 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
 xi_slice1 vbn_i slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
 xi_slice2 vbn_i slice2 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
 xi_diode vbn_i vbn_i vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * core line q
-xq_fixed vbn_q pgate vdd vdd sg13_lv_pmos w=24u l=0.25u ng=12
+xq_fixed vbn_q pgate vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
+xq_vgs vbn_q vgs_mirror vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6
 xq_slice0 vbn_q slice0 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
 xq_slice1 vbn_q slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
 xq_slice2 vbn_q slice2 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
 xq_diode vbn_q vbn_q vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
-* vgs/r current for the buffers
+* vgs/r current for the buffers and part of the cores
 xvgs_bias follower pgate vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
 xvgs_sense follower vgs_top vss vss sg13_lv_nmos w=20u l=0.5u ng=2
 xvgs_follow vgs_mirror follower vgs_top vss sg13_lv_nmos w=20u l=0.5u ng=2

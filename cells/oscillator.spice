@@ -5,7 +5,7 @@ xvaractor tp tn vtune vss varactor
 xbank tp tn band0 band1 band2 vdd vss band_bank
 
 * fixed tank capacitance, sets the top band
-xcfix tp tn cap_cmim w=10.5u l=10.5u
+xcfix tp tn cap_cmim w=12.2u l=12.2u
 
 * wire loads, estimated
 cw_tp tp vss 8f

@@ -1,21 +1,20 @@
 .subckt varactor tp tn vtune vss
 
-* coupling caps, about 4x the varactor c at zero bias
+* coupling caps, about 6x the varactor c at full accumulation
 xcc_p tp gp cap_cmim w=31u l=31u
 xcc_n tn gn cap_cmim w=31u l=31u
 
-* varactors, gate to well is -vtune
-xvar1 gp well gn vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
-xvar2 gp well gn vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
+* accumulation-mode varactors, pmos in its own n-well with source, drain and well at vss
+* gate to well is +vtune, so the capacitance rises and the frequency falls with vtune
+xvar_p vss gp vss vss sg13_lv_pmos w=48u l=0.5u ng=48
+xvar_n vss gn vss vss sg13_lv_pmos w=48u l=0.5u ng=48
 
-* gate and well bias, 40 kohm
-xrg_p gp vss vss rppd w=0.5u l=77u
-xrg_n gn vss vss rppd w=0.5u l=77u
-xrw vtune well vss rppd w=0.5u l=77u
+* gate bias from vtune, 40 kohm each
+xrg_p vtune gp vss rppd w=0.5u l=77u
+xrg_n vtune gn vss rppd w=0.5u l=77u
 
 * wire loads, estimated
 cw_gp gp vss 3f
 cw_gn gn vss 3f
-cw_well well vss 3f
 
 .ends varactor

@@ -26,3 +26,66 @@ Buffer tail dropped out at slow_cold
 With a 10 um input pair the buffer needed about 0.9 V of Vgs at 1.5 mA a side, so at slow_cold the
 tail node fell to 0.16 V and the swing was 0.43 Vpp. The pair is now 20 um (ng 8), which gives
 0.53 Vpp at slow_cold from a 0.45 V tank swing, for 35 fF on each tank node.
+
+Varactor well diode stopped every hot transient
+-----------------------------------------------
+
+The first varactor was the PDK's sg13_hv_svaricap with its gates at vss and its well at vtune, so
+that the gate-to-well voltage was -vtune. At 125 C every transient stopped at its first timepoint
+with the step too small in the varactor's well-to-substrate diode, although the operating point
+converged. That diode model has a junction potential of 0.1 V, and the standard temperature
+scaling in ngspice drives it negative above about 55 C, to about -0.29 V at 125 C by hand. Its
+depletion capacitance is then undefined once the well is reverse-biased by more than the magnitude
+of that potential. A varactor alone at ss and 125 C ran with the well at 0.25 V and stopped with it
+at 0.3 V, and at 85 C it stopped with the well at 0.6 V. The slow corner is at 125 C, so the planned
+bias could not be simulated there. Tuning the svaricap through its gates with the well at vss
+avoids the diode but leaves only 32 fF of swing (233 to 265 fF differential), because the useful
+part of its C-V curve lies at negative gate-to-well voltage.
+
+The varactor is now an accumulation-mode pair of sg13_lv_pmos devices (48 um by 0.5 um, 48
+fingers), each in its own n-well with source, drain and well at vss, gates AC-coupled to the tank
+through cap_cmim and biased from vtune through 40 kohm rppd. This is the thin-oxide accumulation
+varactor of the specification. Its differential capacitance runs from 42 to 118 fF at tt, 42 to
+114 fF at slow and 41 to 116 fF at slow_cold, with no diode in its model that breaks when hot. The
+capacitance rises with vtune, so the frequency now falls as vtune rises. Most of the tuning lies
+between 0.6 and 1.2 V, so the tuning gain is about five times higher at the top of the vtune range
+than at the bottom. The gate sees vtune plus the tank swing, up to about 1.6 V at 1.32 V supply,
+which is the limit the plan sets for peak device voltages and is to be checked in the crossing runs.
+
+Static pins that stepped at zero left slow nodes charging
+---------------------------------------------------------
+
+The first benches stepped vtune, band and trim from 0 V at the start of each run, as they step en.
+The varactor well, fed through 40 kohm into about 1.5 pF, then charged with a time constant of
+about 60 ns, and the band bank's switch nodes took tens of nanoseconds through their 98 kohm
+returns, so every frequency read in the last nanoseconds of a 25 ns run was still moving. Static
+pins now sit at their levels from the operating point, and only en switches during a run.
+
+Quadrature coupling was too weak in the first core
+--------------------------------------------------
+
+The first core split each side's current evenly between the msw and mcp stack and a 48 um mxc.
+Its large-signal coupling ratio m was about 0.06 (measured on one core driven by sinusoids at the
+tank and coupling nodes, with the coupling phase stepped through four quadrants), far below the
+0.4 of the plan. Because mxc shares drain and gate with msw, the other core's signal only moved
+current between the two paths instead of modulating the core's output. A start in the wrong
+rotation took more than 25 ns to recover at tt, slow_cold band 0 at vtune 1.2 V drifted from 91 to
+116 degrees, and mismatch seeds at tt drifted as far as 50 degrees.
+
+mxc is now 4 um, mcp is 192 um so that it degenerates msw less, and the lag resistor is short
+(w = 6 um, l = 0.5 um), because the stack's own delay already gives most of the lag. m is now 0.44
+to 0.63 and the total coupling lag 46 to 77 degrees over bands and corners, so that sin(lag)
+exceeds m by at least 0.15 everywhere. Every case read 90.0 degrees within 0.1, and every
+wrong-rotation start was back at 90 degrees within about 3 ns of its release. The cost is start-up
+margin. The small-signal loop gain of one core at slow_cold, band 7, is about 0.96 for the core alone
+and about 1.17 with the coupling counted, against 2.5 in the plan, so start-up there leans on the
+coupling and takes 13 to 15 ns.
+
+The loop gain of 2.5 is out of reach in this topology with a Q of 10 inductor. At slow_cold the
+tail is 2.42 mA and the bottom band's tank loss is 4.63 mS (3.66 mS in the inductor, 0.51 mS in
+the bank switches, 0.33 mS in the coupling gates' RC, 0.13 mS in the varactor), so 2.5 needs
+11.6 mS of negative conductance, or about 23 mS of undegenerated gm a side. The stack delivers about
+a third of msw's gm, because mcp's triode resistance and the capacitance at msw's source
+degenerate it, and mxc, the only undegenerated path, dilutes m micron for micron (48 um of mxc
+gives 5.2 mS but m of 0.06). The budget is therefore changed to what the design holds: start-up
+within the startup row at slow and slow_cold.

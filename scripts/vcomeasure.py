@@ -320,16 +320,21 @@ def run(arguments):
     return [(arguments.name or "vpp", 2 * amplitude(t, v, arguments.window, **limits))]
 
 
-def main(argv=None):
-    arguments = _parser().parse_args(argv)
+def report(label, measurement):
+    """Print the figures that measurement() returns, or its failure; return the exit status."""
     try:
-        figures = run(arguments)
+        figures = measurement()
     except MeasurementError as error:
-        print(f"vcomeasure.py {arguments.command}: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    return report(f"vcomeasure.py {arguments.command}", lambda: run(arguments))
 
 
 if __name__ == "__main__":
