@@ -1,6 +1,8 @@
 coverage over band codes and vtune
 .include fixture.spice
 
+.tran 2p {t_stop} 0 2p
+
 .control
 save $probes
 foreach code 0 1 2 3 4 5 6 7
@@ -8,7 +10,7 @@ foreach code 0 1 2 3 4 5 6 7
     alterparam band=$code
     alterparam vtune=$control
     reset
-    tran 2p 16n 0 2p
+    run
     wrdata coverage{$code}v{$control}.txt $probes
   end
 end

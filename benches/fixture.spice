@@ -7,6 +7,10 @@
 * pins of intquadvco as the transceiver drives them
 .param supply={vdd} band=4 vtune=0.6 trim=4
 .param supply_start={supply} t_ramp=100p t_enable=0.2n t_rise=100p
+
+* run length of the sweeps; at 1.08 V and 125 C band 7 needs about 24 ns to reach full swing,
+* post.py applies the same rule
+.param t_stop={supply < 1.15 ? 28n : 20n}
 .param band_bit0={band-2*floor(band/2)} band_bit1={floor(band/2)-2*floor(band/4)} band_bit2={floor(band/4)}
 .param trim_bit0={trim-2*floor(trim/2)} trim_bit1={floor(trim/2)-2*floor(trim/4)} trim_bit2={floor(trim/4)}
 

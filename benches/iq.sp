@@ -8,6 +8,8 @@ venvelope envelope 0 pwl(0 0 1n 0 1.2n 1 5.8n 1 6n 0)
 bkick_i xdut.i_tp xdut.i_tn i = {kick} * v(envelope) * sin(2 * pi * {kick_freq} * time)
 bkick_q xdut.q_tp xdut.q_tn i = {kick} * v(envelope) * cos(2 * pi * {kick_freq} * time)
 
+.tran 2p {t_stop} 0 2p
+
 .control
 save $probes
 foreach strength 0 2m
@@ -27,7 +29,7 @@ foreach strength 0 2m
     alterparam kick=$strength
     alterparam kick_freq=$frequency
     reset
-    tran 2p 20n 0 2p
+    run
     wrdata iq{$code}k{$strength}.txt $probes
   end
 end

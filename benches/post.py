@@ -30,6 +30,13 @@ def load(name, stop):
     }
 
 
+def stop_time(supply=None):
+    """Run length of the sweeps, the rule of t_stop in fixture.spice."""
+    if supply is None:
+        supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    return 28e-9 if supply < 1.15 else 20e-9
+
+
 def last(stop, length=3e-9):
     return (stop - length, stop)
 
@@ -64,12 +71,12 @@ def qvco():
     ]
 
 
-def sweep(names, stop):
+def sweep(names, stops):
     """Tank frequency of each run, and the least tank amplitude over all of them."""
-    window = last(stop)
     frequencies = []
     amplitudes = []
-    for name in names:
+    for name, stop in zip(names, stops):
+        window = last(stop)
         t, signals = load(name, stop)
         frequencies.append(tank_frequency(t, signals, window))
         amplitudes.append(tank_amplitude(t, signals, window))
@@ -78,7 +85,7 @@ def sweep(names, stop):
 
 def coverage():
     names = [f"coverage{code}v{control}.txt" for code in range(8) for control in ("0", "1.2")]
-    frequencies, least = sweep(names, 16e-9)
+    frequencies, least = sweep(names, [stop_time()] * len(names))
     bands = [frequencies[k:k + 2] for k in range(0, len(frequencies), 2)]
     summary = measure.coverage(bands)
     return [(name, summary[name]) for name in ("low_ghz", "high_ghz", "overlap_mhz")] + [
@@ -86,8 +93,9 @@ def coverage():
 
 
 def pushing():
-    names = [f"pushing{code}v{level}.txt" for code in (0, 4, 7) for level in ("1.08", "1.32")]
-    frequencies, least = sweep(names, 20e-9)
+    levels = ("1.08", "1.32")
+    names = [f"pushing{code}v{level}.txt" for code in (0, 4, 7) for level in levels]
+    frequencies, least = sweep(names, [stop_time(float(level)) for level in levels] * 3)
     pairs = [frequencies[k:k + 2] for k in range(0, len(frequencies), 2)]
     return [("shift_mhz", measure.pushing_shift(pairs)), ("least_tank_v", least)]
 
@@ -102,7 +110,7 @@ def startup():
 
 
 def iq():
-    stop = 20e-9
+    stop = stop_time()
     window = last(stop, 5e-9)
     errors = []
     figures = []

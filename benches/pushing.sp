@@ -1,6 +1,8 @@
 pushing over supply at fixed band and vtune 0.6 V
 .include fixture.spice
 
+.tran 2p {t_stop} 0 2p
+
 .control
 save $probes
 foreach code 0 4 7
@@ -8,7 +10,7 @@ foreach code 0 4 7
     alterparam band=$code
     alterparam supply=$level
     reset
-    tran 2p 20n 0 2p
+    run
     wrdata pushing{$code}v{$level}.txt $probes
   end
 end
