@@ -26,3 +26,6 @@ pending:
 
 clean:
 	rm -rf build
+
+cells/band_bank.spice: cells/band_bank.tcl
+	tclsh cells/band_bank.tcl

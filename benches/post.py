@@ -111,7 +111,7 @@ def startup():
 
 def iq():
     stop = stop_time()
-    window = last(stop, 5e-9)
+    window = last(stop)
     errors = []
     figures = []
     for kick in ("0", "2m"):

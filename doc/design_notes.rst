@@ -89,3 +89,25 @@ a third of msw's gm, because mcp's triode resistance and the capacitance at msw'
 degenerate it, and mxc, the only undegenerated path, dilutes m micron for micron (48 um of mxc
 gives 5.2 mS but m of 0.06). The budget is therefore changed to what the design holds: start-up
 within the startup row at slow and slow_cold.
+
+Buffer swing too small at slow_cold
+-----------------------------------
+
+With the stronger coupling the tank swing at slow_cold fell to 0.29 V differential peak at band 4,
+and the buffer gave 0.39 Vpp, under the 0.4 V of the function row. The core tails followed the
+constant-gm reference alone, which gave 2.42 mA at slow_cold against 4.03 mA at tt. Each core line
+now takes 4 constant-gm units and a Vgs/R current worth 8 units at tt from the buffer line's Vgs/R
+branch, with the trim slices still constant-gm. The tail is 4.05, 3.42, 3.42 and 4.79 mA at tt,
+slow, slow_cold and fast (operating point, trim code 4), and the slow_cold swing at band 4 is
+0.42 V at the tank and 0.49 Vpp at the buffer. The price is slower start-up at slow, where the
+tail fell from 3.71 to 3.42 mA.
+
+Slow start of the bottom band at 125 C
+--------------------------------------
+
+At slow (ss, 1.08 V, 125 C) band 7 at the highest capacitance grows with an e-folding time of
+about 1.7 ns and reaches full swing only near 24 ns after enable, because its loop gain is close
+to 1 (see the coupling note above). A wider mxc (8 or 12 um) gained only about 1 ns. The sweeps
+(coverage, iq, pushing) therefore run 28 ns at 1.08 V and 20 ns at higher supplies, and measure the
+last 3 to 5 ns. Band 4, which the startup row uses, reaches 90% of its final swing 14.8 ns after
+enable at slow and 11.9 ns at slow_cold (schematic, scratch runs of the whole circuit).

@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They read the requirements
-and the plan, worked cases by hand, and ran no simulation. A second reading of the plan added cases
-S1 to S3. Every finding below is closed by a change to the plan or the circuit, and each names the test
-or run that covers it. Where that run is not built yet, signoff/pending says which step brings it.
+Before design work the plan was read against the requirements alone, and concrete cases were worked
+through it by hand, with no simulation. A second reading of the plan added cases S1 to S3. Each finding below has its fix and the test or run that covers it. Where that run is not
+built yet, or the fix is still open, signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +52,8 @@ or run that covers it. Where that run is not built yet, signoff/pending says whi
        6.5 degrees, over the limit before the worst of 16 seeds.
      - serious
      - m of 0.4 or more, and tank capacitors sized for at most 0.05% one-sigma core mismatch.
-     - iq_phase_mismatch (16 seeds); detune run in doc/design_notes.rst (one tank detuned by a
-       known amount, degrees per 0.1% printed)
+     - iq_phase_mismatch (16 seeds); detune bench, one tank detuned by 2 fF, degrees per 0.1%
+       printed as the stretch row detune_sensitivity
    * - 6
      - tt or ff at 125 C, 1.32 V, band 0, trim 7: the off bank switch sees 1.7 to 1.8 V on its drain
        with its gate at 0 V.
@@ -99,8 +98,11 @@ or run that covers it. Where that run is not built yet, signoff/pending says whi
        m(m - sin(lag)), so it decays only where sin(lag) exceeds m. With m of 0.4 and a lag of
        23 degrees at band 7, a wrong start would persist with I and Q reversed.
      - serious
-     - The lag is sized so that sin(lag) exceeds m with margin at every band and corner.
-     - iq bench, wrong-rotation start at bands 0, 4 and 7, every corner
+     - The lag is sized with the stack's own delay counted. Measured on one core, m is 0.44 to 0.63
+       and the total lag 46 to 77 degrees, so sin(lag) exceeds m by at least 0.15 at every band and
+       corner run.
+     - iq bench (iq_phase), a start driven into the wrong rotation at bands 0, 4 and 7 must recover,
+       every corner
    * - S2
      - With one leaf a core, I and Q are two instances of the same netlist, so an extracted run
        can't see layout asymmetry between the tanks. 2 fF more on one 0.8 pF tank is about 3 degrees.
@@ -112,5 +114,6 @@ or run that covers it. Where that run is not built yet, signoff/pending says whi
      - The mismatch seeds run only at tt, where the coupling swing is largest. A seed with 4.0
        degrees at tt can give about 6 degrees at slow_cold.
      - serious
-     - The fixed seeds also run at slow, slow_cold and fast.
-     - see signoff/pending
+     - The fixed seeds are to run at slow, slow_cold and fast as well.
+     - not run yet: a 16-seed run of the iq bench at three more corners costs about seven CPU
+       hours, more than CI holds; listed in signoff/pending (iq_mismatch_corners)
