@@ -112,16 +112,18 @@ def startup():
 def iq():
     stop = stop_time()
     window = last(stop)
-    errors = []
     figures = []
     for kick in ("0", "2m"):
         for code in (0, 4, 7):
             t, signals = load(f"iq{code}k{kick}.txt", stop)
-            phase = output_phase(t, signals, window)
-            errors.append(measure.quadrature_error(phase))
-            label = "wrong_start" if kick != "0" else "phase"
-            figures.append((f"{label}_band{code}_deg", phase))
-    return [("error_deg", measure.worst_error(errors))] + figures
+            error = measure.iq_error(t, signals["out_i"], signals["out_q"], window,
+                                     floor=OUTPUT_FLOOR)
+            label = "wrong_start" if kick != "0" else "error"
+            figures.append((f"{label}_band{code}_deg", error))
+            if kick == "0" and code == 4 and error < 180:
+                figures.append(("phase_deg", output_phase(t, signals, window)))
+    worst = measure.worst_error(value for name, value in figures if name != "phase_deg")
+    return [("error_deg", worst)] + figures
 
 
 def detune():

@@ -111,3 +111,13 @@ to 1 (see the coupling note above). A wider mxc (8 or 12 um) gained only about 1
 (coverage, iq, pushing) therefore run 28 ns at 1.08 V and 20 ns at higher supplies, and measure the
 last 3 to 5 ns. Band 4, which the startup row uses, reaches 90% of its final swing 14.8 ns after
 enable at slow and 11.9 ns at slow_cold (schematic, scratch runs of the whole circuit).
+
+Sign-off run time
+-----------------
+
+The whole `signoff run signoff/intquadvco.toml` took 2404 s for the specification rows and 437 s for
+the planted coupling fault on the 8-core design machine, about 48 minutes in all, against an aim of
+30 minutes and the 25 minutes of the plan. The 16 mismatch samples of the iq bench (96 transients)
+and the coverage sweeps (16 transients a corner, 28 ns at 1.08 V) take most of it. A transient of
+the whole circuit costs about 3.2 s of CPU per simulated nanosecond at 2 ps steps, about 80 s for a
+25 ns run, against 15 s in the plan. The bias_startup bench takes about 6 minutes a corner.

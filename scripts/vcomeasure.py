@@ -185,7 +185,21 @@ def iq_phase(t, i, q, window, floor=DEFAULT_FLOOR, steady=DEFAULT_STEADY,
 
 
 def quadrature_error(phase):
-    return abs(phase - 90.0)
+    """Distance of the phase from +90 degrees on the circle, 0 to 180."""
+    return abs(wrap_degrees(phase - 90.0))
+
+
+def iq_error(t, i, q, window, floor=DEFAULT_FLOOR, steady=DEFAULT_STEADY):
+    """Quadrature error in degrees, 0 to 180.
+
+    Where either signal stays under the floor, or both oscillate without settling
+    into one steady, locked phase, there is no quadrature and the error reads 180
+    degrees, so a dead or unlocked pair always fails and never reads as a phase.
+    """
+    try:
+        return quadrature_error(iq_phase(t, i, q, window, floor, steady))
+    except MeasurementError:
+        return 180.0
 
 
 def t90(t, v, t_enable, window_final, floor=DEFAULT_FLOOR, steady=DEFAULT_STEADY):

@@ -255,3 +255,48 @@ def test_worst_error_of_nothing_fails():
 ])
 def test_pushing_shift_takes_the_largest_magnitude_in_either_order(pairs):
     assert vm.pushing_shift(pairs) == pytest.approx(90.0)
+
+
+# quadrature error of a pair
+
+def test_iq_error_of_a_locked_pair():
+    t = time_axis(6e-9)
+    i = sine(t, 6e9, 0.3)
+    q = sine(t, 6e9, 0.3, 93.0)
+    assert vm.iq_error(t, i, q, (2e-9, 6e-9)) == pytest.approx(3.0, abs=0.01)
+    assert vm.iq_error(t, q, i, (2e-9, 6e-9)) == pytest.approx(177.0, abs=0.01)
+
+
+def test_iq_error_of_an_unlocked_pair_is_180():
+    t = time_axis(6e-9)
+    i = sine(t, 6e9, 0.3)
+    q = sine(t, 6.3e9, 0.3)
+    assert vm.iq_error(t, i, q, (2e-9, 6e-9)) == 180.0
+
+
+def test_iq_error_of_a_pair_with_one_dead_core_is_180():
+    t = time_axis(6e-9)
+    live = sine(t, 6e9, 0.3)
+    dead = sine(t, 6e9, 0.01, 90.0)
+    assert vm.iq_error(t, live, dead, (2e-9, 6e-9)) == 180.0
+    assert vm.iq_error(t, dead, live, (2e-9, 6e-9)) == 180.0
+
+
+def test_iq_error_of_two_dead_cores_is_180():
+    t = time_axis(6e-9)
+    assert vm.iq_error(t, sine(t, 6e9, 0.01), sine(t, 6e9, 0.01, 90.0), (2e-9, 6e-9)) == 180.0
+
+
+def test_iq_error_still_fails_on_a_short_file(tmp_path):
+    t = time_axis(3e-9)
+    path = write_wrdata(tmp_path / "short.dat", t, {"v(i)": sine(t, 6e9, 0.3),
+                                                    "v(q)": sine(t, 6e9, 0.3, 90.0)})
+    with pytest.raises(vm.MeasurementError, match="before the window end"):
+        vm.read_waveform(path, ["v(i)", "v(q)"], until=6e-9)
+
+
+def test_quadrature_error_wraps_on_the_circle():
+    assert vm.quadrature_error(-90.0) == 180.0
+    assert vm.quadrature_error(180.0) == 90.0
+    assert vm.quadrature_error(0.0) == 90.0
+    assert vm.quadrature_error(-178.0) == pytest.approx(92.0)
