@@ -117,7 +117,9 @@ Sign-off run time
 
 The whole `signoff run signoff/intquadvco.toml` took 2404 s for the specification rows and 437 s for
 the planted coupling fault on the 8-core design machine, about 48 minutes in all, against an aim of
-30 minutes and the 25 minutes of the plan. The 16 mismatch samples of the iq bench (96 transients)
-and the coverage sweeps (16 transients a corner, 28 ns at 1.08 V) take most of it. A transient of
+30 minutes and the 25 minutes of the plan. A later run from a clean clone took 3731 s and 368 s, and
+the coverage sweeps at slow and slow_cold (16 runs of 28 ns in one deck) ran past the tool's default
+30 minute limit for one deck there, so coverage, iq and pushing now allow 90 minutes. The 16 mismatch
+samples of the iq bench (96 transients) and the coverage sweeps take most of the time. A transient of
 the whole circuit costs about 3.2 s of CPU per simulated nanosecond at 2 ps steps, about 80 s for a
 25 ns run, against 15 s in the plan. The bias_startup bench takes about 6 minutes a corner.
