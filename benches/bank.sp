@@ -8,7 +8,9 @@ rband1 band1_drive band1 1k
 vband2 band2_drive 0 {vdd*floor(code/4)}
 rband2 band2_drive band2 1k
 
-xbank tp tn band0 band1 band2 vdd 0 band_bank
+* mid reference as the bias block gives it at tt
+vmid vmid 0 0.7
+xbank tp tn band0 band1 band2 vmid 0 band_bank
 
 * tank nodes held at vdd as the inductor's centre tap holds them
 rfeed_p vdd tp 1g

@@ -7,7 +7,7 @@ gm agreement, one core, op step against ac admittance
 
 * tail gate from the bias block, enabled, trim code 4
 vdd vdd 0 dc {vdd}
-xbias vdd 0 0 vdd vbn vbn_q vbn_buf vdd 0 bias
+xbias vdd 0 0 vdd vbn vbn_q vbn_buf vmid vdd 0 bias
 
 * tank nodes and coupling inputs held at the centre-tap level
 vp tpc 0 dc {vdd} ac 0.5

@@ -14,8 +14,8 @@ rtrim0 0 trim0 1k
 rtrim1 0 trim1 1k
 rtrim2 vdd trim2 1k
 
-xbias en trim0 trim1 trim2 vbn vbn_spare vbn_buffer vdd 0 bias
-xoscillator tp tn vdd vdd vbn vtune band0 band1 band2 vdd 0 oscillator
+xbias en trim0 trim1 trim2 vbn vbn_spare vbn_buffer vmid vdd 0 bias
+xoscillator tp tn vdd vdd vbn vtune vmid band0 band1 band2 0 oscillator
 xinductor tp tn vdd tank_inductor
 
 * test current across the tank, for the impedance and the input-referred noise

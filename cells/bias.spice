@@ -1,4 +1,4 @@
-.subckt bias en trim0 trim1 trim2 vbn_i vbn_q vbn_buf vdd vss
+.subckt bias en trim0 trim1 trim2 vbn_i vbn_q vbn_buf vmid vdd vss
 
 * enable and trim inverters
 xen_inv_p en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -88,6 +88,11 @@ xvgs_diode vgs_mirror vgs_mirror vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2
 xbuf_beta vbn_buf pgate vdd vdd sg13_lv_pmos w=14u l=0.25u ng=7
 xbuf_vgs vbn_buf vgs_mirror vdd vdd sg13_lv_pmos w=40u l=0.25u ng=8
 xbuf_diode vbn_buf vbn_buf vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* mid reference for the varactor and bank bias, cut with the reference when en is low
+xmid_src vmid pgate vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
+xmid_r vmid vss vss rppd w=0.5u l=92u
+xmid_c vmid vss cap_cmim w=11.5u l=11.5u
 
 * wire loads, estimated
 cw_pgate pgate vss 10f

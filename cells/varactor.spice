@@ -1,4 +1,4 @@
-.subckt varactor tp tn vtune vss
+.subckt varactor tp tn vtune vmid vss
 
 * coupling caps, about 6x the varactor c at full accumulation
 xcc_p tp gp cap_cmim w=31u l=31u
@@ -9,9 +9,12 @@ xcc_n tn gn cap_cmim w=31u l=31u
 xvar_p vss gp vss vss sg13_lv_pmos w=48u l=0.5u ng=48
 xvar_n vss gn vss vss sg13_lv_pmos w=48u l=0.5u ng=48
 
-* gate bias from vtune, 40 kohm each
+* gate bias, a divider between vtune and vmid, which keeps the gate out of inversion at
+* vtune 0 and lowers its peak at vtune 1.2 V
 xrg_p vtune gp vss rppd w=0.5u l=77u
 xrg_n vtune gn vss rppd w=0.5u l=77u
+xrm_p vmid gp vss rppd w=0.5u l=77u
+xrm_n vmid gn vss rppd w=0.5u l=77u
 
 * wire loads, estimated
 cw_gp gp vss 3f
