@@ -89,10 +89,14 @@ xbuf_beta vbn_buf pgate vdd vdd sg13_lv_pmos w=14u l=0.25u ng=7
 xbuf_vgs vbn_buf vgs_mirror vdd vdd sg13_lv_pmos w=40u l=0.25u ng=8
 xbuf_diode vbn_buf vbn_buf vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
-* mid reference for the varactor and bank bias, cut with the reference when en is low
-xmid_src vmid pgate vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
-xmid_r vmid vss vss rppd w=0.5u l=92u
+* mid reference for the varactor and bank bias, the buffer line's mix of constant-gm and vgs/r
+* current into rppd, so vmid holds over the corners; 4 kohm keeps it stiff against the
+* varactor dividers, which pull it with vtune
+xmid_beta vmid pgate vdd vdd sg13_lv_pmos w=12u l=0.25u ng=6
+xmid_vgs vmid vgs_mirror vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6
+xmid_r vmid vss vss rppd w=2u l=30.8u
 xmid_c vmid vss cap_cmim w=11.5u l=11.5u
+xoff_vmid vmid en_n vss vss sg13_lv_nmos w=1u l=0.13u
 
 * wire loads, estimated
 cw_pgate pgate vss 10f
