@@ -59,10 +59,10 @@ xslice2_pass_n pgate trim2 slice2 vss sg13_lv_nmos w=4u l=0.13u
 xslice2_pass_p pgate trim2_n slice2 vdd sg13_lv_pmos w=2u l=0.13u
 xslice2_off slice2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* core line i, 12 fixed units and slices of 1, 2, 4
-* the fixed part is 4 constant-gm units and 8 units' worth of vgs/r, which lifts the tail at
-* slow_cold from 2.4 to 3.4 mA, where the tank swing was too small for the buffers
-xi_fixed vbn_i pgate vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
+* core line i, 16 fixed units and slices of 1, 2, 4
+* the fixed part is 8 constant-gm units and 8 units' worth of vgs/r; the vgs/r part holds the
+* tail up at slow_cold, and the constant-gm part at 125 C, where band 7 was slowest to start
+xi_fixed vbn_i pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8
 xi_vgs vbn_i vgs_mirror vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6
 xi_slice0 vbn_i slice0 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
 xi_slice1 vbn_i slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
@@ -70,7 +70,7 @@ xi_slice2 vbn_i slice2 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
 xi_diode vbn_i vbn_i vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * core line q
-xq_fixed vbn_q pgate vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
+xq_fixed vbn_q pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8
 xq_vgs vbn_q vgs_mirror vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6
 xq_slice0 vbn_q slice0 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
 xq_slice1 vbn_q slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2

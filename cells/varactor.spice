@@ -11,10 +11,10 @@ xvar_n vss gn vss vss sg13_lv_pmos w=48u l=0.5u ng=48
 
 * gate bias, two thirds vtune and one third vmid, which keeps the gate out of inversion
 * on the swing at vtune 0 and holds its peak near 1.1 V plus the swing at vtune 1.2 V
-xrg_p vtune gp vss rppd w=0.5u l=96u
-xrg_n vtune gn vss rppd w=0.5u l=96u
-xrm_p vmid gp vss rppd w=0.5u l=192u
-xrm_n vmid gn vss rppd w=0.5u l=192u
+xrg_p vtune gp vss rppd w=0.5u l=58u
+xrg_n vtune gn vss rppd w=0.5u l=58u
+xrm_p vmid gp vss rppd w=0.5u l=116u
+xrm_n vmid gn vss rppd w=0.5u l=116u
 
 * wire loads, estimated
 cw_gp gp vss 3f
