@@ -112,6 +112,69 @@ to 1 (see the coupling note above). A wider mxc (8 or 12 um) gained only about 1
 last 3 to 5 ns. Band 4, which the startup row uses, reaches 90% of its final swing 14.8 ns after
 enable at slow and 11.9 ns at slow_cold (schematic, scratch runs of the whole circuit).
 
+Tuning curve folded at the bottom of vtune
+------------------------------------------
+
+With the varactor gate biased straight from vtune, the tank swing took the gate 0.35 V below its
+mean at tt and 0.42 V at fast, so at vtune 0 it reached -0.39 V and -0.43 V and the varactor
+entered inversion, where its capacitance rises again. The frequency rose from vtune 0 to 0.1 V in
+band 0 at tt (6.4964 to 6.5022 GHz) and at fast (6.5242 to 6.5410 GHz), and in band 7 at fast,
+before falling. From a mean gate bias of 0.2 V upward every band and corner fell monotonically
+(kicked sweeps of the whole circuit at bands 0 and 7, gate driven from vtune alone, schematic).
+
+Each gate is now biased by a divider of 30 kohm to vtune and 60 kohm to vmid, so it sits at two
+thirds of vtune plus one third of vmid. vmid is the buffer line's mix of constant-gm and Vgs/R
+current, about 0.2 mA, into 4 kohm of rppd, which holds it within 0.72 to 0.93 V over the four
+corners and the vtune range. The dividers draw vmid up by about 0.13 V from vtune 0 to 1.2 V. The
+mean gate bias now runs from 0.26 to 0.30 V at vtune 0 and from 1.07 to 1.10 V at vtune 1.2 V. The
+band bank's bit bias was first fed from vmid through 99 kohm, which would have drawn about 50 uA
+from vmid at band 7 and moved it with the band code, so each bit's bias node is now driven by a
+small inverter supplied from vmid, which draws no static current.
+
+Every band and corner now falls monotonically from vtune 0 to 1.2 V. The least gain, at vtune 0
+to 0.1 V, is 26 MHz/V (slow_cold, band 7). The price is tuning gain and band overlap. The largest
+gain fell from 562 to 357 MHz/V (slow_cold, band 0), the range of band 7 from 192 to 157 MHz at
+slow_cold, and the least overlap of adjacent bands from 81 to 43 MHz (slow_cold, bands 6 and 7).
+Coverage still reaches 189 MHz below 5.6 GHz and 200 MHz above 6.2 GHz at the worst corners.
+These figures come from kicked sweeps of the whole circuit at trim code 4 (schematic).
+
+vmid follows the supply as the bias currents do. At tt it reads 0.77, 0.83 and 0.89 V at 1.08,
+1.2 and 1.32 V, while the core tail reads 4.50, 4.99 and 5.46 mA (operating point of the bias block alone with
+the tail drain at 0.4 V, trim code 4).
+The largest frequency shift over that supply range is 45 MHz (fast, band 0, vtune 0.6 V).
+
+After enable, the dividers charge the coupling capacitors with a time constant of about 35 ns,
+so the frequency is still settling when the start-up runs end. At slow, band 7 at vtune 1.2 V read
+5.186 GHz 30 ns after enable against 5.144 GHz once settled. The amplitude is not affected.
+
+Bottom band too slow to start at 125 C
+--------------------------------------
+
+The startup row at bands 0 and 7 and both ends of vtune failed at slow: band 7 reached 90% of its
+final buffer swing 23.2 ns after enable at vtune 1.2 V and 21.5 ns at vtune 0, against the 20 ns
+of the specification (the divider above in place, scratch runs from the en step with the seeded
+tank noise of the fixture, schematic). slow_cold took 15.1 ns. At 125 C the constant-gm current
+rises and the Vgs/R current falls, and the core lines held only 4 constant-gm units.
+
+Each core line now holds 8 constant-gm units and 8 units' worth of Vgs/R current, and the trim
+slices are unchanged. The tail at trim code 4 is now 5.12, 4.22, 3.87 and 6.23 mA at tt, slow,
+slow_cold and fast (operating point), and band 7 reaches 90% of its final swing 16.2 ns after
+enable at slow and 13.4 ns at slow_cold. Six constant-gm units gave 18.7 ns at slow. Putting the
+extra current in the Vgs/R part instead (4 and 12 units) gave 19.6 ns, because the tail at slow then
+rose only to 4.09 mA. The cost is supply current, 18.2 mA at tt against 15.9 mA before (band 0,
+kicked), and a larger swing at 1.32 V and 125 C, where the varactor gate now peaks at 1.54 V (ff,
+trim 7, band 0, vtune 1.2 V).
+
+Power-down current from the bank dividers
+-----------------------------------------
+
+With en low the first cut drew 45 uA at tt and 38 uA at slow_cold, mostly in the band bank's bias
+dividers, which en did not gate. The bank's bit bias now comes from vmid, which en clamps to vss,
+and nothing else in the bank draws static current. With en low the supply current is 0.23 uA at tt,
+2.9 uA at slow and below 0.01 uA at slow_cold (6 ns transients from the operating point at band 4
+and vtune 0.6 V, schematic). Note that the vtune pin still feeds the four varactor dividers into
+the vmid clamp, 27 uA at vtune 0.6 V, which the loop filter must supply.
+
 Sign-off run time
 -----------------
 
