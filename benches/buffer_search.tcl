@@ -5,7 +5,7 @@ set root [pwd]
 set run_dir $env(SIGNOFF_DIR)
 set target 6.2e9
 set tolerance 30e6
-set stop 24e-9
+set stop 10e-9
 set window [list [expr {$stop - 3e-9}] $stop]
 set most_runs 8
 
@@ -32,7 +32,7 @@ proc simulate {band vtune} {
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include [file join $root benches fixture.spice]"
     puts $deck ".option method=gear reltol=1e-4"
-    puts $deck ".param band=$band vtune=$vtune"
+    puts $deck ".param sweep=1 band=$band vtune=$vtune"
     puts $deck ".control"
     puts $deck "save \$probes"
     puts $deck "tran 2p $stop 0 2p"
@@ -47,13 +47,20 @@ proc simulate {band vtune} {
         puts stderr "ngspice failed on $name.sp: $message"
         exit 1
     }
+    foreach core {i q} {
+        measure bias $name.txt [list l.xdut.xinductor_$core.lp#branch l.xdut.xinductor_$core.ln#branch] 2e-3
+    }
     return [measure frequency $name.txt {v(xdut.i_tp) v(xdut.i_tn)} 0.2]
 }
 
 proc measure {what file signal floor} {
     global root window
     set script [file join $root scripts vcomeasure.py]
-    if {[catch {exec python3 $script $what $file --window {*}$window --floor $floor --signal {*}$signal} output]} {
+    set range [list --window {*}$window]
+    if {$what eq "bias"} {
+        set range {}
+    }
+    if {[catch {exec python3 $script $what $file {*}$range --floor $floor --signal {*}$signal} output]} {
         puts stderr "measurement failed: $output"
         exit 1
     }

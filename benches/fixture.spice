@@ -1,6 +1,5 @@
 * levels above the leaf cells
-.include ../cells/oscillator.spice
-.include ../cells/qvco.spice
+.include levels.spice
 .include ../cells/intquadvco.spice
 .include lo_load.spice
 
@@ -8,16 +7,19 @@
 .param supply={vdd} band=4 vtune=0.6 trim=4
 .param supply_start={supply} t_ramp=100p t_enable=0.2n t_rise=100p
 
-* run length of the sweeps; at 1.08 V and 125 C band 7 needs about 24 ns to reach full swing,
-* post.py applies the same rule
-.param t_stop={supply < 1.15 ? 28n : 20n}
+* sweep=1 holds en high from the operating point and kicks both tanks, so a run
+* reaches its steady state in a few ns; rotation=-1 kicks Q ahead of I
+.param sweep=0 rotation=1 t_sweep=10n
+.param kick_peak=2m kick_freq=5.9g t_kick=0.2n t_burst=0.3n
+.param enable_start={sweep > 0 ? supply : 0}
+.param kick={sweep > 0 ? kick_peak : 0}
 .param band_bit0={band-2*floor(band/2)} band_bit1={floor(band/2)-2*floor(band/4)} band_bit2={floor(band/4)}
 .param trim_bit0={trim-2*floor(trim/2)} trim_bit1={floor(trim/2)-2*floor(trim/4)} trim_bit2={floor(trim/4)}
 
 vsupply vdd 0 pwl(0 {supply_start} {t_ramp} {supply})
 
 * enable switches with a 100 ps edge through 1 kohm
-venable enable_drive 0 pwl(0 0 {t_enable} 0 {t_enable+t_rise} {supply})
+venable enable_drive 0 pwl(0 {enable_start} {t_enable} {enable_start} {t_enable+t_rise} {supply})
 renable enable_drive en 1k
 
 * static pins settle before the run, so they start at their levels
@@ -51,8 +53,13 @@ xload_qn q_n vdd 0 lo_load
 inoise_i xdut.i_tp xdut.i_tn trrandom(2 {noise_step} 0 {noise_sigma} 0)
 inoise_q xdut.q_tp xdut.q_tn trrandom(2 {noise_step} 0 {noise_sigma} 0)
 
+* kick, a half-sine burst of the carrier across each tank
+venvelope envelope 0 pwl(0 0 {t_kick} 0 {t_kick+t_burst/2} 1 {t_kick+t_burst} 0)
+bkick_i xdut.i_tp xdut.i_tn i = {kick} * v(envelope) * sin(2 * pi * {kick_freq} * (time - {t_kick}))
+bkick_q xdut.q_tp xdut.q_tn i = -{rotation * kick} * v(envelope) * cos(2 * pi * {kick_freq} * (time - {t_kick}))
+
 .control
 set wr_singlescale
 set wr_vecnames
-set probes = ( v(xdut.i_tp) v(xdut.i_tn) v(xdut.q_tp) v(xdut.q_tn) v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply) )
+set probes = ( v(xdut.i_tp) v(xdut.i_tn) v(xdut.q_tp) v(xdut.q_tn) v(i_p) v(i_n) v(q_p) v(q_n) i(vsupply) l.xdut.xinductor_i.lp#branch l.xdut.xinductor_i.ln#branch l.xdut.xinductor_q.lp#branch l.xdut.xinductor_q.ln#branch )
 .endc

@@ -10,31 +10,44 @@ TANK_Q = ["v(xdut.q_tp)", "v(xdut.q_tn)"]
 OUT_I = ["v(i_p)", "v(i_n)"]
 OUT_Q = ["v(q_p)", "v(q_n)"]
 SUPPLY = ["i(vsupply)"]
+CORE_I = ["l.xdut.xinductor_i.lp#branch", "l.xdut.xinductor_i.ln#branch"]
+CORE_Q = ["l.xdut.xinductor_q.lp#branch", "l.xdut.xinductor_q.ln#branch"]
 
 # the tank floor rejects a dead core; the buffer outputs swing less, so theirs is lower
 TANK_FLOOR = 0.2
 OUTPUT_FLOOR = 0.1
 
+# run length of a sweep run, t_sweep in fixture.spice and iq.sp
+SWEEP_STOP = 10e-9
+IQ_STOP = 14e-9
 
-def load(name, stop):
+# each core tail must be on at the first sample of a sweep run
+TAIL_FLOOR = 2e-3
+
+
+def load(name, stop, sweep=False):
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
-    names = TANK_I + TANK_Q + OUT_I + OUT_Q + SUPPLY
+    names = TANK_I + TANK_Q + OUT_I + OUT_Q + SUPPLY + CORE_I + CORE_Q
     t, columns = measure.read_waveform(path, names, until=stop)
     signals = dict(zip(names, columns))
+    tails = {
+        "tail_i": signals[CORE_I[0]] + signals[CORE_I[1]],
+        "tail_q": signals[CORE_Q[0]] + signals[CORE_Q[1]],
+    }
+    if sweep:
+        for label, current in tails.items():
+            try:
+                measure.bias_current(current, TAIL_FLOOR)
+            except measure.MeasurementError as error:
+                raise measure.MeasurementError(f"{name}: {label}: {error}") from None
     return t, {
         "tank_i": signals[TANK_I[0]] - signals[TANK_I[1]],
         "tank_q": signals[TANK_Q[0]] - signals[TANK_Q[1]],
         "out_i": signals[OUT_I[0]] - signals[OUT_I[1]],
         "out_q": signals[OUT_Q[0]] - signals[OUT_Q[1]],
         "supply": -signals[SUPPLY[0]],
+        **tails,
     }
-
-
-def stop_time(supply=None):
-    """Run length of the sweeps, the rule of t_stop in fixture.spice."""
-    if supply is None:
-        supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    return 28e-9 if supply < 1.15 else 20e-9
 
 
 def last(stop, length=3e-9):
@@ -71,13 +84,13 @@ def qvco():
     ]
 
 
-def sweep(names, stops):
+def sweep(names, stop=SWEEP_STOP):
     """Tank frequency of each run, and the least tank amplitude over all of them."""
     frequencies = []
     amplitudes = []
-    for name, stop in zip(names, stops):
-        window = last(stop)
-        t, signals = load(name, stop)
+    window = last(stop)
+    for name in names:
+        t, signals = load(name, stop, sweep=True)
         frequencies.append(tank_frequency(t, signals, window))
         amplitudes.append(tank_amplitude(t, signals, window))
     return frequencies, min(amplitudes)
@@ -85,7 +98,7 @@ def sweep(names, stops):
 
 def coverage():
     names = [f"coverage{code}v{control}.txt" for code in range(8) for control in ("0", "1.2")]
-    frequencies, least = sweep(names, [stop_time()] * len(names))
+    frequencies, least = sweep(names)
     bands = [frequencies[k:k + 2] for k in range(0, len(frequencies), 2)]
     summary = measure.coverage(bands)
     return [(name, summary[name]) for name in ("low_ghz", "high_ghz", "overlap_mhz")] + [
@@ -93,37 +106,126 @@ def coverage():
 
 
 def pushing():
-    levels = ("1.08", "1.32")
-    names = [f"pushing{code}v{level}.txt" for code in (0, 4, 7) for level in levels]
-    frequencies, least = sweep(names, [stop_time(float(level)) for level in levels] * 3)
+    names = [f"pushing{code}v{level}.txt" for code in (0, 4, 7) for level in ("1.08", "1.32")]
+    frequencies, least = sweep(names)
     pairs = [frequencies[k:k + 2] for k in range(0, len(frequencies), 2)]
     return [("shift_mhz", measure.pushing_shift(pairs)), ("least_tank_v", least)]
+
+
+TUNING_POINTS = ("0", "0.1", "0.2", "0.3", "0.4", "0.6", "0.8", "1.0", "1.2")
+
+
+def tuning():
+    curves = []
+    least = []
+    for code in (0, 7):
+        names = [f"tuning{code}v{control}.txt" for control in TUNING_POINTS]
+        frequencies, amplitude = sweep(names)
+        curves.append([(float(control), frequency)
+                       for control, frequency in zip(TUNING_POINTS, frequencies)])
+        least.append(amplitude)
+    summary = measure.tuning(curves)
+    figures = [(name, summary[name])
+               for name in ("wrong_slope_mhz_v", "least_gain_mhz_v", "largest_gain_mhz_v")]
+    for code, curve in zip((0, 7), curves):
+        figures.append((f"band{code}_wrong_slope_mhz_v", max(measure.tuning_slopes(curve)) / 1e6))
+    return figures + [("least_tank_v", min(least))]
 
 
 def startup():
     stop = 32e-9
     enable = 2e-9
-    t, signals = load("startup.txt", stop)
-    times = [measure.t90(t, signals[name], enable, last(stop, 4e-9), floor=OUTPUT_FLOOR)
-             for name in ("out_i", "out_q")]
-    return [("t90_ns", max(times) * 1e9)]
+    cases = []
+    for code in (0, 7):
+        for control in ("0", "1.2"):
+            t, signals = load(f"startup{code}v{control}.txt", stop)
+            times = [measure.t90(t, signals[name], enable, last(stop, 4e-9), floor=OUTPUT_FLOOR)
+                     for name in ("out_i", "out_q")]
+            cases.append((f"t90_band{code}_v{control}_ns", max(times) * 1e9))
+    _, worst = measure.worst_case(cases)
+    return [("t90_ns", worst)] + cases
 
 
 def iq():
-    stop = stop_time()
-    window = last(stop)
+    window = last(IQ_STOP)
+    cases = []
+    phase = None
+    for code in (0, 4, 7):
+        t, signals = load(f"iq{code}.txt", IQ_STOP, sweep=True)
+        error = measure.iq_error(t, signals["out_i"], signals["out_q"], window,
+                                 floor=OUTPUT_FLOOR)
+        cases.append((f"error_band{code}_deg", error))
+        if code == 4 and error < 180:
+            phase = output_phase(t, signals, window)
+    _, worst = measure.worst_case(cases)
+    figures = [("error_deg", worst)] + cases
+    if phase is not None:
+        figures.append(("phase_deg", phase))
+    return figures
+
+
+CORE = "xdut.xqvco.xosc_i"
+
+# device, then the node pairs across it; a single node is taken against vss
+STRESS = [
+    ("tank_v", [("v(xdut.i_tp)",), ("v(xdut.i_tn)",)]),
+    ("varactor_gate_well_v", [(f"v({CORE}.xvaractor.gp)",), (f"v({CORE}.xvaractor.gn)",)]),
+    ("bank_drain_gate_v", [(f"v({CORE}.xbank.a0)", "v(band0)"), (f"v({CORE}.xbank.b0)", "v(band0)"),
+                           (f"v({CORE}.xbank.a3)", "v(band2)"), (f"v({CORE}.xbank.b3)", "v(band2)")]),
+    ("bank_drain_source_v", [(f"v({CORE}.xbank.a0)", f"v({CORE}.xbank.b0)"),
+                             (f"v({CORE}.xbank.a3)", f"v({CORE}.xbank.b3)")]),
+    ("msw_drain_source_v", [("v(xdut.i_tp)", f"v({CORE}.xcore.sp)"),
+                            ("v(xdut.i_tn)", f"v({CORE}.xcore.sn)")]),
+    ("mxc_drain_source_v", [("v(xdut.i_tp)", f"v({CORE}.xcore.tail)"),
+                            ("v(xdut.i_tn)", f"v({CORE}.xcore.tail)")]),
+    ("buffer_gate_source_v", [("v(xdut.i_tp)", "v(xdut.xbuffer_i.tail)"),
+                              ("v(xdut.i_tn)", "v(xdut.xbuffer_i.tail)")]),
+]
+
+
+def stress(name, window):
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+    nodes = sorted({node for _, pairs in STRESS for pair in pairs for node in pair})
+    t, columns = measure.read_waveform(path, nodes, until=window[1])
+    signals = dict(zip(nodes, columns))
+    peaks = {}
+    for device, pairs in STRESS:
+        across = [signals[pair[0]] - (signals[pair[1]] if len(pair) == 2 else 0)
+                  for pair in pairs]
+        peaks[device] = max(measure.peak(t, v, window) for v in across)
+    return peaks
+
+
+def crossings():
     figures = []
-    for kick in ("0", "2m"):
-        for code in (0, 4, 7):
-            t, signals = load(f"iq{code}k{kick}.txt", stop)
-            error = measure.iq_error(t, signals["out_i"], signals["out_q"], window,
-                                     floor=OUTPUT_FLOOR)
-            label = "wrong_start" if kick != "0" else "error"
-            figures.append((f"{label}_band{code}_deg", error))
-            if kick == "0" and code == 4 and error < 180:
-                figures.append(("phase_deg", output_phase(t, signals, window)))
-    worst = measure.worst_error(value for name, value in figures if name != "phase_deg")
-    return [("error_deg", worst)] + figures
+    peaks = {}
+    errors = []
+    for case in ("0v0", "0v1.2", "7v0", "7v1.2"):
+        name = f"crossings{case}.txt"
+        window = last(SWEEP_STOP)
+        t, signals = load(name, SWEEP_STOP, sweep=True)
+        band = case.replace("v", "_v")
+        figures.append((f"freq_band{band}_ghz", tank_frequency(t, signals, window) / 1e9))
+        swing = min(2 * measure.amplitude(t, signals[output], window, floor=OUTPUT_FLOOR)
+                    for output in ("out_i", "out_q"))
+        figures.append((f"out_vpp_band{band}", swing))
+        errors.append((case, measure.iq_error(t, signals["out_i"], signals["out_q"], window,
+                                              floor=OUTPUT_FLOOR)))
+        if case == "0v0":
+            figures.append(("tail_ma", measure.bias_current(signals["tail_i"], TAIL_FLOOR) * 1e3))
+        for device, value in stress(name, window).items():
+            peaks[device] = max(value, peaks.get(device, 0.0))
+
+    stop = 32e-9
+    t, signals = load("crossings_startup.txt", stop)
+    times = [measure.t90(t, signals[output], 2e-9, last(stop, 4e-9), floor=OUTPUT_FLOOR)
+             for output in ("out_i", "out_q")]
+    figures.append(("t90_band7_v1.2_ns", max(times) * 1e9))
+    for device, value in stress("crossings_startup.txt", (0.0, stop)).items():
+        peaks[device] = max(value, peaks[device])
+
+    figures.append(("iq_error_deg", measure.worst_case(errors)[1]))
+    return figures + [(f"peak_{device}", value) for device, value in peaks.items()]
 
 
 def detune():
@@ -152,6 +254,8 @@ BENCHES = {
     "pushing": pushing,
     "startup": startup,
     "iq": iq,
+    "tuning": tuning,
+    "crossings": crossings,
     "detune": detune,
 }
 

@@ -1,7 +1,8 @@
 pushing over supply at fixed band and vtune 0.6 V
 .include fixture.spice
+.param sweep=1
 
-.tran 2p {t_stop} 0 2p
+.tran 2p {t_sweep} 0 2p
 
 .control
 save $probes

@@ -246,11 +246,67 @@ def coverage(bands):
     }
 
 
-def worst_error(errors):
-    errors = list(errors)
-    if not errors:
-        raise MeasurementError("no phase error to rank")
-    return max(errors)
+def worst_case(cases):
+    """(name, value) of the case with the largest value."""
+    cases = list(cases)
+    if not cases:
+        raise MeasurementError("no case to rank")
+    return max(cases, key=lambda case: case[1])
+
+
+def tuning_slopes(points):
+    """df/dvtune in Hz/V between adjacent points of one curve of (vtune, frequency) pairs."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise MeasurementError("a tuning curve needs at least two points")
+    slopes = []
+    for (v_low, f_low), (v_high, f_high) in zip(points, points[1:]):
+        if not v_high > v_low:
+            raise MeasurementError(f"vtune {v_low:.6g} V appears twice in one curve")
+        slopes.append((f_high - f_low) / (v_high - v_low))
+    return slopes
+
+
+def tuning(curves):
+    """Largest signed slope and least and largest gain in MHz/V over tuning curves.
+
+    The frequency falls as vtune rises, so the gain is -df/dvtune and any
+    positive slope is a fold.
+    """
+    curves = list(curves)
+    if not curves:
+        raise MeasurementError("no tuning curve")
+    slopes = [slope for curve in curves for slope in tuning_slopes(curve)]
+    return {
+        "wrong_slope_mhz_v": max(slopes) / 1e6,
+        "least_gain_mhz_v": -max(slopes) / 1e6,
+        "largest_gain_mhz_v": -min(slopes) / 1e6,
+    }
+
+
+def peak(t, v, window):
+    """Largest magnitude of v inside the window."""
+    _check_window(t, window)
+    inside = (t >= window[0]) & (t <= window[1])
+    if not inside.any():
+        raise MeasurementError("no sample in the window")
+    return float(np.max(np.abs(np.asarray(v, dtype=float)[inside])))
+
+
+def bias_current(current, floor):
+    """Current of the first sample, which must be at least floor.
+
+    A sweep run starts from the operating point, and an operating point that
+    failed leaves the bias off at the first sample.
+    """
+    current = np.asarray(current, dtype=float)
+    if current.size == 0:
+        raise MeasurementError("no current sample")
+    first = abs(current[0])
+    if first < floor:
+        raise MeasurementError(
+            f"bias current {first:.4g} A at the first sample is below {floor:.4g} A")
+    return first
 
 
 def pushing_shift(pairs):
@@ -297,6 +353,13 @@ def _parser():
     command.add_argument("--i", nargs="+", required=True, metavar="NAME")
     command.add_argument("--q", nargs="+", required=True, metavar="NAME")
 
+    command = commands.add_parser(
+        "bias", help="print the first-sample current, summed over the columns, as bias_ma")
+    command.add_argument("file")
+    command.add_argument("--signal", nargs="+", required=True, metavar="NAME")
+    command.add_argument("--floor", type=float, required=True, help="least current in A")
+    command.add_argument("--name", help="printed figure name")
+
     command = commands.add_parser("t90", help="print t90_ns")
     common(command, windowed=False)
     command.add_argument("--signal", nargs="+", required=True, metavar="NAME")
@@ -308,8 +371,13 @@ def _parser():
 
 def run(arguments):
     for names in (getattr(arguments, key, None) for key in ("signal", "i", "q")):
-        if names is not None and len(names) > 2:
+        if arguments.command != "bias" and names is not None and len(names) > 2:
             raise MeasurementError("a signal is one column or a pair P N")
+
+    if arguments.command == "bias":
+        t, columns = read_waveform(arguments.file, arguments.signal)
+        current = bias_current(sum(columns), arguments.floor)
+        return [(arguments.name or "bias_ma", current * 1e3)]
 
     limits = {"floor": arguments.floor, "steady": arguments.steady}
 

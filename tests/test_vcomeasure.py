@@ -239,14 +239,18 @@ def test_coverage_span_both_orders_of_vtune():
         assert result["overlap_mhz"] == pytest.approx(100.0)
 
 
-@pytest.mark.parametrize("errors", [[1.5, 4.2, 0.3], [4.2, 0.3, 1.5], [0.3, 1.5, 4.2]])
-def test_worst_error_in_any_order(errors):
-    assert vm.worst_error(errors) == 4.2
+@pytest.mark.parametrize("cases", [
+    [("band0", 1.5), ("band4", 4.2), ("band7", 0.3)],
+    [("band4", 4.2), ("band7", 0.3), ("band0", 1.5)],
+    [("band7", 0.3), ("band0", 1.5), ("band4", 4.2)],
+])
+def test_worst_case_in_any_order(cases):
+    assert vm.worst_case(cases) == ("band4", 4.2)
 
 
-def test_worst_error_of_nothing_fails():
+def test_worst_case_of_nothing_fails():
     with pytest.raises(vm.MeasurementError):
-        vm.worst_error([])
+        vm.worst_case([])
 
 
 @pytest.mark.parametrize("pairs", [
@@ -300,3 +304,92 @@ def test_quadrature_error_wraps_on_the_circle():
     assert vm.quadrature_error(180.0) == 90.0
     assert vm.quadrature_error(0.0) == 90.0
     assert vm.quadrature_error(-178.0) == pytest.approx(92.0)
+
+
+# tuning curves
+
+def falling_curve(gain_mhz_v, top_ghz=6.4):
+    return [(v, top_ghz * GHZ - gain_mhz_v * 1e6 * v) for v in (0, 0.1, 0.2, 0.4, 0.8, 1.2)]
+
+
+def test_tuning_gain_of_a_straight_curve():
+    result = vm.tuning([falling_curve(250.0)])
+    assert result["least_gain_mhz_v"] == pytest.approx(250.0)
+    assert result["largest_gain_mhz_v"] == pytest.approx(250.0)
+    assert result["wrong_slope_mhz_v"] == pytest.approx(-250.0)
+
+
+def test_tuning_fold_reads_positive():
+    # a rise of 6.5 MHz from 0 to 0.1 V is +65 MHz/V
+    curve = falling_curve(300.0)
+    curve[1] = (0.1, curve[0][1] + 6.5e6)
+    result = vm.tuning([curve])
+    assert result["wrong_slope_mhz_v"] == pytest.approx(65.0)
+    assert result["least_gain_mhz_v"] == pytest.approx(-65.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_tuning_gain_range_over_curves_in_either_order(order):
+    curves = [falling_curve(120.0, 6.4), falling_curve(380.0, 5.6)]
+    result = vm.tuning([curves[k] for k in order])
+    assert result["least_gain_mhz_v"] == pytest.approx(120.0)
+    assert result["largest_gain_mhz_v"] == pytest.approx(380.0)
+    assert result["wrong_slope_mhz_v"] == pytest.approx(-120.0)
+
+
+def test_tuning_slopes_sort_by_vtune():
+    points = [(1.2, 5.9e9), (0.0, 6.2e9), (0.6, 6.0e9)]
+    assert vm.tuning_slopes(points) == pytest.approx([-1e9 / 3, -1e9 / 6])
+
+
+def test_tuning_refuses_a_repeated_or_short_curve():
+    with pytest.raises(vm.MeasurementError, match="twice"):
+        vm.tuning_slopes([(0.0, 6.2e9), (0.6, 6.0e9), (0.6, 6.1e9)])
+    with pytest.raises(vm.MeasurementError):
+        vm.tuning_slopes([(0.0, 6.2e9)])
+    with pytest.raises(vm.MeasurementError):
+        vm.tuning([])
+
+
+# operating point of a sweep run
+
+def test_bias_current_takes_the_first_sample():
+    assert vm.bias_current([-3.4e-3, -1e-4, 0.0], 2e-3) == pytest.approx(3.4e-3)
+
+
+def test_bias_current_refuses_a_bias_that_came_up_late():
+    # a failed operating point starts the tails near zero even if they rise later
+    with pytest.raises(vm.MeasurementError, match="below"):
+        vm.bias_current([1e-6, 2e-3, 3.4e-3], 2e-3)
+    with pytest.raises(vm.MeasurementError):
+        vm.bias_current([], 2e-3)
+
+
+def test_cli_bias_sums_the_columns_at_the_first_sample(tmp_path):
+    t = time_axis(1e-9)
+    path = write_wrdata(tmp_path / "tail.dat", t, {
+        "l.lp#branch": np.full(t.size, 1.7e-3), "l.ln#branch": np.full(t.size, 1.8e-3)})
+    result = run_cli("bias", str(path), "--signal", "l.lp#branch", "l.ln#branch",
+                     "--floor", "2e-3")
+    assert result.returncode == 0
+    assert result.stdout.strip() == "bias_ma = 3.5"
+    result = run_cli("bias", str(path), "--signal", "l.lp#branch", "--floor", "2e-3")
+    assert result.returncode == 1
+
+
+# peak device voltages
+
+def test_peak_takes_the_larger_magnitude_in_the_window():
+    t = time_axis(4e-9)
+    v = sine(t, 6e9, 1.0) - 0.4
+    assert vm.peak(t, v, (1e-9, 4e-9)) == pytest.approx(1.4, abs=1e-3)
+    assert vm.peak(t, -v, (1e-9, 4e-9)) == pytest.approx(1.4, abs=1e-3)
+    assert vm.peak(t, v + 1.0, (1e-9, 4e-9)) == pytest.approx(1.6, abs=1e-3)
+
+
+def test_peak_ignores_samples_outside_the_window():
+    t = time_axis(4e-9)
+    v = np.where(t < 1e-9, 3.0, 0.5)
+    assert vm.peak(t, v, (2e-9, 4e-9)) == 0.5
+    with pytest.raises(vm.MeasurementError):
+        vm.peak(t, v, (2e-9, 8e-9))
