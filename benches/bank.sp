@@ -1,6 +1,11 @@
-bank capacitance per band code at 6 GHz
+bank capacitance per band code at 6 GHz, i tank of qvco
+.include levels.spice
 .param code=0
 vsupply vdd 0 {vdd}
+xbias vdd 0 0 vdd vbn_i vbn_q vbn_buf vmid vdd 0 bias
+
+vvtune vtune_drive 0 0.6
+rvtune vtune_drive vtune 1k
 vband0 band0_drive 0 {vdd*(code-2*floor(code/2))}
 rband0 band0_drive band0 1k
 vband1 band1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -8,16 +13,16 @@ rband1 band1_drive band1 1k
 vband2 band2_drive 0 {vdd*floor(code/4)}
 rband2 band2_drive band2 1k
 
-* mid reference as the bias block gives it at tt
-vmid vmid 0 0.7
-xbank tp tn band0 band1 band2 vmid 0 band_bank
+* i tank driven at the centre-tap level, q tank held there
+vp i_tp 0 dc {vdd} ac 0.5
+vn i_tn 0 dc {vdd} ac 0.5 180
+vq_p q_tp 0 dc {vdd}
+vq_n q_tn 0 dc {vdd}
 
-* tank nodes held at vdd as the inductor's centre tap holds them
-rfeed_p vdd tp 1g
-rfeed_n vdd tn 1g
-itest tp tn dc 0 ac 1
+xdut i_tp i_tn q_tp q_tn vbn_i vbn_q vtune vmid band0 band1 band2 0 qvco
 
 .control
+* the capacitance of the whole tank side of qvco; only its steps are the bank's
 * string variables outlive each analysis, so they carry the last code's capacitance
 set least = 1e9
 set last = 0
@@ -25,7 +30,7 @@ foreach value 0 1 2 3 4 5 6 7
   alterparam code=$value
   reset
   ac lin 1 6g 6g
-  let femto = imag(1 / (v(tn) - v(tp))) / (2 * pi * 6e9) * 1e15
+  let femto = imag((i(vn) - i(vp)) / 2) / (2 * pi * 6e9) * 1e15
   echo "c_code{$value}_ff = $&femto"
   if $value > 0
     let step = femto - $last

@@ -1,5 +1,5 @@
-phase_noise Leeson estimate of one core at band 4 and vtune 0.6 V
-.include ../cells/oscillator.spice
+phase_noise Leeson estimate of core I of qvco at band 4 and vtune 0.6 V
+.include levels.spice
 
 .param enable={vdd}
 vsupply vdd 0 {vdd}
@@ -14,8 +14,12 @@ rtrim0 0 trim0 1k
 rtrim1 0 trim1 1k
 rtrim2 vdd trim2 1k
 
-xbias en trim0 trim1 trim2 vbn vbn_spare vbn_buffer vmid vdd 0 bias
-xoscillator tp tn vdd vdd vbn vtune vmid band0 band1 band2 0 oscillator
+xbias en trim0 trim1 trim2 vbn_i vbn_q vbn_buffer vmid vdd 0 bias
+
+* i tank on its inductor, q tank held at the centre-tap level
+vq_p q_tp 0 {vdd}
+vq_n q_tn 0 {vdd}
+xdut tp tn q_tp q_tn vbn_i vbn_q vtune vmid band0 band1 band2 0 qvco
 xinductor tp tn vdd tank_inductor
 
 * test current across the tank, for the impedance and the input-referred noise
