@@ -1,8 +1,9 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SIM_DIR := build/signoff/intquadvco.sim.qvco/spec/qvco/tt
+CORES ?= 3
 
-.PHONY: all deps sim test test-scripts signoff pending clean
+.PHONY: all deps sim test test-scripts signoff pending crossings clean
 
 all: test
 
@@ -20,6 +21,10 @@ test-scripts:
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# run once before the corners close, never in CI
+crossings: deps
+	signoff sim benches/crossings.toml crossings -j $(CORES)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -176,6 +176,7 @@ STRESS = [
                              (f"v({CORE}.xbank.a3)", f"v({CORE}.xbank.b3)")]),
     ("msw_drain_source_v", [("v(xdut.i_tp)", f"v({CORE}.xcore.sp)"),
                             ("v(xdut.i_tn)", f"v({CORE}.xcore.sn)")]),
+    ("msw_drain_gate_v", [("v(xdut.i_tp)", "v(xdut.i_tn)")]),
     ("mxc_drain_source_v", [("v(xdut.i_tp)", f"v({CORE}.xcore.tail)"),
                             ("v(xdut.i_tn)", f"v({CORE}.xcore.tail)")]),
     ("buffer_gate_source_v", [("v(xdut.i_tp)", "v(xdut.xbuffer_i.tail)"),
