@@ -393,3 +393,15 @@ def test_peak_ignores_samples_outside_the_window():
     assert vm.peak(t, v, (2e-9, 4e-9)) == 0.5
     with pytest.raises(vm.MeasurementError):
         vm.peak(t, v, (2e-9, 8e-9))
+
+
+# a kicked tank that cannot oscillate
+
+@pytest.mark.parametrize("decay", [0.4e-9, 5e-9, 40e-9])
+def test_kicked_dead_tank_is_refused_in_the_late_window(decay):
+    # 0.6 V after a 2 mA kick into about 300 ohm, read in the last 3 ns of a 10 ns run;
+    # the slowest decay still holds about 0.5 V there, and only its drifting envelope gives it away
+    t = time_axis(10e-9)
+    v = sine(t, 5.5e9, 0.6) * np.exp(-t / decay)
+    with pytest.raises(vm.MeasurementError, match="below the floor|not steady"):
+        vm.frequency(t, v, (7e-9, 10e-9))
