@@ -1,5 +1,8 @@
 iq phase at three bands, each kicked into the wrong rotation
 .include fixture.spice
+
+* the wrong rotation collapses before the right one grows, which took 10 ns at slow in band 7,
+* so this run is 4 ns longer than the other sweeps
 .param sweep=1 rotation=-1 t_sweep=14n
 
 .tran 2p {t_sweep} 0 2p
