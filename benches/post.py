@@ -50,6 +50,11 @@ def load(name, stop, sweep=False):
     }
 
 
+def label(text):
+    """A figure name with p for the decimal point, which signoff does not take in a name."""
+    return text.replace(".", "p")
+
+
 def last(stop, length=3e-9):
     return (stop - length, stop)
 
@@ -141,7 +146,7 @@ def startup():
             t, signals = load(f"startup{code}v{control}.txt", stop)
             times = [measure.t90(t, signals[name], enable, last(stop, 4e-9), floor=OUTPUT_FLOOR)
                      for name in ("out_i", "out_q")]
-            cases.append((f"t90_band{code}_v{control}_ns", max(times) * 1e9))
+            cases.append((f"t90_band{code}_v{label(control)}_ns", max(times) * 1e9))
     _, worst = measure.worst_case(cases)
     return [("t90_ns", worst)] + cases
 
@@ -205,7 +210,7 @@ def crossings():
         name = f"crossings{case}.txt"
         window = last(SWEEP_STOP)
         t, signals = load(name, SWEEP_STOP, sweep=True)
-        band = case.replace("v", "_v")
+        band = label(case.replace("v", "_v"))
         figures.append((f"freq_band{band}_ghz", tank_frequency(t, signals, window) / 1e9))
         swing = min(2 * measure.amplitude(t, signals[output], window, floor=OUTPUT_FLOOR)
                     for output in ("out_i", "out_q"))
@@ -221,7 +226,7 @@ def crossings():
     t, signals = load("crossings_startup.txt", stop)
     times = [measure.t90(t, signals[output], 2e-9, last(stop, 4e-9), floor=OUTPUT_FLOOR)
              for output in ("out_i", "out_q")]
-    figures.append(("t90_band7_v1.2_ns", max(times) * 1e9))
+    figures.append(("t90_band7_v1p2_ns", max(times) * 1e9))
     for device, value in stress("crossings_startup.txt", (0.0, stop)).items():
         peaks[device] = max(value, peaks[device])
 

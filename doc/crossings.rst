@@ -39,10 +39,10 @@ code comes from the corner's trim_code parameter. ``post.py crossings`` prints t
 ============================ =====================================================================
 Figure                       Meaning
 ============================ =====================================================================
-freq_bandB_vV_ghz            tank frequency, last 3 ns of the sweep run
+freq_bandB_vV_ghz            tank frequency, last 3 ns of the sweep run (v1p2 is 1.2 V)
 out_vpp_bandB_vV             smaller of the I and Q buffer outputs, differential peak to peak
 tail_ma                      core I tail current at the operating point (band 0, vtune 0)
-t90_band7_v1.2_ns            enable to 90% of the final buffer swing
+t90_band7_v1p2_ns            enable to 90% of the final buffer swing
 iq_error_deg                 worst I/Q error of the four sweep runs
 peak_tank_v                  tank node to vss (msw and mxc drain to bulk)
 peak_varactor_gate_well_v    varactor gate to its n-well at vss
@@ -67,13 +67,13 @@ below. It will be repeated on the final circuit.
 Figure                     sf_hot_low fs_hot_low ff_hot_low tt_hot_high ff_hot_high ss_bcs ff_wcs
 ========================== ========== ========== ========== =========== =========== ====== ======
 freq_band0_v0_ghz          6.46       6.44       6.39       6.42        6.37        6.62   6.31
-freq_band0_v1.2_ghz        6.23       6.20       6.16       6.21        6.15        6.38   6.09
+freq_band0_v1p2_ghz        6.23       6.20       6.16       6.21        6.15        6.38   6.09
 freq_band7_v0_ghz          5.46       5.43       5.41       5.45        5.41        5.67   5.25
-freq_band7_v1.2_ghz        5.34       5.31       5.30       5.36        5.32        5.54   5.17
+freq_band7_v1p2_ghz        5.34       5.31       5.30       5.36        5.32        5.54   5.17
 out_vpp_band0_v0           0.528      0.475      0.495      0.659       0.646       0.531  0.614
-out_vpp_band7_v1.2         0.469      0.420      0.447      0.661       0.650       0.483  0.596
+out_vpp_band7_v1p2         0.469      0.420      0.447      0.661       0.650       0.483  0.596
 tail_ma                    3.94       3.66       3.86       5.89        5.97        4.11   4.17
-t90_band7_v1.2_ns          15.6       17.5       15.0       8.84        8.03        12.4   9.34
+t90_band7_v1p2_ns          15.6       17.5       15.0       8.84        8.03        12.4   9.34
 iq_error_deg               0.014      0.009      0.003      0.008       0.005       0.010  0.006
 peak_tank_v                1.38       1.33       1.34       1.70        1.69        1.41   1.59
 peak_varactor_gate_well_v  1.26       1.23       1.23       1.35        1.34        1.28   1.24
