@@ -1,8 +1,9 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIM_DIR := build/signoff/intquadvco.sim.qvco/spec/qvco/tt
 
-.PHONY: all deps sim test test-scripts signoff pending clean
+.PHONY: all deps sim test test-scripts signoff pending clean layout
 
 all: test
 
@@ -29,3 +30,8 @@ clean:
 
 cells/band_bank.spice: cells/band_bank.tcl
 	tclsh cells/band_bank.tcl
+
+layout: build/qvco.gds
+
+build/qvco.gds: layout/qvco.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/qvco.py $@

@@ -32,14 +32,5 @@ foreach bit {0 1 2} count {1 2 4} {
 }
 
 puts $out ""
-puts $out "* wire loads, estimated"
-for {set k 0} {$k < $unit} {incr k} {
-    puts $out "cw_a$k a$k vss 2f"
-    puts $out "cw_b$k b$k vss 2f"
-}
-foreach bit {0 1 2} {
-    puts $out "cw_bias$bit bias$bit vss 1f"
-}
-puts $out ""
 puts $out ".ends band_bank"
 close $out

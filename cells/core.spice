@@ -21,14 +21,4 @@ xrcp_n cn cng vss rppd w=6u l=0.5u
 * tail, 16 units of the bias unit
 xmtail tail vbn vss vss sg13_lv_nmos w=160u l=0.5u ng=32
 
-* wire loads, estimated
-cw_tp tp vss 4f
-cw_tn tn vss 4f
-cw_sp sp vss 2f
-cw_sn sn vss 2f
-cw_cpg cpg vss 1f
-cw_cng cng vss 1f
-cw_tail tail vss 3f
-cw_vbn vbn vss 2f
-
 .ends core

@@ -7,10 +7,4 @@ xbank tp tn band0 band1 band2 vmid vss band_bank
 * fixed tank capacitance, sets the top band
 xcfix tp tn cap_cmim w=12.2u l=12.2u
 
-* wire loads, estimated
-cw_tp tp vss 8f
-cw_tn tn vss 8f
-cw_vtune vtune vss 5f
-cw_vbn vbn vss 5f
-
 .ends oscillator

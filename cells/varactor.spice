@@ -16,8 +16,4 @@ xrg_n vtune gn vss rppd w=0.5u l=77u
 xrm_p vmid gp vss rppd w=0.5u l=77u
 xrm_n vmid gn vss rppd w=0.5u l=77u
 
-* wire loads, estimated
-cw_gp gp vss 3f
-cw_gn gn vss 3f
-
 .ends varactor

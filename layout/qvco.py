@@ -1,0 +1,502 @@
+import os
+import sys
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(kit, "python"),
+             os.path.join(kit, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# device sizes, named as in cells/ (w and l in um)
+SIZES = {
+    "msw": dict(w=96, l=0.13, ng=48),
+    "mcp": dict(w=192, l=0.13, ng=96),
+    "mxc": dict(w=4, l=0.13, ng=2),
+    "mtail": dict(w=160, l=0.5, ng=32),
+    "var": dict(w=48, l=0.5, ng=48),
+    "mpd": dict(w=1, l=0.13, ng=1),
+    "bank_switch": dict(w=32, l=0.13, ng=16),
+    "rcp": dict(w=6, l=0.5),
+    "rg": dict(w=0.5, l=77),
+    "rm": dict(w=0.5, l=77),
+    "rfeed": dict(w=0.5, l=190),
+    "rbank": dict(w=0.5, l=190),
+    "cc": dict(w=31, l=31),
+    "cfix": dict(w=12.2, l=12.2),
+    "cbank": dict(w=8, l=8),
+}
+BANK_UNITS = [0, 1, 1, 2, 2, 2, 2]
+
+output = sys.argv[1] if len(sys.argv) > 1 else "build/qvco.gds"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "TopMetal2": (134, 0), "NWell": (31, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+pcells = {}
+
+
+def um(value):
+    return 5 * int(round(value * 200))
+
+
+def fmt(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)),
+                                           um(max(x1, x2)), um(max(y1, y2))))
+
+
+def hwire(cell, name, x1, x2, y, width=0.26):
+    box(cell, name, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(cell, name, x, y1, y2, width=0.26):
+    box(cell, name, x - width / 2, y1, x + width / 2, y2)
+
+
+def pcell(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(kind, "SG13_dev", params)
+    return pcells[key]
+
+
+def place(cell, child, x, y, rotation=0):
+    cell.insert(db.CellInstArray(child.cell_index(), db.Trans(rotation, False, um(x), um(y))))
+
+
+def via(cell, x, y, bottom, top):
+    # end pads follow the wire direction (odd metals vertical, even horizontal), inner pads
+    # are 0.39 um square for the minimum area
+    low, high = METALS.index(bottom), METALS.index(top)
+    for index in range(low, high):
+        box(cell, CUTS[index], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for index in range(low, high + 1):
+        if index in (low, high):
+            half_x, half_y = (0.105, 0.145) if index % 2 == 0 else (0.145, 0.105)
+        else:
+            half_x = half_y = 0.195
+        box(cell, METALS[index], x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def top_via(cell, x, y, bottom, top):
+    stack = pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=2, vn_rows=2,
+                  vt1_columns=2, vt1_rows=2, vt2_columns=1, vt2_rows=1)
+    place(cell, stack, x, y)
+
+
+# transistor rows
+
+class Row:
+    def __init__(self, cell, kind, length, finger, y, tracks, gate_tracks, x1, x2):
+        self.cell, self.kind, self.length, self.finger, self.y = cell, kind, length, finger, y
+        self.pitch = 0.51 if length < 0.2 else length + 0.38
+        self.tracks = {net: y + finger * (i + 0.5) / len(tracks) for i, net in enumerate(tracks)}
+        self.gate_tracks = {net: y - 1.0 - 0.55 * i for i, net in enumerate(gate_tracks)}
+        self.x1, self.x2 = x1, x2
+
+    def width(self, fingers):
+        return fingers * self.pitch + 0.30
+
+    def add(self, x, fingers, drain, source, gate):
+        cell, y = self.cell, self.y
+        device = pcell(self.kind, w=fmt(self.finger * fingers), l=fmt(self.length), ng=str(fingers))
+        place(cell, device, x, y)
+        for stripe in range(fingers + 1):
+            net = source if stripe % 2 == 0 else drain
+            if net is None:
+                continue
+            sx = x + 0.15 + stripe * self.pitch
+            via(cell, sx, self.tracks[net], "Metal1", "Metal2")
+
+        # gate bar, contacted poly below the active
+        first = x + 0.34 + self.length / 2
+        last = first + (fingers - 1) * self.pitch
+        for finger in range(fingers):
+            gx = first + finger * self.pitch
+            box(cell, "GatPoly", gx - self.length / 2, y - 0.30, gx + self.length / 2, y - 0.18)
+            box(cell, "Cont", gx - 0.08, y - 0.59, gx + 0.08, y - 0.43)
+        box(cell, "GatPoly", first - 0.15, y - 0.72, last + 0.15, y - 0.30)
+        box(cell, "Metal1", first - 0.13, y - 0.61, last + 0.13, y - 0.41)
+        ty = self.gate_tracks[gate]
+        step = 8 if self.length < 0.2 else 4
+        for finger in list(range(0, fingers, step)) + [fingers - 1]:
+            gx = first + finger * self.pitch
+            vwire(cell, "Metal1", gx, ty - 0.145, y - 0.41, 0.21)
+            via(cell, gx, ty, "Metal1", "Metal2")
+
+    def finish(self):
+        for ty in list(self.tracks.values()) + list(self.gate_tracks.values()):
+            hwire(self.cell, "Metal2", self.x1, self.x2, ty)
+
+    def drop(self, x, net, gate=False):
+        via(self.cell, x, (self.gate_tracks if gate else self.tracks)[net], "Metal2", "Metal3")
+
+
+def ptap_strip(cell, x, y, length, vertical=True):
+    strip = pcell("ptap1", w=fmt(0.78), l=fmt(length))
+    if vertical:
+        place(cell, strip, x, y)
+    else:
+        place(cell, strip, x + length, y, 1)
+
+
+def abba(row, centre, fingers, gap, a, b, order="ABBA"):
+    width = row.width(fingers)
+    span = 4 * width + 3 * gap
+    x = centre - span / 2
+    for drain, source, gate in (a if side == "A" else b for side in order):
+        row.add(x, fingers, drain, source, gate)
+        x += width + gap
+    return span
+
+
+# oscillator, inner edge at x = 0, mirrored for core q
+
+osc = layout.create_cell("oscillator")
+msw, mcp, mxc, tail = SIZES["msw"], SIZES["mcp"], SIZES["mxc"], SIZES["mtail"]
+core_x = 46.0
+half_span = 27.5
+x1, x2 = core_x - half_span, core_x + half_span
+tail_y = 4.0
+mcp_y = tail_y + tail["w"] / tail["ng"] + 2.6
+mcp_upper_y = mcp_y + mcp["w"] / mcp["ng"] + 2.6
+mxc_y = mcp_upper_y + mcp["w"] / mcp["ng"] + 2.6
+msw_y = mxc_y + mxc["w"] / mxc["ng"] + 2.6
+core_top = msw_y + msw["w"] / msw["ng"] + 2.0
+tank_y = {"tp": 36.0, "tn": 38.0}
+
+row_msw = Row(osc, "nmos", msw["l"], msw["w"] / msw["ng"], msw_y, ["tp", "tn", "sp", "sn"], ["tn", "tp"], x1, x2)
+row_mxc = Row(osc, "nmos", mxc["l"], mxc["w"] / mxc["ng"], mxc_y, ["tp", "tn", "tail"], ["tn", "tp"], x1, x2)
+row_mcp = Row(osc, "nmos", mcp["l"], mcp["w"] / mcp["ng"], mcp_y, ["sp", "sn", "tail"], ["cpg", "cng"], x1 - 15, x2)
+row_mcp_upper = Row(osc, "nmos", mcp["l"], mcp["w"] / mcp["ng"], mcp_upper_y, ["sp", "sn", "tail"], ["cpg", "cng"],
+                    x1 - 2.0, x2)
+row_tail = Row(osc, "nmos", tail["l"], tail["w"] / tail["ng"], tail_y, ["tail", "vss"], ["vbn"], 0.5, x2 + 2)
+
+# common-centroid pairs, side p is A and side n is B, mcp in two rows
+abba(row_msw, core_x, msw["ng"] // 2, 1.0, ("tp", "sp", "tn"), ("tn", "sn", "tp"))
+abba(row_mxc, core_x, mxc["ng"] // 2, 1.0, ("tp", "tail", "tn"), ("tn", "tail", "tp"))
+abba(row_mcp, core_x, mcp["ng"] // 4, 1.0, ("sp", "tail", "cpg"), ("sn", "tail", "cng"))
+abba(row_mcp_upper, core_x, mcp["ng"] // 4, 1.0, ("sp", "tail", "cpg"), ("sn", "tail", "cng"), "BAAB")
+row_tail.add(core_x - row_tail.width(tail["ng"]) / 2, tail["ng"], "tail", "vss", "vbn")
+for row in (row_msw, row_mxc, row_mcp, row_mcp_upper, row_tail):
+    row.finish()
+
+
+def column(cell, x, drops, y_top=None):
+    ys = [y for y, _ in drops] + ([y_top] if y_top is not None else [])
+    vwire(cell, "Metal3", x, min(ys) - 0.145, max(ys) + 0.145)
+    for y, bottom in drops:
+        if bottom:
+            via(cell, x, y, bottom, "Metal3")
+
+
+# core verticals
+for sign, tank, source in ((-1, "tp", "sp"), (1, "tn", "sn")):
+    for offset in (1.2, 13.0):
+        x = core_x + sign * offset
+        drops = [(row.tracks[tank], "Metal2") for row in (row_msw, row_mxc)]
+        drops += [(row.gate_tracks[tank], "Metal2") for row in (row_msw, row_mxc)]
+        column(osc, x, drops, tank_y[tank])
+        via(osc, x, tank_y[tank], "Metal3", "Metal4")
+    for offset in (2.4, 8.0, 18.0):
+        column(osc, core_x + sign * offset, [(row.tracks[source], "Metal2")
+                                             for row in (row_msw, row_mcp_upper, row_mcp)])
+for offset in (0.0, -6.0, 6.0):
+    column(osc, core_x + offset, [(row.tracks["tail"], "Metal2")
+                                  for row in (row_tail, row_mcp, row_mcp_upper, row_mxc)])
+for offset, gate in ((0.6, "cpg"), (1.2, "cng")):
+    column(osc, x1 - offset, [(row.gate_tracks[gate], "Metal2") for row in (row_mcp, row_mcp_upper)])
+
+# coupling lag resistors, top heads on the mcp gate tracks
+rcp = SIZES["rcp"]
+lag = pcell("rppd", w=fmt(rcp["w"]), l=fmt(rcp["l"]))
+coupling_y = {}
+for index, (gate, name) in enumerate((("cpg", "cp"), ("cng", "cn"))):
+    rx = x1 - 14.5 + index * (rcp["w"] + 1.0)
+    ry = row_mcp.gate_tracks[gate] - rcp["l"] - 0.28
+    place(osc, lag, rx, ry)
+    for hx in (rx + 1.0, rx + rcp["w"] - 1.0):
+        via(osc, hx, row_mcp.gate_tracks[gate], "Metal1", "Metal2")
+    coupling_y[name] = ry - 0.28
+    via(osc, rx + 1.0, coupling_y[name], "Metal1", "Metal2")
+    hwire(osc, "Metal2", 0.0, rx + 1.0, coupling_y[name])
+
+# guard ring, vss from the tail source
+ring_x1, ring_x2 = x1 - 16.0, x2 + 1.4
+ring_y1, ring_y2 = row_tail.gate_tracks["vbn"] - 1.5, core_top
+ptap_strip(osc, ring_x1, ring_y1 + 1.3, ring_y2 - ring_y1 - 2.6)
+ptap_strip(osc, ring_x2, ring_y1 + 1.3, ring_y2 - ring_y1 - 2.6)
+ptap_strip(osc, ring_x1, ring_y1, ring_x2 - ring_x1 + 0.78, vertical=False)
+ptap_strip(osc, ring_x1, ring_y2 - 0.78, ring_x2 - ring_x1 + 0.78, vertical=False)
+for rx in (ring_x1, ring_x2):
+    box(osc, "Metal1", rx + 0.14, ring_y1 + 0.14, rx + 0.64, ring_y2 - 0.14)
+    via(osc, rx + 0.39, row_tail.tracks["vss"], "Metal1", "Metal2")
+
+# right side: tp column, bundle, tn column
+cc, cfix, cbank = SIZES["cc"], SIZES["cfix"], SIZES["cbank"]
+tp_x = ring_x2 + 6.0
+tp_centre = tp_x + cc["w"] / 2
+resistor_pitch = 1.5
+resistor_count = 4 + 3 + 2 * len(BANK_UNITS)
+bundle_x = tp_x + cc["w"] + 3.0
+bundle_end = bundle_x + resistor_count * resistor_pitch
+tn_x = bundle_end + 5.0
+tn_centre = tn_x + cc["w"] / 2
+rail_width = 4.0
+
+
+def mim(cell, x, y, size):
+    place(cell, pcell("cmim", w=fmt(size["w"]), l=fmt(size["l"])), x, y)
+
+
+def to_top(cell, x, y, bottom):
+    if bottom != "Metal5":
+        via(cell, x, y, bottom, "Metal5")
+    top_via(cell, x, y, "Metal5", "TopMetal2")
+
+
+def top_plate_up(cell, x, y):
+    top_via(cell, x, y, "TopMetal1", "TopMetal2")
+
+
+# coupling caps and varactors
+cc_y = 2.0
+mim(osc, tp_x, cc_y, cc)
+mim(osc, tn_x, cc_y, cc)
+top_plate_up(osc, tp_centre, cc_y + cc["l"] / 2)
+top_plate_up(osc, tn_centre, cc_y + cc["l"] / 2)
+gate_y = cc_y + cc["l"] / 2 + 4.0
+slot = {}
+names = ["rg_p", "rm_p", "rg_n", "rm_n", "rfeed0", "rfeed1", "rfeed2"]
+for unit in range(len(BANK_UNITS)):
+    names += [f"ra{unit}", f"rb{unit}"]
+for index, name in enumerate(names):
+    slot[name] = bundle_x + 0.6 + index * resistor_pitch
+box(osc, "Metal5", tp_x + cc["w"], gate_y - 0.5, slot["rg_p"] + 0.2, gate_y + 0.5)
+box(osc, "Metal5", slot["rg_n"] - 0.2, gate_y - 0.5, tn_x, gate_y + 0.5)
+via(osc, slot["rg_p"], gate_y, "Metal3", "Metal5")
+via(osc, slot["rg_n"], gate_y, "Metal3", "Metal5")
+
+var = SIZES["var"]
+var_fingers = var["ng"] // 2
+var_rows = []
+var_x = bundle_x + (bundle_end - bundle_x - (var_fingers * (var["l"] + 0.38) + 0.3)) / 2
+for index, gate in enumerate(["gp", "gp", "gn", "gn"]):
+    row = Row(osc, "pmos", var["l"], var["w"] / var["ng"], cc_y + 3.0 + 3.6 * index, ["vss"], [gate],
+              bundle_x - 1.0, bundle_end + 1.0)
+    row.add(var_x, var_fingers, "vss", "vss", gate)
+    row.finish()
+    var_rows.append(row)
+well_y1, well_y2 = cc_y + 3.0 - 0.31, var_rows[-1].y + 1.31
+box(osc, "NWell", bundle_x - 1.6, well_y1 - 1.7, bundle_end + 1.6, well_y2)
+for wx in (bundle_x - 1.4, bundle_end + 0.4):
+    place(osc, pcell("ntap1", w=fmt(1.0), l=fmt(well_y2 - well_y1 - 0.4)), wx, well_y1)
+    for row in var_rows:
+        via(osc, wx + 0.5, row.tracks["vss"], "Metal1", "Metal2")
+
+# well ties to the substrate ties, so that the wells sit on vss
+tie_x = bundle_end + 2.0
+ptap_strip(osc, tie_x, well_y1, well_y2 - well_y1)
+for row in var_rows:
+    box(osc, "Metal1", bundle_end + 1.0, row.tracks["vss"] - 0.3, tie_x + 0.6, row.tracks["vss"] + 0.3)
+
+# fixed tank capacitor
+fix_y = tank_y["tn"] + 3.0
+mim(osc, tp_centre - cfix["w"] / 2, fix_y, cfix)
+top_plate_up(osc, tp_centre, fix_y + cfix["l"] / 2)
+fix_tn_y = fix_y + cfix["l"] / 2
+box(osc, "Metal5", tp_centre + cfix["w"] / 2, fix_tn_y - 0.8, tn_centre + 1.0, fix_tn_y + 0.8)
+to_top(osc, tn_centre, fix_tn_y, "Metal5")
+
+# tank taps from the core
+for tank, centre in (("tp", tp_centre), ("tn", tn_centre)):
+    hwire(osc, "Metal4", 0.0, centre, tank_y[tank], 1.0)
+    to_top(osc, centre, tank_y[tank], "Metal4")
+
+# band bank units
+switch = SIZES["bank_switch"]
+unit_pitch = cbank["l"] + 5.0
+bank_y = fix_y + cfix["l"] + 4.0
+switch_fingers = switch["ng"]
+switch_width = switch_fingers * 0.51 + 0.30
+switch_x = (bundle_x + bundle_end) / 2 - switch_width / 2
+unit_rows = []
+for unit, bit in enumerate(BANK_UNITS):
+    y = bank_y + unit * unit_pitch
+    mim(osc, tp_centre - cbank["w"] / 2, y, cbank)
+    top_plate_up(osc, tp_centre, y + cbank["l"] / 2)
+    mim(osc, tn_centre - cbank["w"] / 2, y, cbank)
+    row = Row(osc, "nmos", switch["l"], switch["w"] / switch["ng"], y + 4.0,
+              [f"a{unit}", f"b{unit}"], [f"band{bit}"], tp_x + cc["w"] + 1.0, tn_x - 1.5)
+    row.add(switch_x, switch_fingers, f"a{unit}", f"b{unit}", f"band{bit}")
+    row.finish()
+    unit_rows.append(row)
+
+    # bottom plate of ca to the drain track
+    a_y = row.tracks[f"a{unit}"]
+    box(osc, "Metal5", tp_centre + cbank["w"] / 2, a_y - 0.4, tp_x + cc["w"] + 1.3, a_y + 0.4)
+    via(osc, tp_x + cc["w"] + 1.1, a_y, "Metal2", "Metal5")
+
+    # top plate of cb to the source track
+    b_y = row.tracks[f"b{unit}"]
+    bx = tn_x - 2.2
+    box(osc, "TopMetal1", bx - 0.9, b_y - 0.9, tn_centre, b_y + 0.9)
+    via(osc, bx, b_y, "Metal2", "Metal5")
+    place(osc, pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1,
+                     vt1_columns=1, vt1_rows=1), bx, b_y)
+
+    # bottom plate of cb to the tn rail, between units
+    top = y + cbank["l"]
+    box(osc, "Metal5", tn_centre - 1.0, top, tn_centre + 1.0, top + 2.5)
+    to_top(osc, tn_centre, top + 2.5, "Metal5")
+
+# substrate ties beside the switches and pull-downs
+bank_top = bank_y + len(BANK_UNITS) * unit_pitch
+tie_columns = (switch_x - 2.0, switch_x + switch_width + 1.2)
+for sx in tie_columns:
+    ptap_strip(osc, sx, var_rows[-1].y + 3.0, bank_top + 3.6 * 3 - var_rows[-1].y - 3.0)
+
+# bit pull-downs
+mpd = SIZES["mpd"]
+mpd_rows = []
+for bit in range(3):
+    y = bank_top + 2.0 + 3.6 * bit
+    row = Row(osc, "nmos", mpd["l"], mpd["w"], y, [f"bias{bit}", "vss"], [f"band{bit}"],
+              bundle_x, bundle_end)
+    row.add(switch_x + switch_width / 2 - 0.4, 1, f"bias{bit}", "vss", f"band{bit}")
+    row.finish()
+    mpd_rows.append(row)
+    for sx in (switch_x - 2.0, switch_x + switch_width + 1.2):
+        via(osc, sx + 0.39, row.tracks["vss"], "Metal1", "Metal2")
+
+# vss spines joining the ties
+for y, points in ((6.0, (ring_x1, ring_x2, tie_x)), (20.0, (ring_x2,) + tie_columns)):
+    hwire(osc, "Metal4", 0.0 if y < 10 else ring_x2, max(points) + 0.39, y, 0.5)
+    for px in points:
+        via(osc, px + 0.39, y, "Metal1", "Metal4")
+
+# resistor field
+field_y = mpd_rows[-1].y + 4.0
+lengths = {"rg_p": "rg", "rm_p": "rm", "rg_n": "rg", "rm_n": "rm"}
+targets = {"rg_p": "gp", "rm_p": "gp", "rg_n": "gn", "rm_n": "gn"}
+heads = {"rg_p": "vtune", "rm_p": "vmid", "rg_n": "vtune", "rm_n": "vmid"}
+for bit in range(3):
+    lengths[f"rfeed{bit}"] = "rfeed"
+    targets[f"rfeed{bit}"] = f"bias{bit}"
+    heads[f"rfeed{bit}"] = "vmid"
+for unit, bit in enumerate(BANK_UNITS):
+    for side in "ab":
+        lengths[f"r{side}{unit}"] = "rbank"
+        targets[f"r{side}{unit}"] = f"{side}{unit}"
+        heads[f"r{side}{unit}"] = f"bias{bit}"
+longest = max(SIZES[kind]["l"] for kind in lengths.values())
+bus_y = {net: field_y + longest + 1.5 + 0.6 * index
+         for index, net in enumerate(["vtune", "vmid", "bias0", "bias1", "bias2"])}
+track_of = {}
+for row in var_rows:
+    track_of.update(row.gate_tracks)
+for row in unit_rows + mpd_rows:
+    track_of.update(row.tracks)
+for name, x in slot.items():
+    size = SIZES[lengths[name]]
+    place(osc, pcell("rppd", w=fmt(size["w"]), l=fmt(size["l"])), x - 0.25, field_y)
+    drops = [(field_y - 0.28, "Metal1"), (track_of[targets[name]], "Metal2")]
+    drops += [(row.gate_tracks[targets[name]], "Metal2") for row in var_rows
+              if targets[name] in row.gate_tracks]
+    column(osc, x, drops)
+    head_y = field_y + size["l"] + 0.28
+    vwire(osc, "Metal1", x, head_y, bus_y[heads[name]], 0.3)
+    via(osc, x, bus_y[heads[name]], "Metal1", "Metal2")
+for net, y in bus_y.items():
+    hwire(osc, "Metal2", bundle_x, bundle_end, y)
+
+# bias nodes up to their buses
+for bit in range(3):
+    x = slot[f"rfeed{bit}"] + resistor_pitch / 2
+    hwire(osc, "Metal3", x - resistor_pitch / 2, x + 0.13, field_y - 0.28)
+    column(osc, x, [(field_y - 0.28, None), (bus_y[f"bias{bit}"], "Metal2")])
+
+# shared nets, risers to the top buses
+top_bus_y = {net: bus_y["bias2"] + 2.0 + 0.8 * index
+             for index, net in enumerate(["vtune", "vmid", "band0", "band1", "band2"])}
+for bit in range(3):
+    x = slot[f"ra{[u for u, b in enumerate(BANK_UNITS) if b == bit][0]}"] + resistor_pitch / 2
+    drops = [(row.gate_tracks[f"band{bit}"], "Metal2") for row in unit_rows + mpd_rows
+             if f"band{bit}" in row.gate_tracks]
+    column(osc, x, drops + [(top_bus_y[f"band{bit}"], None)])
+    via(osc, x, top_bus_y[f"band{bit}"], "Metal3", "Metal4")
+for net, name in (("vtune", "rg_n"), ("vmid", "rm_n")):
+    x = slot[name] + resistor_pitch / 2
+    column(osc, x, [(bus_y[net], "Metal2"), (top_bus_y[net], None)])
+    via(osc, x, top_bus_y[net], "Metal3", "Metal4")
+
+# tank rails
+rail_y2 = bank_top
+for centre in (tp_centre, tn_centre):
+    box(osc, "TopMetal2", centre - rail_width / 2, cc_y, centre + rail_width / 2, rail_y2)
+osc_width = tn_x + cc["w"] + 1.0
+
+# top cell
+top = layout.create_cell("qvco")
+gap = 4.0
+top.insert(db.CellInstArray(osc.cell_index(), db.Trans(0, False, um(gap), 0)))
+top.insert(db.CellInstArray(osc.cell_index(), db.Trans(2, True, um(-gap), 0)))
+for net, y in top_bus_y.items():
+    hwire(top, "Metal4", -gap - bundle_end - 1.0, gap + bundle_end + 1.0, y)
+
+hwire(top, "Metal4", -gap, gap, 6.0, 0.5)
+
+# cross lines: q into core i straight, i into core q swapped
+lines_y1 = min(coupling_y.values()) - 0.5
+lines_y2 = tank_y["tn"] + 0.5
+jog_y = 22.0
+for x, y_from, y_to in ((-1.2, coupling_y["cp"], tank_y["tp"]), (0.0, coupling_y["cn"], tank_y["tp"]),
+                        (1.2, coupling_y["cn"], tank_y["tn"])):
+    vwire(top, "Metal3", x, lines_y1, lines_y2)
+vwire(top, "Metal3", 2.4, jog_y - 0.145, lines_y2)
+vwire(top, "Metal3", -2.4, lines_y1, jog_y + 0.145)
+hwire(top, "Metal4", -2.4 - 0.145, 2.4 + 0.145, jog_y)
+via(top, 2.4, jog_y, "Metal3", "Metal4")
+via(top, -2.4, jog_y, "Metal3", "Metal4")
+
+# dummy crossover on the straight pair, same size as the swap
+dummy_y = jog_y - 4.0
+hwire(top, "Metal4", -3.6 - 0.145, 1.2 + 0.145, dummy_y)
+via(top, 1.2, dummy_y, "Metal3", "Metal4")
+
+for x, y, kind, side in ((-1.2, tank_y["tp"], "Metal4", -1), (1.2, tank_y["tn"], "Metal4", -1),
+                         (0.0, tank_y["tp"], "Metal4", 1), (2.4, tank_y["tn"], "Metal4", 1),
+                         (-1.2, coupling_y["cp"], "Metal2", 1), (1.2, coupling_y["cn"], "Metal2", 1),
+                         (0.0, coupling_y["cn"], "Metal2", -1), (-2.4, coupling_y["cp"], "Metal2", -1)):
+    edge = side * gap
+    hwire(top, kind, min(x, edge), max(x, edge), y, 1.0 if kind == "Metal4" else 0.26)
+    via(top, x, y, kind if kind == "Metal2" else "Metal3", "Metal4" if kind == "Metal4" else "Metal3")
+
+# port labels
+labels = [("i_tp", "TopMetal2", gap + tp_centre, 20.0), ("i_tn", "TopMetal2", gap + tn_centre, 20.0),
+          ("q_tp", "TopMetal2", -gap - tp_centre, 20.0), ("q_tn", "TopMetal2", -gap - tn_centre, 20.0),
+          ("vbn_i", "Metal2", gap + 1.0, row_tail.gate_tracks["vbn"]),
+          ("vbn_q", "Metal2", -gap - 1.0, row_tail.gate_tracks["vbn"]),
+          ("vss", "Metal1", gap + ring_x1 + 0.39, 12.0)]
+labels += [(net, "Metal4", 0.0, y) for net, y in top_bus_y.items()]
+for text, name, x, y in labels:
+    number = LAYERS[name][0]
+    top.shapes(layout.layer(number, 25)).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)
+print(f"qvco {top.bbox().width() / 1000:.1f} x {top.bbox().height() / 1000:.1f} um")
