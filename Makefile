@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIM_DIR := build/signoff/intquadvco.sim.qvco/spec/qvco/tt
 
-.PHONY: all deps sim test test-scripts signoff pending clean layout
+.PHONY: all deps sim test test-scripts layout-rules signoff pending clean layout
 
 all: test
 
@@ -14,12 +14,15 @@ sim: deps
 	signoff sim signoff/intquadvco.toml qvco --corner tt
 	$(PYTHON) scripts/plot_outputs.py $(SIM_DIR)/qvco.txt build/qvco_outputs.png
 
-test: deps test-scripts signoff pending
+test: deps test-scripts layout-rules signoff pending
 
 test-scripts:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout-rules: layout
+	$(PYTHON) scripts/layout_rules.py build/qvco.gds
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
