@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIM_DIR := build/signoff/intquadvco.sim.qvco/spec/qvco/tt
 
-.PHONY: all deps sim test test-scripts layout-rules signoff pending clean layout
+.PHONY: all deps sim test test-scripts layout-rules signoff pending clean layout extracted
 
 all: test
 
@@ -38,3 +38,9 @@ layout: build/qvco.gds
 
 build/qvco.gds: layout/qvco.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/qvco.py $@
+
+extracted: build/qvco_extracted.spice
+
+build/qvco_extracted.spice: build/qvco.gds scripts/qvco_extracted.tcl cells/qvco.spice cells/oscillator.spice cells/core.spice cells/varactor.spice cells/band_bank.spice
+	signoff extract signoff/qvco.toml qvco
+	tclsh scripts/qvco_extracted.tcl build/extracted/qvco.spice $@

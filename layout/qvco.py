@@ -101,11 +101,11 @@ def top_via(cell, x, y, bottom, top):
 # transistor rows
 
 class Row:
-    def __init__(self, cell, kind, length, finger, y, tracks, gate_tracks, x1, x2):
+    def __init__(self, cell, kind, length, finger, y, tracks, gate_tracks, x1, x2, gate_pitch=0.55):
         self.cell, self.kind, self.length, self.finger, self.y = cell, kind, length, finger, y
         self.pitch = 0.51 if length < 0.2 else length + 0.38
         self.tracks = {net: y + finger * (i + 0.5) / len(tracks) for i, net in enumerate(tracks)}
-        self.gate_tracks = {net: y - 1.0 - 0.55 * i for i, net in enumerate(gate_tracks)}
+        self.gate_tracks = {net: y - 1.0 - gate_pitch * i for i, net in enumerate(gate_tracks)}
         self.x1, self.x2 = x1, x2
 
     def width(self, fingers):
@@ -175,12 +175,14 @@ tail_y = 4.0
 mcp_y = tail_y + tail["w"] / tail["ng"] + 2.6
 mcp_upper_y = mcp_y + mcp["w"] / mcp["ng"] + 2.6
 mxc_y = mcp_upper_y + mcp["w"] / mcp["ng"] + 2.6
-msw_y = mxc_y + mxc["w"] / mxc["ng"] + 2.6
+msw_y = mxc_y + mxc["w"] / mxc["ng"] + 3.0
 core_top = msw_y + msw["w"] / msw["ng"] + 2.0
-tank_y = {"tp": 36.0, "tn": 38.0}
+tank_y = {"tp": 36.0, "tn": 40.0}
 
-row_msw = Row(osc, "nmos", msw["l"], msw["w"] / msw["ng"], msw_y, ["tp", "tn", "sp", "sn"], ["tn", "tp"], x1, x2)
-row_mxc = Row(osc, "nmos", mxc["l"], mxc["w"] / mxc["ng"], mxc_y, ["tp", "tn", "tail"], ["tn", "tp"], x1, x2)
+# tp and tn tracks kept apart, because their coupling adds straight to the tank
+row_msw = Row(osc, "nmos", msw["l"], msw["w"] / msw["ng"], msw_y, ["tp", "sp", "sn", "tn"], ["tn", "tp"], x1, x2, 1.2)
+row_mxc = Row(osc, "nmos", mxc["l"], mxc["w"] / mxc["ng"], mxc_y, ["tp", "tail", "tn"], ["tn", "tp"],
+              core_x - 3.6, core_x + 3.6, 1.2)
 row_mcp = Row(osc, "nmos", mcp["l"], mcp["w"] / mcp["ng"], mcp_y, ["sp", "sn", "tail"], ["cpg", "cng"], x1 - 15, x2)
 row_mcp_upper = Row(osc, "nmos", mcp["l"], mcp["w"] / mcp["ng"], mcp_upper_y, ["sp", "sn", "tail"], ["cpg", "cng"],
                     x1 - 2.0, x2)
@@ -208,16 +210,19 @@ def column(cell, x, drops, y_top=None):
 for sign, tank, source in ((-1, "tp", "sp"), (1, "tn", "sn")):
     for offset in (1.2, 13.0):
         x = core_x + sign * offset
-        drops = [(row.tracks[tank], "Metal2") for row in (row_msw, row_mxc)]
-        drops += [(row.gate_tracks[tank], "Metal2") for row in (row_msw, row_mxc)]
+        rows = (row_msw, row_mxc) if offset < 3.6 else (row_msw,)
+        drops = [(row.tracks[tank], "Metal2") for row in rows]
+        drops += [(row.gate_tracks[tank], "Metal2") for row in rows]
         column(osc, x, drops, tank_y[tank])
-        via(osc, x, tank_y[tank], "Metal3", "Metal4")
+        via(osc, x, tank_y[tank], "Metal3", "Metal5")
+        place(osc, pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1,
+                         vt1_columns=1, vt1_rows=1), x, tank_y[tank])
     for offset in (2.4, 8.0, 18.0):
         column(osc, core_x + sign * offset, [(row.tracks[source], "Metal2")
                                              for row in (row_msw, row_mcp_upper, row_mcp)])
 for offset in (0.0, -6.0, 6.0):
-    column(osc, core_x + offset, [(row.tracks["tail"], "Metal2")
-                                  for row in (row_tail, row_mcp, row_mcp_upper, row_mxc)])
+    rows = (row_tail, row_mcp, row_mcp_upper) + ((row_mxc,) if offset == 0.0 else ())
+    column(osc, core_x + offset, [(row.tracks["tail"], "Metal2") for row in rows])
 for offset, gate in ((0.6, "cpg"), (1.2, "cng")):
     column(osc, x1 - offset, [(row.gate_tracks[gate], "Metal2") for row in (row_mcp, row_mcp_upper)])
 
@@ -322,10 +327,11 @@ fix_tn_y = fix_y + cfix["l"] / 2
 box(osc, "Metal5", tp_centre + cfix["w"] / 2, fix_tn_y - 0.8, tn_centre + 1.0, fix_tn_y + 0.8)
 to_top(osc, tn_centre, fix_tn_y, "Metal5")
 
-# tank taps from the core
-for tank, centre in (("tp", tp_centre), ("tn", tn_centre)):
-    hwire(osc, "Metal4", 0.0, centre, tank_y[tank], 1.0)
-    to_top(osc, centre, tank_y[tank], "Metal4")
+# tank lines from the core to the rails, on TopMetal1 for low resistance and capacitance
+for tank, centre, sign in (("tp", tp_centre, -1), ("tn", tn_centre, 1)):
+    hwire(osc, "Metal4", 0.0, core_x + sign * 1.2, tank_y[tank], 1.0)
+    hwire(osc, "TopMetal1", core_x - 13.0 - 1.0, centre + 1.0, tank_y[tank], 2.0)
+    top_plate_up(osc, centre, tank_y[tank])
 
 # band bank units
 switch = SIZES["bank_switch"]
