@@ -458,7 +458,7 @@ osc_width = tn_x + cc["w"] + 1.0
 
 # top cell
 top = layout.create_cell("qvco")
-gap = 4.0
+gap = 6.0
 top.insert(db.CellInstArray(osc.cell_index(), db.Trans(0, False, um(gap), 0)))
 top.insert(db.CellInstArray(osc.cell_index(), db.Trans(2, True, um(-gap), 0)))
 for net, y in top_bus_y.items():
@@ -466,31 +466,29 @@ for net, y in top_bus_y.items():
 
 hwire(top, "Metal4", -gap, gap, 6.0, 0.5)
 
-# cross lines: q into core i straight, i into core q swapped
-lines_y1 = min(coupling_y.values()) - 0.5
-lines_y2 = tank_y["tn"] + 0.5
-jog_y = 22.0
-for x, y_from, y_to in ((-1.2, coupling_y["cp"], tank_y["tp"]), (0.0, coupling_y["cn"], tank_y["tp"]),
-                        (1.2, coupling_y["cn"], tank_y["tn"])):
-    vwire(top, "Metal3", x, lines_y1, lines_y2)
-vwire(top, "Metal3", 2.4, jog_y - 0.145, lines_y2)
-vwire(top, "Metal3", -2.4, lines_y1, jog_y + 0.145)
-hwire(top, "Metal4", -2.4 - 0.145, 2.4 + 0.145, jog_y)
-via(top, 2.4, jog_y, "Metal3", "Metal4")
-via(top, -2.4, jog_y, "Metal3", "Metal4")
-
-# dummy crossover on the straight pair, same size as the swap
-dummy_y = jog_y - 4.0
-hwire(top, "Metal4", -3.6 - 0.145, 1.2 + 0.145, dummy_y)
-via(top, 1.2, dummy_y, "Metal3", "Metal4")
-
-for x, y, kind, side in ((-1.2, tank_y["tp"], "Metal4", -1), (1.2, tank_y["tn"], "Metal4", -1),
-                         (0.0, tank_y["tp"], "Metal4", 1), (2.4, tank_y["tn"], "Metal4", 1),
-                         (-1.2, coupling_y["cp"], "Metal2", 1), (1.2, coupling_y["cn"], "Metal2", 1),
-                         (0.0, coupling_y["cn"], "Metal2", -1), (-2.4, coupling_y["cp"], "Metal2", -1)):
-    edge = side * gap
-    hwire(top, kind, min(x, edge), max(x, edge), y, 1.0 if kind == "Metal4" else 0.26)
-    via(top, x, y, kind if kind == "Metal2" else "Metal3", "Metal4" if kind == "Metal4" else "Metal3")
+# cross lines
+# Every pin crosses every line and the metal is mirror-symmetric, so the swap into core q
+# lives only in where the vias sit. That gives the straight pair the same crossovers.
+pin_x = {"tp": 4.0, "tn": 3.0, "cp": 2.0, "cn": 1.0}
+stub = {"tp": (tank_y["tp"], "Metal4", 1.0), "tn": (tank_y["tn"], "Metal4", 1.0),
+        "cp": (coupling_y["cp"], "Metal2", 0.26), "cn": (coupling_y["cn"], "Metal2", 0.26)}
+line_pitch = 0.8
+line_y = {net: 22.0 + line_pitch * index for index, net in enumerate(["q_tn", "i_tp", "q_tp", "i_tn"])}
+band = (min(line_y.values()), max(line_y.values()))
+for y in (band[0] - line_pitch, band[1] + line_pitch):
+    hwire(top, "Metal4", -4.5, 4.5, y, 0.3)
+for y in line_y.values():
+    hwire(top, "Metal4", -4.5, 4.5, y, 0.3)
+links = {1: {"tp": "i_tp", "tn": "i_tn", "cp": "q_tp", "cn": "q_tn"},
+         -1: {"tp": "q_tp", "tn": "q_tn", "cp": "i_tn", "cn": "i_tp"}}
+for side, nets in links.items():
+    for pin, x in pin_x.items():
+        y, kind, width = stub[pin]
+        x = side * x
+        vwire(top, "Metal3", x, min(y, band[0]) - 0.145, max(y, band[1]) + 0.145)
+        hwire(top, kind, min(x, side * gap), max(x, side * gap), y, width)
+        via(top, x, y, kind if kind == "Metal2" else "Metal3", "Metal3" if kind == "Metal2" else "Metal4")
+        via(top, x, line_y[nets[pin]], "Metal3", "Metal4")
 
 # port labels
 labels = [("i_tp", "TopMetal2", gap + tp_centre, 20.0), ("i_tn", "TopMetal2", gap + tn_centre, 20.0),
