@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIM_DIR := build/signoff/intquadvco.sim.qvco/spec/qvco/tt
 
-.PHONY: all deps sim test test-scripts layout-rules signoff pending clean layout extracted
+.PHONY: all deps sim test test-scripts layout-rules signoff pending clean layout extracted layout-png
 
 all: test
 
@@ -44,3 +44,6 @@ extracted: build/qvco_extracted.spice
 build/qvco_extracted.spice: build/qvco.gds scripts/qvco_extracted.tcl cells/qvco.spice cells/oscillator.spice cells/core.spice cells/varactor.spice cells/band_bank.spice
 	signoff extract signoff/qvco.toml qvco
 	tclsh scripts/qvco_extracted.tcl build/extracted/qvco.spice $@
+
+layout-png: build/qvco.gds
+	$(PYTHON) scripts/layout_png.py build/qvco.gds doc/qvco_layout.png
