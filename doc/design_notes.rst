@@ -123,3 +123,14 @@ the coverage sweeps at slow and slow_cold (16 runs of 28 ns in one deck) ran pas
 samples of the iq bench (96 transients) and the coverage sweeps take most of the time. A transient of
 the whole circuit costs about 3.2 s of CPU per simulated nanosecond at 2 ps steps, about 80 s for a
 25 ns run, against 15 s in the plan. The bias_startup bench takes about 6 minutes a corner.
+
+Drawn tank runs 8% low
+----------------------
+
+The first drawn qvco oscillated at 5.36 GHz at tt (band 4, vtune 0.6 V, qvco_block bench on the
+project extraction) against 5.92 GHz on the schematic. Magic put 51 fF between tp and tn of each
+tank, most of it from the core's tp and tn Metal2 tracks running side by side and from Metal4 tank
+lines 1 um apart. The tracks now have sp and sn (or tail) between them, the gate tracks are 1.2 um
+apart, and the tank lines run on TopMetal1 4 um apart, which left 20 fF and 5.46 GHz. The rest is
+spread over the tank wiring (3.4% of frequency), the core's inner nodes (2.4%), the varactor gates
+(1.5%) and the bank nodes (1.6%), and the fixed capacitor and the bank are to be resized for it.
