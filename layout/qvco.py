@@ -117,8 +117,6 @@ class Row:
         place(cell, device, x, y)
         for stripe in range(fingers + 1):
             net = source if stripe % 2 == 0 else drain
-            if net is None:
-                continue
             sx = x + 0.15 + stripe * self.pitch
             via(cell, sx, self.tracks[net], "Metal1", "Metal2")
 
@@ -133,7 +131,7 @@ class Row:
         box(cell, "Metal1", first - 0.13, y - 0.61, last + 0.13, y - 0.41)
         ty = self.gate_tracks[gate]
         step = 8 if self.length < 0.2 else 4
-        for finger in list(range(0, fingers, step)) + [fingers - 1]:
+        for finger in sorted(set(range(0, fingers, step)) | {fingers - 1}):
             gx = first + finger * self.pitch
             vwire(cell, "Metal1", gx, ty - 0.145, y - 0.41, 0.21)
             via(cell, gx, ty, "Metal1", "Metal2")
@@ -386,7 +384,7 @@ for bit in range(3):
     row.add(switch_x + switch_width / 2 - 0.4, 1, f"bias{bit}", "vss", f"band{bit}")
     row.finish()
     mpd_rows.append(row)
-    for sx in (switch_x - 2.0, switch_x + switch_width + 1.2):
+    for sx in tie_columns:
         via(osc, sx + 0.39, row.tracks["vss"], "Metal1", "Metal2")
 
 # vss spines joining the ties
@@ -454,7 +452,6 @@ for net, name in (("vtune", "rg_n"), ("vmid", "rm_n")):
 rail_y2 = bank_top
 for centre in (tp_centre, tn_centre):
     box(osc, "TopMetal2", centre - rail_width / 2, cc_y, centre + rail_width / 2, rail_y2)
-osc_width = tn_x + cc["w"] + 1.0
 
 # top cell
 top = layout.create_cell("qvco")
@@ -463,7 +460,6 @@ top.insert(db.CellInstArray(osc.cell_index(), db.Trans(0, False, um(gap), 0)))
 top.insert(db.CellInstArray(osc.cell_index(), db.Trans(2, True, um(-gap), 0)))
 for net, y in top_bus_y.items():
     hwire(top, "Metal4", -gap - bundle_end - 1.0, gap + bundle_end + 1.0, y)
-
 hwire(top, "Metal4", -gap, gap, 6.0, 0.5)
 
 # cross lines
@@ -475,9 +471,7 @@ stub = {"tp": (tank_y["tp"], "Metal4", 1.0), "tn": (tank_y["tn"], "Metal4", 1.0)
 line_pitch = 0.8
 line_y = {net: 22.0 + line_pitch * index for index, net in enumerate(["q_tn", "i_tp", "q_tp", "i_tn"])}
 band = (min(line_y.values()), max(line_y.values()))
-for y in (band[0] - line_pitch, band[1] + line_pitch):
-    hwire(top, "Metal4", -4.5, 4.5, y, 0.3)
-for y in line_y.values():
+for y in [band[0] - line_pitch, band[1] + line_pitch] + list(line_y.values()):
     hwire(top, "Metal4", -4.5, 4.5, y, 0.3)
 links = {1: {"tp": "i_tp", "tn": "i_tn", "cp": "q_tp", "cn": "q_tn"},
          -1: {"tp": "q_tp", "tn": "q_tn", "cp": "i_tn", "cn": "i_tp"}}
