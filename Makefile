@@ -22,7 +22,7 @@ test-scripts:
 layout-rules: layout
 	$(PYTHON) scripts/layout_rules.py build/qvco.gds
 
-signoff: layout
+signoff: layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
