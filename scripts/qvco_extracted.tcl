@@ -10,7 +10,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_lines {path} {
+proc read_lines {path {fold 1}} {
     if {[catch {open $path r} handle]} {
         fail "cannot read $path"
     }
@@ -20,7 +20,7 @@ proc read_lines {path} {
         if {[string index $line 0] eq "+"} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } elseif {$line ne "" && [string index $line 0] ne "*"} {
-            lappend lines [string tolower $line]
+            lappend lines [expr {$fold ? [string tolower $line] : $line}]
         }
     }
     close $handle
@@ -96,9 +96,9 @@ flatten qvco "" $top
 # capacitors of Magic's netlist
 set capacitors {}
 set magic_devices {}
-foreach line [read_lines $magic_file] {
+foreach line [read_lines $magic_file 0] {
     set words [regexp -all -inline {\S+} $line]
-    set first [lindex $words 0]
+    set first [string tolower [lindex $words 0]]
     if {[string match cw* $first] || [string match rfloat* $first]} {
         lappend capacitors $words
     } elseif {[string index $first 0] eq "x"} {
