@@ -78,18 +78,21 @@ def place(cell, child, x, y, rotation=0):
     cell.insert(db.CellInstArray(child.cell_index(), db.Trans(rotation, False, um(x), um(y))))
 
 
-def via(cell, x, y, bottom, top):
+def via(cell, x, y, bottom, top, cuts=1):
     # end pads follow the wire direction (odd metals vertical, even horizontal), inner pads
-    # are 0.39 um square for the minimum area
+    # are 0.39 um square for the minimum area; several cuts stand in a column 0.45 um apart
     low, high = METALS.index(bottom), METALS.index(top)
+    reach = 0.225 * (cuts - 1)
     for index in range(low, high):
-        box(cell, CUTS[index], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for cut in range(cuts):
+            cy = y - reach + 0.45 * cut
+            box(cell, CUTS[index], x - 0.095, cy - 0.095, x + 0.095, cy + 0.095)
     for index in range(low, high + 1):
         if index in (low, high):
             half_x, half_y = (0.105, 0.145) if index % 2 == 0 else (0.145, 0.105)
         else:
             half_x = half_y = 0.195
-        box(cell, METALS[index], x - half_x, y - half_y, x + half_x, y + half_y)
+        box(cell, METALS[index], x - half_x, y - reach - half_y, x + half_x, y + reach + half_y)
 
 
 def top_via(cell, x, y, bottom, top):
@@ -101,12 +104,15 @@ def top_via(cell, x, y, bottom, top):
 # transistor rows
 
 class Row:
-    def __init__(self, cell, kind, length, finger, y, tracks, gate_tracks, x1, x2, gate_pitch=0.55):
+    def __init__(self, cell, kind, length, finger, y, tracks, gate_tracks, x1, x2, gate_pitch=0.55, gate_x1=None):
         self.cell, self.kind, self.length, self.finger, self.y = cell, kind, length, finger, y
         self.pitch = 0.51 if length < 0.2 else length + 0.38
         self.tracks = {net: y + finger * (i + 0.5) / len(tracks) for i, net in enumerate(tracks)}
+        self.track_width = min(1.6, max(0.26, int((finger / len(tracks) - 0.30) * 100) / 100))
+        self.cuts = max(1, int((self.track_width - 0.05) / 0.45))
         self.gate_tracks = {net: y - 1.0 - gate_pitch * i for i, net in enumerate(gate_tracks)}
         self.x1, self.x2 = x1, x2
+        self.gate_x1 = x1 if gate_x1 is None else gate_x1
 
     def width(self, fingers):
         return fingers * self.pitch + 0.30
@@ -118,7 +124,7 @@ class Row:
         for stripe in range(fingers + 1):
             net = source if stripe % 2 == 0 else drain
             sx = x + 0.15 + stripe * self.pitch
-            via(cell, sx, self.tracks[net], "Metal1", "Metal2")
+            via(cell, sx, self.tracks[net], "Metal1", "Metal2", self.cuts)
 
         # gate bar, contacted poly below the active
         first = x + 0.34 + self.length / 2
@@ -137,11 +143,10 @@ class Row:
             via(cell, gx, ty, "Metal1", "Metal2")
 
     def finish(self):
-        for ty in list(self.tracks.values()) + list(self.gate_tracks.values()):
-            hwire(self.cell, "Metal2", self.x1, self.x2, ty)
-
-    def drop(self, x, net, gate=False):
-        via(self.cell, x, (self.gate_tracks if gate else self.tracks)[net], "Metal2", "Metal3")
+        for ty in self.tracks.values():
+            hwire(self.cell, "Metal2", self.x1, self.x2, ty, self.track_width)
+        for ty in self.gate_tracks.values():
+            hwire(self.cell, "Metal2", self.gate_x1, self.x2, ty)
 
 
 def ptap_strip(cell, x, y, length, vertical=True):
@@ -156,10 +161,12 @@ def abba(row, centre, fingers, gap, a, b, order="ABBA"):
     width = row.width(fingers)
     span = 4 * width + 3 * gap
     x = centre - span / 2
+    centres = []
     for drain, source, gate in (a if side == "A" else b for side in order):
         row.add(x, fingers, drain, source, gate)
+        centres.append(x + width / 2)
         x += width + gap
-    return span
+    return centres
 
 
 # oscillator, inner edge at x = 0, mirrored for core q
@@ -184,10 +191,12 @@ row_mxc = Row(osc, "nmos", mxc["l"], mxc["w"] / mxc["ng"], mxc_y, ["tp", "tail",
 row_mcp = Row(osc, "nmos", mcp["l"], mcp["w"] / mcp["ng"], mcp_y, ["sp", "sn", "tail"], ["cpg", "cng"], x1 - 15, x2)
 row_mcp_upper = Row(osc, "nmos", mcp["l"], mcp["w"] / mcp["ng"], mcp_upper_y, ["sp", "sn", "tail"], ["cpg", "cng"],
                     x1 - 2.0, x2)
-row_tail = Row(osc, "nmos", tail["l"], tail["w"] / tail["ng"], tail_y, ["tail", "vss"], ["vbn"], 0.5, x2 + 2)
+# the wide tail tracks stop short of the lag resistors, to keep vss away from the cp and cn leads
+row_tail = Row(osc, "nmos", tail["l"], tail["w"] / tail["ng"], tail_y, ["tail", "vss"], ["vbn"], x1 - 0.5, x2 + 2,
+               gate_x1=0.5)
 
 # common-centroid pairs, side p is A and side n is B, mcp in two rows
-abba(row_msw, core_x, msw["ng"] // 2, 1.0, ("tp", "sp", "tn"), ("tn", "sn", "tp"))
+centres = abba(row_msw, core_x, msw["ng"] // 2, 1.0, ("tp", "sp", "tn"), ("tn", "sn", "tp"))
 abba(row_mxc, core_x, mxc["ng"] // 2, 1.0, ("tp", "tail", "tn"), ("tn", "tail", "tp"))
 abba(row_mcp, core_x, mcp["ng"] // 4, 1.0, ("sp", "tail", "cpg"), ("sn", "tail", "cng"))
 abba(row_mcp_upper, core_x, mcp["ng"] // 4, 1.0, ("sp", "tail", "cpg"), ("sn", "tail", "cng"), "BAAB")
@@ -196,31 +205,41 @@ for row in (row_msw, row_mxc, row_mcp, row_mcp_upper, row_tail):
     row.finish()
 
 
-def column(cell, x, drops, y_top=None):
-    ys = [y for y, _ in drops] + ([y_top] if y_top is not None else [])
-    vwire(cell, "Metal3", x, min(ys) - 0.145, max(ys) + 0.145)
-    for y, bottom in drops:
+def column(cell, x, drops, y_top=None, width=0.26):
+    ys = [drop[0] for drop in drops] + ([y_top] if y_top is not None else [])
+    vwire(cell, "Metal3", x, min(ys) - 0.145, max(ys) + 0.145, width)
+    for y, bottom, *cuts in drops:
         if bottom:
-            via(cell, x, y, bottom, "Metal3")
+            via(cell, x, y, bottom, "Metal3", *cuts)
 
 
-# core verticals
-for sign, tank, source in ((-1, "tp", "sp"), (1, "tn", "sn")):
-    for offset in (1.2, 13.0):
-        x = core_x + sign * offset
-        rows = (row_msw, row_mxc) if offset < 3.6 else (row_msw,)
-        drops = [(row.tracks[tank], "Metal2") for row in rows]
-        drops += [(row.gate_tracks[tank], "Metal2") for row in rows]
-        column(osc, x, drops, tank_y[tank])
-        via(osc, x, tank_y[tank], "Metal3", "Metal5")
-        place(osc, pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1,
-                         vt1_columns=1, vt1_rows=1), x, tank_y[tank])
-    for offset in (2.4, 8.0, 18.0):
-        column(osc, core_x + sign * offset, [(row.tracks[source], "Metal2")
-                                             for row in (row_msw, row_mcp_upper, row_mcp)])
-for offset in (0.0, -6.0, 6.0):
-    rows = (row_tail, row_mcp, row_mcp_upper) + ((row_mxc,) if offset == 0.0 else ())
-    column(osc, core_x + offset, [(row.tracks["tail"], "Metal2") for row in rows])
+def on_tracks(net, rows):
+    return [(row.tracks[net], "Metal2", row.cuts) for row in rows]
+
+
+def tank_tap(x, tank):
+    via(osc, x, tank_y[tank], "Metal3", "Metal5")
+    place(osc, pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1,
+                     vt1_columns=1, vt1_rows=1), x, tank_y[tank])
+
+
+# core columns over each msw and mcp pcell, 0.5 um wide, so that no drain or source current
+# runs far along a thin track
+core_column = 0.5
+for centre, tank in zip(centres, ("tp", "tn", "tn", "tp")):
+    drops = on_tracks(tank, (row_msw,)) + [(row_msw.gate_tracks[tank], "Metal2")]
+    column(osc, centre - 1.8, drops, tank_y[tank], core_column)
+    tank_tap(centre - 1.8, tank)
+    for offset, source in ((-0.6, "sp"), (0.6, "sn")):
+        column(osc, centre + offset, on_tracks(source, (row_msw, row_mcp_upper, row_mcp)), width=core_column)
+    column(osc, centre + 1.8, on_tracks("tail", (row_tail, row_mcp, row_mcp_upper)), width=core_column)
+
+# mxc columns
+for offset, tank in ((-1.2, "tp"), (1.2, "tn")):
+    drops = on_tracks(tank, (row_msw, row_mxc)) + [(row.gate_tracks[tank], "Metal2") for row in (row_msw, row_mxc)]
+    column(osc, core_x + offset, drops, tank_y[tank], core_column)
+    tank_tap(core_x + offset, tank)
+column(osc, core_x, on_tracks("tail", (row_tail, row_mcp, row_mcp_upper, row_mxc)), width=core_column)
 for offset, gate in ((0.6, "cpg"), (1.2, "cng")):
     column(osc, x1 - offset, [(row.gate_tracks[gate], "Metal2") for row in (row_mcp, row_mcp_upper)])
 
@@ -247,7 +266,7 @@ ptap_strip(osc, ring_x1, ring_y1, ring_x2 - ring_x1 + 0.78, vertical=False)
 ptap_strip(osc, ring_x1, ring_y2 - 0.78, ring_x2 - ring_x1 + 0.78, vertical=False)
 for rx in (ring_x1, ring_x2):
     box(osc, "Metal1", rx + 0.14, ring_y1 + 0.14, rx + 0.64, ring_y2 - 0.14)
-    via(osc, rx + 0.39, row_tail.tracks["vss"], "Metal1", "Metal2")
+via(osc, ring_x2 + 0.39, row_tail.tracks["vss"], "Metal1", "Metal2", row_tail.cuts)
 
 # right side: tp column, bundle, tn column
 cc, cfix, cbank = SIZES["cc"], SIZES["cfix"], SIZES["cbank"]
@@ -313,7 +332,7 @@ for wx in (bundle_x - 1.4, bundle_end + 0.4):
 
 # well ties to the substrate ties, so that the wells sit on vss
 tie_x = bundle_end + 2.0
-ptap_strip(osc, tie_x, well_y1, well_y2 - well_y1)
+ptap_strip(osc, tie_x, ring_y1, well_y2 - ring_y1)
 for row in var_rows:
     box(osc, "Metal1", bundle_end + 1.0, row.tracks["vss"] - 0.3, tie_x + 0.6, row.tracks["vss"] + 0.3)
 
@@ -326,9 +345,10 @@ box(osc, "Metal5", tp_centre + cfix["w"] / 2, fix_tn_y - 0.8, tn_centre + 1.0, f
 to_top(osc, tn_centre, fix_tn_y, "Metal5")
 
 # tank lines from the core to the rails, on TopMetal1 for low resistance and capacitance
-for tank, centre, sign in (("tp", tp_centre, -1), ("tn", tn_centre, 1)):
-    hwire(osc, "Metal4", 0.0, core_x + sign * 1.2, tank_y[tank], 1.0)
-    hwire(osc, "TopMetal1", core_x - 13.0 - 1.0, centre + 1.0, tank_y[tank], 2.0)
+for tank, centre in (("tp", tp_centre), ("tn", tn_centre)):
+    first = min(x for x, net in zip(centres, ("tp", "tn", "tn", "tp")) if net == tank) - 1.8
+    hwire(osc, "Metal4", 0.0, first, tank_y[tank], 1.0)
+    hwire(osc, "TopMetal1", first - 1.0, centre + 1.0, tank_y[tank], 2.0)
     top_plate_up(osc, centre, tank_y[tank])
 
 # band bank units
@@ -388,7 +408,9 @@ for bit in range(3):
         via(osc, sx + 0.39, row.tracks["vss"], "Metal1", "Metal2")
 
 # vss spines joining the ties
-for y, points in ((6.0, (ring_x1, ring_x2, tie_x)), (20.0, (ring_x2,) + tie_columns)):
+# the lower spine runs along the ring's bottom strip, clear of the wide tail tracks
+spine_y = ring_y1 + 0.39
+for y, points in ((spine_y, (ring_x1 + 2.0, ring_x2 - 2.0, tie_x)), (20.0, (ring_x2,) + tie_columns)):
     hwire(osc, "Metal4", 0.0 if y < 10 else ring_x2, max(points) + 0.39, y, 0.5)
     for px in points:
         via(osc, px + 0.39, y, "Metal1", "Metal4")
@@ -460,7 +482,7 @@ top.insert(db.CellInstArray(osc.cell_index(), db.Trans(0, False, um(gap), 0)))
 top.insert(db.CellInstArray(osc.cell_index(), db.Trans(2, True, um(-gap), 0)))
 for net, y in top_bus_y.items():
     hwire(top, "Metal4", -gap - bundle_end - 1.0, gap + bundle_end + 1.0, y)
-hwire(top, "Metal4", -gap, gap, 6.0, 0.5)
+hwire(top, "Metal4", -gap, gap, spine_y, 0.5)
 
 # cross lines
 # Every pin crosses every line and the metal is mirror-symmetric, so the swap into core q
