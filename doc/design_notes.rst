@@ -131,6 +131,7 @@ The first drawn qvco oscillated at 5.36 GHz at tt (band 4, vtune 0.6 V, qvco_blo
 project extraction) against 5.92 GHz on the schematic. Magic put 51 fF between tp and tn of each
 tank, most of it from the core's tp and tn Metal2 tracks running side by side and from Metal4 tank
 lines 1 um apart. The tracks now have sp and sn (or tail) between them, the gate tracks are 1.2 um
-apart, and the tank lines run on TopMetal1 4 um apart, which left 20 fF and 5.46 GHz. The rest is
-spread over the tank wiring (3.4% of frequency), the core's inner nodes (2.4%), the varactor gates
-(1.5%) and the bank nodes (1.6%), and the fixed capacitor and the bank are to be resized for it.
+apart, and the tank lines run on TopMetal1 4 um apart, which left 22 fF and 5.44 GHz once the core
+had its wider current paths. The rest is spread over the tank wiring (3.6% of frequency), the
+core's inner nodes (2.5%), the varactor gates (1.6%) and the bank nodes (2.0%), and the fixed
+capacitor and the bank are to be resized for it.

@@ -25,8 +25,10 @@ The core is built in rows of PCells. From the bottom they are the tail on the co
 two mcp rows (ABBA and BAAB, so the two mcp devices share a common centroid in both directions), the
 mxc row (ABBA) and the msw row (ABBA), where A is side p and B is side n. Each row carries its source
 and drain nets on Metal2 tracks over the fingers and its gate nets on Metal2 tracks below the
-contacted poly bar, and Metal3 columns join the rows. The tp and tn tracks never run side by side,
-because their coupling adds directly to the tank.
+contacted poly bar. Over every msw and mcp PCell stand four Metal3 columns 0.5 um wide (the tank
+net, sp, sn and tail), so that no drain or source current runs far along a thin track, and the
+tail tracks are 1.6 um wide. The tp and tn tracks never run side by side, because their coupling
+adds directly to the tank.
 
 The cross lines are four Metal4 lines of equal length and width, 0.8 um apart, with a floating
 dummy line outside each end line. Each oscillator has four Metal3 pins (tp, tn, cp, cn) that cross
@@ -70,7 +72,9 @@ Labels sit on the metal's layer with datatype 25 in the top cell.
 ## Checks
 
 signoff/qvco.toml signs off the drawn block: the kit's DRC deck, LVS with Magic and netgen, Magic's
-extraction, one row and the planted layout fault. scripts/layout_rules.py measures LU.b (every part
+extraction, one row and the planted layout fault. Wiring is extracted as capacitance only. Magic's
+resistance extraction (`parasitics = "rc"`) was tried once at tt, and it gave metal segments of
+kilo- to gigaohms on the tank, tail and vss nets, on which the block did not oscillate. scripts/layout_rules.py measures LU.b (every part
 of an N+ area outside an n-well within 20 um of a substrate tie) and the space beside wide lines on
 build/qvco.gds, and `make test` runs it after `make layout`. Its tests draw a small passing and a
 small failing case of each rule.
@@ -85,8 +89,8 @@ extraction:
 | Netlist | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
 | schematic (GHz) | 5.920 | 5.764 | 5.786 | 6.057 |
-| Magic's extraction (GHz) | 5.430 | 5.285 | 5.319 | 5.559 |
-| project extraction (GHz) | 5.457 | 5.319 | 5.345 | 5.574 |
+| Magic's extraction (GHz) | 5.408 | 5.265 | 5.298 | 5.537 |
+| project extraction (GHz) | 5.435 | 5.298 | 5.323 | 5.552 |
 
 The drawn block runs about 8% below the schematic, and the row (5.6 to 6.2 GHz) stands in
 signoff/pending until the tank capacitors are resized for it. Magic's extraction puts the following
@@ -94,13 +98,13 @@ wiring capacitance on the tank nodes, each node's total to every other net.
 
 | Node | i_tp | i_tn | q_tp | q_tn |
 |---|---|---|---|---|
-| wiring capacitance (fF) | 96.3 | 121.5 | 95.7 | 122.2 |
+| wiring capacitance (fF) | 97.8 | 122.3 | 97.5 | 122.7 |
 
-Between tp and tn of one tank it is 19.8 fF for I and 20.0 fF for Q. Counted across each tank with
-every other net held at AC ground, it is 64.39 fF for I and 64.30 fF for Q, a difference of 0.09 fF.
-Of the frequency drop at tt, the wiring on the tank nodes gives 3.4%, the core's inner nodes (sp, sn,
-tail, cpg, cng) 2.4%, the varactor nodes 1.5% and the bank nodes 1.6%, each found by keeping only
-that group's capacitors in the project extraction. tn carries about 19 fF more than tp, because the
+Between tp and tn of one tank it is 21.8 fF for both tanks. Counted across each tank with every
+other net held at AC ground, it is 65.09 fF for I and 65.04 fF for Q, a difference of 0.05 fF. Of
+the frequency drop at tt, the wiring on the tank nodes gives 3.6%, the core's inner nodes (sp, sn,
+tail, cpg, cng) 2.5%, the varactor nodes 1.6% and the bank nodes with the resistor bodies 2.0%,
+each found by keeping only that group's capacitors in the project extraction. tn carries about 19 fF more than tp, because the
 bank capacitors cb and the fixed capacitor have their bottom plates on tn.
 
 ## Project extraction
@@ -111,5 +115,5 @@ writes build/qvco_extracted.spice: the schematic of qvco flattened with signoff'
 becomes x1_n) and every Cw and Rfloat line of Magic's netlist. Magic leaves the a and b nets of
 interchangeable bank units unnamed, so the script names them from the switch that joins each pair
 and from the plate that each net takes on its capacitor. A scratch configuration with `extracted =
-"build/qvco_extracted.spice"` passed LVS and pex (2731 fF of wiring), and its frequency at tt came
-within 0.5% of Magic's netlist in 11 s of CPU against 88 s.
+"build/qvco_extracted.spice"` passed LVS and pex (2853 fF of wiring), and its frequency at tt came
+within 0.5% of Magic's netlist in 16 s of CPU against 103 s.
