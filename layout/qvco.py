@@ -16,11 +16,11 @@ SIZES = {
     "mtail": dict(w=160, l=0.5, ng=32),
     "var": dict(w=48, l=0.5, ng=48),
     "mpd": dict(w=1, l=0.13, ng=1),
+    "mfeed": dict(w=0.5, l=0.13, ng=1),
     "bank_switch": dict(w=32, l=0.13, ng=16),
     "rcp": dict(w=6, l=0.5),
-    "rg": dict(w=0.5, l=77),
-    "rm": dict(w=0.5, l=77),
-    "rfeed": dict(w=0.5, l=190),
+    "rg": dict(w=0.5, l=58),
+    "rm": dict(w=0.5, l=116),
     "rbank": dict(w=0.5, l=190),
     "cc": dict(w=31, l=31),
     "cfix": dict(w=12.2, l=12.2),
@@ -104,7 +104,8 @@ def top_via(cell, x, y, bottom, top):
 # transistor rows
 
 class Row:
-    def __init__(self, cell, kind, length, finger, y, tracks, gate_tracks, x1, x2, gate_pitch=0.55, gate_x1=None):
+    def __init__(self, cell, kind, length, finger, y, tracks, gate_tracks, x1, x2, gate_pitch=0.55, gate_x1=None,
+                 starts=None):
         self.cell, self.kind, self.length, self.finger, self.y = cell, kind, length, finger, y
         self.pitch = 0.51 if length < 0.2 else length + 0.38
         self.tracks = {net: y + finger * (i + 0.5) / len(tracks) for i, net in enumerate(tracks)}
@@ -113,18 +114,20 @@ class Row:
         self.gate_tracks = {net: y - 1.0 - gate_pitch * i for i, net in enumerate(gate_tracks)}
         self.x1, self.x2 = x1, x2
         self.gate_x1 = x1 if gate_x1 is None else gate_x1
+        self.starts = starts or {}
 
     def width(self, fingers):
         return fingers * self.pitch + 0.30
 
-    def add(self, x, fingers, drain, source, gate):
+    def add(self, x, fingers, drain, source, gate, kind=None, finger=None, tracks=None):
         cell, y = self.cell, self.y
-        device = pcell(self.kind, w=fmt(self.finger * fingers), l=fmt(self.length), ng=str(fingers))
+        finger, tracks = finger or self.finger, tracks or self.tracks
+        device = pcell(kind or self.kind, w=fmt(finger * fingers), l=fmt(self.length), ng=str(fingers))
         place(cell, device, x, y)
         for stripe in range(fingers + 1):
             net = source if stripe % 2 == 0 else drain
             sx = x + 0.15 + stripe * self.pitch
-            via(cell, sx, self.tracks[net], "Metal1", "Metal2", self.cuts)
+            via(cell, sx, tracks[net], "Metal1", "Metal2", self.cuts)
 
         # gate bar, contacted poly below the active
         first = x + 0.34 + self.length / 2
@@ -143,8 +146,8 @@ class Row:
             via(cell, gx, ty, "Metal1", "Metal2")
 
     def finish(self):
-        for ty in self.tracks.values():
-            hwire(self.cell, "Metal2", self.x1, self.x2, ty, self.track_width)
+        for net, ty in self.tracks.items():
+            hwire(self.cell, "Metal2", self.starts.get(net, self.x1), self.x2, ty, self.track_width)
         for ty in self.gate_tracks.values():
             hwire(self.cell, "Metal2", self.gate_x1, self.x2, ty)
 
@@ -302,12 +305,12 @@ mim(osc, tn_x, cc_y, cc)
 top_plate_up(osc, tp_centre, cc_y + cc["l"] / 2)
 top_plate_up(osc, tn_centre, cc_y + cc["l"] / 2)
 gate_y = cc_y + cc["l"] / 2 + 4.0
-slot = {}
-names = ["rg_p", "rm_p", "rg_n", "rm_n", "rfeed0", "rfeed1", "rfeed2"]
+# one lane a resistor, and a lane for each bit's bias riser
+names = ["rg_p", "rm_p", "rg_n", "rm_n", "bias0", "bias1", "bias2"]
 for unit in range(len(BANK_UNITS)):
     names += [f"ra{unit}", f"rb{unit}"]
-for index, name in enumerate(names):
-    slot[name] = bundle_x + 0.6 + index * resistor_pitch
+lane = {name: bundle_x + 0.6 + index * resistor_pitch for index, name in enumerate(names)}
+slot = {name: x for name, x in lane.items() if not name.startswith("bias")}
 box(osc, "Metal5", tp_x + cc["w"], gate_y - 0.5, slot["rg_p"] + 0.2, gate_y + 0.5)
 box(osc, "Metal5", slot["rg_n"] - 0.2, gate_y - 0.5, tn_x, gate_y + 0.5)
 via(osc, slot["rg_p"], gate_y, "Metal3", "Metal5")
@@ -394,18 +397,30 @@ tie_columns = (switch_x - 2.0, switch_x + switch_width + 1.2)
 for sx in tie_columns:
     ptap_strip(osc, sx, var_rows[-1].y + 3.0, bank_top + 3.6 * 3 - var_rows[-1].y - 3.0)
 
-# bit pull-downs
-mpd = SIZES["mpd"]
+# bit bias, a row a bit: the pmos feed from vmid at the left, in one n-well on vmid, and the
+# nmos pull-down between the ties; the feed's source and drain sit on one track, split between them
+mpd, mfeed = SIZES["mpd"], SIZES["mfeed"]
+vmid_x = slot["rm_n"] + resistor_pitch / 2
+feed_x = vmid_x + 0.4
+ntap_x = slot["rg_n"] + resistor_pitch / 2 - 0.5
 mpd_rows = []
 for bit in range(3):
     y = bank_top + 2.0 + 3.6 * bit
     row = Row(osc, "nmos", mpd["l"], mpd["w"], y, [f"bias{bit}", "vss"], [f"band{bit}"],
-              bundle_x, bundle_end)
+              bundle_x, bundle_end, starts={f"bias{bit}": feed_x + 0.56, "vss": tie_columns[0] - 0.5})
     row.add(switch_x + switch_width / 2 - 0.4, 1, f"bias{bit}", "vss", f"band{bit}")
+    feed_track = row.tracks[f"bias{bit}"]
+    row.add(feed_x, 1, f"bias{bit}", "vmid", f"band{bit}", kind="pmos", finger=mfeed["w"],
+            tracks={"vmid": feed_track, f"bias{bit}": feed_track})
+    hwire(osc, "Metal2", ntap_x + 0.5, feed_x + 0.15, feed_track)
+    via(osc, ntap_x + 0.5, feed_track, "Metal1", "Metal2")
     row.finish()
     mpd_rows.append(row)
     for sx in tie_columns:
         via(osc, sx + 0.39, row.tracks["vss"], "Metal1", "Metal2")
+feed_y1, feed_y2 = mpd_rows[0].y - 1.2, mpd_rows[-1].y + 1.0
+box(osc, "NWell", ntap_x - 0.3, feed_y1, feed_x + 1.4, feed_y2)
+place(osc, pcell("ntap1", w=fmt(1.0), l=fmt(feed_y2 - feed_y1 - 0.6)), ntap_x, feed_y1 + 0.3)
 
 # vss spines joining the ties
 # the lower spine runs along the ring's bottom strip, clear of the wide tail tracks
@@ -420,10 +435,6 @@ field_y = mpd_rows[-1].y + 4.0
 lengths = {"rg_p": "rg", "rm_p": "rm", "rg_n": "rg", "rm_n": "rm"}
 targets = {"rg_p": "gp", "rm_p": "gp", "rg_n": "gn", "rm_n": "gn"}
 heads = {"rg_p": "vtune", "rm_p": "vmid", "rg_n": "vtune", "rm_n": "vmid"}
-for bit in range(3):
-    lengths[f"rfeed{bit}"] = "rfeed"
-    targets[f"rfeed{bit}"] = f"bias{bit}"
-    heads[f"rfeed{bit}"] = "vmid"
 for unit, bit in enumerate(BANK_UNITS):
     for side in "ab":
         lengths[f"r{side}{unit}"] = "rbank"
@@ -451,10 +462,9 @@ for net, y in bus_y.items():
     hwire(osc, "Metal2", bundle_x, bundle_end, y)
 
 # bias nodes up to their buses
-for bit in range(3):
-    x = slot[f"rfeed{bit}"] + resistor_pitch / 2
-    hwire(osc, "Metal3", x - resistor_pitch / 2, x + 0.13, field_y - 0.28)
-    column(osc, x, [(field_y - 0.28, None), (bus_y[f"bias{bit}"], "Metal2")])
+for bit, row in enumerate(mpd_rows):
+    x = lane[f"bias{bit}"] + resistor_pitch / 2
+    column(osc, x, [(row.tracks[f"bias{bit}"], "Metal2"), (bus_y[f"bias{bit}"], "Metal2")])
 
 # shared nets, risers to the top buses
 top_bus_y = {net: bus_y["bias2"] + 2.0 + 0.8 * index
@@ -465,9 +475,11 @@ for bit in range(3):
              if f"band{bit}" in row.gate_tracks]
     column(osc, x, drops + [(top_bus_y[f"band{bit}"], None)])
     via(osc, x, top_bus_y[f"band{bit}"], "Metal3", "Metal4")
-for net, name in (("vtune", "rg_n"), ("vmid", "rm_n")):
+# vmid runs down to the feeds as well
+feed_drops = [(row.tracks[f"bias{bit}"], "Metal2") for bit, row in enumerate(mpd_rows)]
+for net, name, more in (("vtune", "rg_n", []), ("vmid", "rm_n", feed_drops)):
     x = slot[name] + resistor_pitch / 2
-    column(osc, x, [(bus_y[net], "Metal2"), (top_bus_y[net], None)])
+    column(osc, x, more + [(bus_y[net], "Metal2"), (top_bus_y[net], None)])
     via(osc, x, top_bus_y[net], "Metal3", "Metal4")
 
 # tank rails
