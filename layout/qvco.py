@@ -23,7 +23,7 @@ SIZES = {
     "rm": dict(w=0.5, l=116),
     "rbank": dict(w=0.5, l=190),
     "cc": dict(w=31, l=31),
-    "cfix": dict(w=12.2, l=12.2),
+    "cfix": dict(w=7.4, l=7.4),  # as in cells/oscillator.spice, sized for the drawn wiring
     "cbank": dict(w=8, l=8),
 }
 BANK_UNITS = [0, 1, 1, 2, 2, 2, 2]
