@@ -196,5 +196,11 @@ tank, most of it from the core's tp and tn Metal2 tracks running side by side an
 lines 1 um apart. The tracks now have sp and sn (or tail) between them, the gate tracks are 1.2 um
 apart, and the tank lines run on TopMetal1 4 um apart, which left 22 fF and 5.44 GHz once the core
 had its wider current paths. The rest is spread over the tank wiring (3.6% of frequency), the
-core's inner nodes (2.5%), the varactor gates (1.6%) and the bank nodes (2.0%), and the fixed
-capacitor and the bank are to be resized for it.
+core's inner nodes (2.5%), the varactor gates (1.6%) and the bank nodes (2.0%).
+
+The fixed capacitor is now 7.4 um square (83 fF) against 12.2 um (225 fF), and the bank is
+unchanged. Magic's extraction then gives 5.911, 5.780, 5.824 and 6.019 GHz at tt, slow, slow_cold
+and fast, against 5.918, 5.761, 5.783 and 6.054 GHz for the schematic with the 12.2 um capacitor
+(`signoff run signoff/qvco.toml` and `signoff sim --schematic`). The schematic alone, with no
+wiring, now runs at 6.589 GHz at tt, so every bench that still simulates the schematic in place of
+the drawn block reads about 11% high at band 4.

@@ -10,15 +10,20 @@ committed, and `make layout-png` redraws doc/qvco_layout.png from it with script
 
 ## Floorplan
 
-The block is 378 by 361 um. One oscillator cell is drawn and placed twice, mirrored about the
+The block is 378 by 356 um. One oscillator cell is drawn and placed twice, mirrored about the
 block's vertical centre line, with core Q on the left and core I on the right. From the centre
 outward each half holds the core in its guard ring of substrate ties, the tp column, a bundle of
 vertical Metal3 lines with the varactor PMOS and the bank switches under it, and the tn column. The
 tp column holds the coupling capacitor cc_p, the fixed capacitor and the seven bank capacitors on
 tp, and the tn column holds cc_n and the seven bank capacitors on tn. A TopMetal2 tank rail, 4 um
 wide, runs over each column and carries the tank port, and TopMetal1 lines 2 um wide join the core
-to the rails. The bias resistors stand in one row above the bundle, their lower heads on the
-bundle's lines and their upper heads on Metal2 buses. vtune, vmid and band0 to band2 cross the
+to the rails. Above the bank, one row for each bit holds the bit's PMOS feed and NMOS pull-down:
+the three feeds stand at the bundle's left in one n-well, which an ntap ties to vmid, and the
+pull-downs stand between two columns of substrate ties. The source and drain of a feed share one
+Metal2 track, split at the device, with vmid to the left and the bit's bias node to the right. The
+bias resistors stand in one row above these, their lower heads on the bundle's lines and their
+upper heads on Metal2 buses. vmid comes down to the feeds on the Metal3 lane of its riser, and
+each bias node goes up to its bus on a lane of its own. vtune, vmid and band0 to band2 cross the
 block on Metal4 buses along its top edge.
 
 The core is built in rows of PCells. From the bottom they are the tail on the core's centre line,
@@ -50,11 +55,13 @@ is several PCells in parallel, which LVS merges.
 | varactor PMOS | 2 PCells a side, one n-well at vss | 48 um | 0.5 um | 48 |
 | bank switch | 1 PCell a unit | 32 um | 0.13 um | 16 |
 | bit pull-down | 1 PCell a bit | 1 um | 0.13 um | 1 |
+| bit feed (PMOS) | 1 PCell a bit, n-well on vmid | 0.5 um | 0.13 um | 1 |
 | rcp | rppd | 6 um | 0.5 um | |
-| rg, rm | rppd | 0.5 um | 77 um | |
-| rfeed, ra, rb | rppd | 0.5 um | 190 um | |
+| rg | rppd | 0.5 um | 58 um | |
+| rm | rppd | 0.5 um | 116 um | |
+| ra, rb | rppd | 0.5 um | 190 um | |
 | cc | cmim | 31 um | 31 um | |
-| cfix | cmim | 12.2 um | 12.2 um | |
+| cfix | cmim | 7.4 um | 7.4 um | |
 | ca, cb | cmim | 8 um | 8 um | |
 
 ## Ports
@@ -66,7 +73,7 @@ Labels sit on the metal's layer with datatype 25 in the top cell.
 | i_tp, i_tn | TopMetal2 | (102.4, 20), (172.9, 20) |
 | q_tp, q_tn | TopMetal2 | (-102.4, 20), (-172.9, 20) |
 | vbn_i, vbn_q | Metal2 | (7, 3), (-7, 3) |
-| vtune, vmid, band0, band1, band2 | Metal4 | x = 0, y = 359.3 to 362.5 |
+| vtune, vmid, band0, band1, band2 | Metal4 | x = 0, y = 354.5 to 357.7 |
 | vss | Metal1 | (8.89, 12), on the guard ring of core I |
 
 ## Checks
@@ -82,30 +89,46 @@ small failing case of each rule.
 The row block_frequency runs benches/qvco_block.sp, which holds qvco alone with the two lumped tank
 inductors, a bench bias of 0.25 mA into a diode of the tail's unit for each core, vmid and vtune at
 0.6 V through 1 kohm, and band code 4. It starts from the operating point with a 0.3 ns quadrature
-current kick across each tank and reads the frequency over the last 3 ns of 8 ns. Results from
-`signoff run signoff/qvco.toml -j 2` and from `signoff sim` on the schematic and on the project's
-extraction:
+current kick across each tank and reads the frequency over the last 3 ns of 8 ns.
 
-| Netlist | tt | slow | slow_cold | fast |
-|---|---|---|---|---|
-| schematic (GHz) | 5.920 | 5.764 | 5.786 | 6.057 |
-| Magic's extraction (GHz) | 5.408 | 5.265 | 5.298 | 5.537 |
-| project extraction (GHz) | 5.435 | 5.298 | 5.323 | 5.552 |
+The fixed capacitor sets the drawn block's frequency. With cfix at 12.2 um square (225 fF) the
+drawn block ran about 8% below the schematic, so cfix is now 7.4 um square (83 fF), which brings
+band 4 at vtune 0.6 V on the drawn block back to where the schematic with the 12.2 um capacitor
+put it. The bank unit is unchanged. Results, each row from the run named:
 
-The drawn block runs about 8% below the schematic, and the row (5.6 to 6.2 GHz) stands in
-signoff/pending until the tank capacitors are resized for it. Magic's extraction puts the following
-wiring capacitance on the tank nodes, each node's total to every other net.
+| Netlist | Run | tt | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| schematic, cfix 12.2 um (the aim) | `signoff sim --schematic` with a scratch copy of cells/oscillator.spice | 5.918 | 5.761 | 5.783 | 6.054 |
+| schematic, cfix 7.4 um, no wiring | `signoff sim signoff/qvco.toml qvco_block --schematic` | 6.589 | 6.452 | 6.490 | 6.692 |
+| Magic's extraction, cfix 7.4 um | `signoff run signoff/qvco.toml -j 2` | 5.911 | 5.780 | 5.824 | 6.019 |
+| project extraction, cfix 7.4 um | `signoff sim` on a scratch configuration with `extracted = "build/qvco_extracted.spice"` | 5.947 | 5.825 | 5.861 | 6.041 |
+
+All figures are in GHz. Magic's extraction sits 0.1% below the aim at tt, and 180 MHz inside both
+ends of the 5.6 to 6.2 GHz row. Its spread over the corners, 240 MHz, is narrower than the
+schematic's 290 MHz: the wcs and bcs corners move only the MIM capacitors, by 10%, and less of the
+drawn tank is MIM. The project extraction runs 0.35% (fast) to 0.78% (slow)
+above Magic's. The two netlists hold the same wiring capacitors and differ only in their devices:
+Magic's has one device for every finger, with drawn junction areas and pre_layout=0, and the
+project's has the schematic's devices. The same gap was 0.27 to 0.63% with the 12.2 um capacitor;
+it grew about as the tank's total capacitance fell.
+
+Magic's extraction puts the following wiring capacitance on the tank nodes, each node's total to
+every other net.
 
 | Node | i_tp | i_tn | q_tp | q_tn |
 |---|---|---|---|---|
-| wiring capacitance (fF) | 97.8 | 122.3 | 97.5 | 122.7 |
+| wiring capacitance (fF) | 96.5 | 120.0 | 96.2 | 120.4 |
 
-Between tp and tn of one tank it is 21.8 fF for both tanks. Counted across each tank with every
-other net held at AC ground, it is 65.09 fF for I and 65.04 fF for Q, a difference of 0.05 fF. Of
-the frequency drop at tt, the wiring on the tank nodes gives 3.6%, the core's inner nodes (sp, sn,
-tail, cpg, cng) 2.5%, the varactor nodes 1.6% and the bank nodes with the resistor bodies 2.0%,
-each found by keeping only that group's capacitors in the project extraction. tn carries about 19 fF more than tp, because the
-bank capacitors cb and the fixed capacitor have their bottom plates on tn.
+Between tp and tn of one tank it is 21.1 fF for both tanks. Counted across each tank with every
+other net held at AC ground, it is 63.91 fF for I and 63.86 fF for Q, a difference of 0.05 fF. tn
+carries about 24 fF more than tp, because the bank capacitors cb and the fixed capacitor have
+their bottom plates on tn. Of the frequency drop at tt from the schematic with cfix 7.4 um (6.589
+GHz) to the project extraction (5.947 GHz), the wiring capacitors on the tank nodes give 4.4%,
+those on the core's inner nodes (sp, sn, tail, cpg, cng) 2.3%, those on the varactor nodes 1.9%
+and the rest (bank nodes, resistor bodies and buses) 2.1%, each found by keeping only that group's
+capacitors in the project extraction and running the tt deck of that run with ngspice by hand.
+A capacitor that touches a tank node counts with the tank, and one between the core and another
+group counts with the core.
 
 ## Project extraction
 
@@ -115,5 +138,6 @@ writes build/qvco_extracted.spice: the schematic of qvco flattened with signoff'
 becomes x1_n) and every Cw and Rfloat line of Magic's netlist. Magic leaves the a and b nets of
 interchangeable bank units unnamed, so the script names them from the switch that joins each pair
 and from the plate that each net takes on its capacitor. A scratch configuration with `extracted =
-"build/qvco_extracted.spice"` passed LVS and pex (2853 fF of wiring), and its frequency at tt came
-within 0.5% of Magic's netlist in 16 s of CPU against 103 s.
+"build/qvco_extracted.spice"` passed LVS and pex (2729 fF of wiring), and its frequency at tt came
+0.6% above Magic's netlist. The tt deck of that run took 7 s of CPU with ngspice alone, against
+89 s for the same deck on Magic's netlist.
