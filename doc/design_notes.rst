@@ -204,3 +204,31 @@ and fast, against 5.918, 5.761, 5.783 and 6.054 GHz for the schematic with the 1
 (`signoff run signoff/qvco.toml` and `signoff sim --schematic`). The schematic alone, with no
 wiring, now runs at 6.589 GHz at tt, so every bench that still simulates the schematic in place of
 the drawn block reads about 11% high at band 4.
+
+Project extraction ran up to 0.78% above Magic's
+-------------------------------------------------
+
+qvco_block (band 4, vtune 0.6 V) on build/qvco_extracted.spice, which then held the schematic's
+device lines (w=96u ng=48), gave 5.947, 5.825, 5.861 and 6.041 GHz at tt, slow, slow_cold and
+fast, 0.35 to 0.78% above Magic's netlist (5.911, 5.780, 5.824, 6.019 GHz, `signoff run
+signoff/qvco.toml -j 2`), with the same wiring capacitors. Magic writes every finger as a device
+of ng=1 with pre_layout=0. The kit divides the outer fringe capacitance cfrw by ng, and its
+pre_layout=1 default sets a longer overlap lov and another charge length offset dlq in its place,
+which does not add up to the fingers' capacitance. Tries at tt, each a scratch copy of the
+netlist under a scratch signoff configuration (`signoff sim ... qvco_block --corner tt`):
+
+- pre_layout=0 on the ng lines: 6.305 GHz.
+- each device as w/ng, ng=1, m=ng, pre_layout=1, the kit's junction areas shared out per finger:
+  5.609 GHz.
+- the same with pre_layout=0: 5.912 GHz.
+- the same with each finger's as, ad, ps and pd the mean of Magic's fingers of that device:
+  5.911 GHz, Magic's figure.
+
+scripts/qvco_extracted.tcl now writes the last form, one line for each schematic device, and
+checks that Magic's fingers of each device number ng and add up to its w. The two netlists agree
+to the six figures printed at all four corners, 5.91064, 5.7798, 5.82447 and 6.01944 GHz (`signoff
+sim ... qvco_block -j 2` on a scratch copy of signoff/qvco.toml with `extracted =
+"build/qvco_extracted.spice"`, against the run above). The tt deck takes 7.8 s of CPU against 99.6
+s on Magic's netlist. The kit's 4 nm width mismatch draw now falls on one finger's width, so the
+mismatch rows read a little more spread than the schematic gives (layout/README.md, Project
+extraction).

@@ -101,16 +101,17 @@ put it. The bank unit is unchanged. Results, each row from the run named:
 | schematic, cfix 12.2 um (the aim) | `signoff sim --schematic` with a scratch copy of cells/oscillator.spice | 5.918 | 5.761 | 5.783 | 6.054 |
 | schematic, cfix 7.4 um, no wiring | `signoff sim signoff/qvco.toml qvco_block --schematic` | 6.589 | 6.452 | 6.490 | 6.692 |
 | Magic's extraction, cfix 7.4 um | `signoff run signoff/qvco.toml -j 2` | 5.911 | 5.780 | 5.824 | 6.019 |
-| project extraction, cfix 7.4 um | `signoff sim` on a scratch configuration with `extracted = "build/qvco_extracted.spice"` | 5.947 | 5.825 | 5.861 | 6.041 |
+| project extraction, schematic device lines, cfix 7.4 um | `signoff sim` on a scratch configuration with `extracted = "build/qvco_extracted.spice"` | 5.947 | 5.825 | 5.861 | 6.041 |
+| project extraction, finger lines (now), cfix 7.4 um | `signoff sim ... qvco_block -j 2` on a scratch copy of signoff/qvco.toml with `extracted = "build/qvco_extracted.spice"` | 5.911 | 5.780 | 5.824 | 6.019 |
 
 All figures are in GHz. Magic's extraction sits 0.1% below the aim at tt, and 180 MHz inside both
 ends of the 5.6 to 6.2 GHz row. Its spread over the corners, 240 MHz, is narrower than the
 schematic's 290 MHz: the wcs and bcs corners move only the MIM capacitors, by 10%, and less of the
-drawn tank is MIM. The project extraction runs 0.35% (fast) to 0.78% (slow)
-above Magic's. The two netlists hold the same wiring capacitors and differ only in their devices:
-Magic's has one device for every finger, with drawn junction areas and pre_layout=0, and the
-project's has the schematic's devices. The same gap was 0.27 to 0.63% with the 12.2 um capacitor;
-it grew about as the tank's total capacitance fell.
+drawn tank is MIM. The two extractions hold the same wiring capacitors and differ only in their
+device lines. With the schematic's device lines the project extraction ran 0.35% (fast) to 0.78%
+(slow) above Magic's; it now writes each device as its fingers in one line (see Project
+extraction below), and the two agree to the six figures that vcomeasure.py prints, at all four
+corners (5.91064, 5.7798, 5.82447 and 6.01944 GHz in both runs' values.csv).
 
 Magic's extraction puts the following wiring capacitance on the tank nodes, each node's total to
 every other net.
@@ -123,8 +124,8 @@ Between tp and tn of one tank it is 21.1 fF for both tanks. Counted across each 
 other net held at AC ground, it is 63.91 fF for I and 63.86 fF for Q, a difference of 0.05 fF. tn
 carries about 24 fF more than tp, because the bank capacitors cb and the fixed capacitor have
 their bottom plates on tn. Of the frequency drop at tt from the schematic with cfix 7.4 um (6.589
-GHz) to the project extraction (5.947 GHz), the wiring capacitors on the tank nodes give 4.4%,
-those on the core's inner nodes (sp, sn, tail, cpg, cng) 2.3%, those on the varactor nodes 1.9%
+GHz) to the project extraction with the schematic's device lines (5.947 GHz), the wiring
+capacitors on the tank nodes give 4.4%, those on the core's inner nodes (sp, sn, tail, cpg, cng) 2.3%, those on the varactor nodes 1.9%
 and the rest (bank nodes, resistor bodies and buses) 2.1%, each found by keeping only that group's
 capacitors in the project extraction and running the tt deck of that run with ngspice by hand.
 A capacitor that touches a tank node counts with the tank, and one between the core and another
@@ -138,6 +139,27 @@ writes build/qvco_extracted.spice: the schematic of qvco flattened with signoff'
 becomes x1_n) and every Cw and Rfloat line of Magic's netlist. Magic leaves the a and b nets of
 interchangeable bank units unnamed, so the script names them from the switch that joins each pair
 and from the plate that each net takes on its capacitor. A scratch configuration with `extracted =
-"build/qvco_extracted.spice"` passed LVS and pex (2729 fF of wiring), and its frequency at tt came
-0.6% above Magic's netlist. The tt deck of that run took 7 s of CPU with ngspice alone, against
-89 s for the same deck on Magic's netlist.
+"build/qvco_extracted.spice"` passed LVS and pex (2729 fF of wiring).
+
+Each MOS goes out as one line, but as its fingers: w/ng with ng=1, m=ng and pre_layout=0, with
+as, ad, ps and pd the mean of Magic's fingers of that device on each of its nets, which is how
+Magic's netlist simulates them. The script finds a device's fingers by model, gate and the pair
+of source and drain nets, and stops unless they number ng and add up to the schematic's w and l.
+The kit divides the outer fringe capacitance cfrw by ng, so a line with ng=48 carries 1/48 of the
+fringe of 48 single fingers, while pre_layout=1 (the default) sets a longer gate overlap lov (by
+9 nm for the NMOS) and another charge length offset dlq; together the schematic's lines came out
+0.6% high at tt. signoff takes the finger lines as the schematic's devices (it multiplies w by m; a line with half the
+fingers is refused as W=48 against W=96).
+
+The line keeps the schematic's mismatch draw for threshold and mobility, which the kit scales with
+1/sqrt(m w l), and for length, but the kit's 4 nm width draw falls on the w of the line, now one
+finger: 0.2% of a 2 um core finger and 0.4% of a 1 um varactor finger, where the schematic's line
+gave 0.004 and 0.008%. One sigma of that draw on both varactors of the I core moves the I/Q phase
+of qvco_block by 0.075 degrees at tt, against 0.002 degrees with the schematic's lines (the tt deck
+of the scratch run above, by hand with ngspice, with w raised by 4 nm). The mismatch rows read
+that much more spread from the project extraction, pessimistic by that much.
+
+Times of the tt deck of qvco_block, each rerun with ngspice alone in its run folder (one thread, on
+the 8-core machine with other work running, load about 7): 7.8 s of CPU on the project extraction
+(the scratch run above) and 99.6 s on Magic's netlist (`signoff run signoff/qvco.toml -j 2`), 13
+times as long.
