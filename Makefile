@@ -26,8 +26,8 @@ layout-rules: layout
 signoff: layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# run once before the corners close, never in CI
-crossings: deps
+# run once on the drawn block before the corners close, never in CI
+crossings: deps extracted
 	signoff sim benches/crossings.toml crossings -j $(CORES)
 
 pending:

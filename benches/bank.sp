@@ -1,5 +1,4 @@
 bank capacitance per band code at 6 GHz, i tank of qvco
-.include levels.spice
 .param code=0
 vsupply vdd 0 {vdd}
 xbias vdd 0 0 vdd vbn_i vbn_q vbn_buf vmid vdd 0 bias

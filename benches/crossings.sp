@@ -4,7 +4,7 @@ crossings, top and bottom bands with peak device voltages
 
 .control
 set core = xdut.xqvco.xosc_i
-set stress = ( v({$core}.xvaractor.gp) v({$core}.xvaractor.gn) v({$core}.xbank.a0) v({$core}.xbank.b0) v({$core}.xbank.a3) v({$core}.xbank.b3) v(band0) v(band2) v({$core}.xcore.sp) v({$core}.xcore.sn) v({$core}.xcore.tail) v(xdut.xbuffer_i.tail) )
+set stress = ( v({$core}_xvaractor_gp) v({$core}_xvaractor_gn) v({$core}_xbank_a0) v({$core}_xbank_b0) v({$core}_xbank_a3) v({$core}_xbank_b3) v(band0) v(band2) v({$core}_xcore_sp) v({$core}_xcore_sn) v({$core}_xcore_tail) v(xdut.xbuffer_i.tail) )
 save $probes $stress
 
 foreach code 0 7

@@ -1,5 +1,4 @@
 * levels above the leaf cells
-.include levels.spice
 .include ../cells/intquadvco.spice
 .include lo_load.spice
 

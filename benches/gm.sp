@@ -1,5 +1,4 @@
 gm agreement, core I of qvco, op step against ac admittance
-.include levels.spice
 
 * bias block enabled, trim code 4
 * core i takes its tail gate through vtail_i, which can cancel it without moving the bias

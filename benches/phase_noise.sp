@@ -1,5 +1,4 @@
 phase_noise Leeson estimate of core I of qvco at band 4 and vtune 0.6 V
-.include levels.spice
 
 .param enable={vdd}
 vsupply vdd 0 {vdd}

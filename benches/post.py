@@ -169,21 +169,22 @@ def iq():
     return figures
 
 
+# nets inside the drawn qvco carry the flattened names of its extraction
 CORE = "xdut.xqvco.xosc_i"
 
 # device, then the node pairs across it; a single node is taken against vss
 STRESS = [
     ("tank_v", [("v(xdut.i_tp)",), ("v(xdut.i_tn)",)]),
-    ("varactor_gate_well_v", [(f"v({CORE}.xvaractor.gp)",), (f"v({CORE}.xvaractor.gn)",)]),
-    ("bank_drain_gate_v", [(f"v({CORE}.xbank.a0)", "v(band0)"), (f"v({CORE}.xbank.b0)", "v(band0)"),
-                           (f"v({CORE}.xbank.a3)", "v(band2)"), (f"v({CORE}.xbank.b3)", "v(band2)")]),
-    ("bank_drain_source_v", [(f"v({CORE}.xbank.a0)", f"v({CORE}.xbank.b0)"),
-                             (f"v({CORE}.xbank.a3)", f"v({CORE}.xbank.b3)")]),
-    ("msw_drain_source_v", [("v(xdut.i_tp)", f"v({CORE}.xcore.sp)"),
-                            ("v(xdut.i_tn)", f"v({CORE}.xcore.sn)")]),
+    ("varactor_gate_well_v", [(f"v({CORE}_xvaractor_gp)",), (f"v({CORE}_xvaractor_gn)",)]),
+    ("bank_drain_gate_v", [(f"v({CORE}_xbank_a0)", "v(band0)"), (f"v({CORE}_xbank_b0)", "v(band0)"),
+                           (f"v({CORE}_xbank_a3)", "v(band2)"), (f"v({CORE}_xbank_b3)", "v(band2)")]),
+    ("bank_drain_source_v", [(f"v({CORE}_xbank_a0)", f"v({CORE}_xbank_b0)"),
+                             (f"v({CORE}_xbank_a3)", f"v({CORE}_xbank_b3)")]),
+    ("msw_drain_source_v", [("v(xdut.i_tp)", f"v({CORE}_xcore_sp)"),
+                            ("v(xdut.i_tn)", f"v({CORE}_xcore_sn)")]),
     ("msw_drain_gate_v", [("v(xdut.i_tp)", "v(xdut.i_tn)")]),
-    ("mxc_drain_source_v", [("v(xdut.i_tp)", f"v({CORE}.xcore.tail)"),
-                            ("v(xdut.i_tn)", f"v({CORE}.xcore.tail)")]),
+    ("mxc_drain_source_v", [("v(xdut.i_tp)", f"v({CORE}_xcore_tail)"),
+                            ("v(xdut.i_tn)", f"v({CORE}_xcore_tail)")]),
     ("buffer_gate_source_v", [("v(xdut.i_tp)", "v(xdut.xbuffer_i.tail)"),
                               ("v(xdut.i_tn)", "v(xdut.xbuffer_i.tail)")]),
 ]

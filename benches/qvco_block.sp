@@ -1,5 +1,4 @@
 qvco block alone at band 4 and vtune 0.6 V, kicked from the operating point
-.include ../cells/tank_inductor.spice
 
 vsupply vdd 0 {vdd}
 

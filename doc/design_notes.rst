@@ -232,3 +232,12 @@ sim ... qvco_block -j 2` on a scratch copy of signoff/qvco.toml with `extracted 
 s on Magic's netlist. The kit's 4 nm width mismatch draw now falls on one finger's width, so the
 mismatch rows read a little more spread than the schematic gives (layout/README.md, Project
 extraction).
+
+Mismatch seeds at four corners
+------------------------------
+
+iq_phase_mismatch now draws its 16 fixed seeds at tt, slow, slow_cold and fast. On the schematic
+(qvco from its levels, no wiring; `signoff sim` of the iq bench, three kicked runs a sample, 64
+samples on 5 cores, 19 minutes) the worst error was 1.99 deg at slow_cold (sigma 0.51 deg), 1.64
+at slow, 1.48 at tt and 1.40 at fast, well inside 5 deg. The 16 samples at four corners take about
+93 CPU minutes on the schematic, the largest part of the sign-off.

@@ -117,3 +117,113 @@ built yet, or the fix is still open, signoff/pending lists it.
      - The fixed seeds are to run at slow, slow_cold and fast as well.
      - not run yet: a 16-seed run of the iq bench at three more corners costs about seven CPU
        hours, more than CI holds; listed in signoff/pending (iq_mismatch_corners)
+
+Second round
+------------
+
+The first circuit met every locked row on the schematic. Its review ran the circuit at points that
+the benches did not cover and read the plan for the drawn block and the model. R1 to R14 below are
+its findings with the fix made here and the run that covers each. Figures name their run and say
+whether they come from the schematic or the extracted block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - slow, band 7, vtune 1.2 V: 90% of the final swing 22.7 ns after enable against 20 ns, while
+       the startup bench ran band 4 only (15.1 ns) and passed.
+     - serious
+     - Each core line holds 8 constant-gm units and 8 units' worth of Vgs/R current (tail 4.22 mA
+       at slow against 3.42 mA). Band 7 at vtune 1.2 V now takes 16.2 ns at slow and 13.4 ns at
+       slow_cold on the schematic (design notes, bottom band too slow to start).
+     - startup bench: bands 0 and 7 at both vtune ends, worst t90 printed, at slow and slow_cold
+       (startup row), on the extracted block
+   * - R2
+     - tt, band 0: 6.5095 GHz at vtune 0 and 6.5159 GHz at 0.1 V before falling; a PLL near vtune 0
+       sees its loop sign flip.
+     - serious
+     - The varactor gate sits at two thirds of vtune plus one third of vmid (58 and 116 kohm of
+       rppd), clear of inversion at vtune 0 (design notes, tuning curve folded).
+     - project bench tuning and project row tuning_monotonic (largest wrong-sign slope at most 0,
+       every corner); least and largest gain in the README
+   * - R3
+     - The extracted block, with every finger its own device in Magic's netlist, would run the
+       sign-off past CI's two hours.
+     - serious
+     - qvco is simulated from the project's extraction (scripts/qvco_extracted.tcl: the
+       schematic's devices, flattened with signoff's net names, with every capacitor of Magic's
+       netlist). Sweeps start kicked from the operating point and run 10 ns; the iq bench runs
+       three kicked runs.
+     - block_frequency in signoff/qvco.toml (Magic's netlist) and in signoff/intquadvco.toml (the
+       project's), side by side in layout/README.md; CI wall time in the design notes
+   * - R4
+     - The mismatch seeds ran only at tt (second review S3).
+     - serious
+     - iq_phase_mismatch draws its 16 seeds at all four corners.
+     - iq_phase_mismatch row
+   * - R5
+     - The function row read 0.425 Vpp at slow against 0.4 V, 6% margin before layout.
+     - minor
+     - The tail repair of R1 raised the slow tail to 4.22 mA; the margin on the schematic and on
+       the extracted block is in the README.
+     - function row on the extracted block
+   * - R6
+     - With en low the IP drew 45 uA, mostly the band bank's dividers.
+     - minor
+     - The bit bias is an inverter supplied from vmid, which en clamps to vss. 0.23 uA at tt and
+       2.9 uA at slow (6 ns transients, schematic); the vtune pin still feeds 27 uA into the clamp.
+     - README figure, design notes (power-down current)
+   * - R7
+     - The varactor gate sees 1.55 V (ff, 125 C, 1.32 V, vtune 1.2 V).
+     - minor
+     - The divider of R2 lowers the top of the gate bias. The peak is 1.54 V on the schematic
+       (ff, trim 7, band 0, vtune 1.2 V).
+     - crossings table (doc/crossings.rst)
+   * - R8
+     - Once qvco is simulated from its layout, a patch to cells/qvco.spice only changes the LVS
+       reference, so the faults pass unseen.
+     - serious
+     - coupling_swap patches layout/qvco.py as well as cells/qvco.spice and rebuilds with
+       ``make extracted``. The bank fault comes with the model.
+     - [[fault]] coupling_swap in signoff/intquadvco.toml (fails iq_phase); fault_bank_bit pending
+   * - R9
+     - Benches that include qvco's children would break or stay on the schematic.
+     - serious
+     - No bench includes core, varactor, band_bank or oscillator. gm, bank and phase_noise drive
+       qvco at its ports, and the buffer bench lists qvco, bias, buffer and tank_inductor. Only the
+       run-once crossings (benches/crossings.toml) list the schematic levels, on purpose.
+     - every bench of signoff/intquadvco.toml on the drawn block
+   * - R10
+     - A lift added to vtune would take the varactor gate to 1.65 to 1.75 V.
+     - serious
+     - No lift: the divider to vmid raises the bottom and lowers the top of the gate bias.
+     - tuning row; crossings table
+   * - R11
+     - The model's quadrature offset leaves out the coupling lag.
+     - serious
+     - The model is not built yet; its table is to hold the coupling transconductance with its
+       phase.
+     - pending: model_agreement and model in signoff/pending
+   * - R12
+     - The pair into core Q crosses once more than the pair into core I.
+     - minor
+     - Every pin crosses all four cross lines and the swap lies only in where the vias sit, so the
+       straight pair has the same crossovers; a floating dummy line lies outside each end line.
+     - iq rows on the extracted block; tank wiring of 65.09 fF (I) against 65.04 fF (Q) in Magic's
+       netlist
+   * - R13
+     - Steps of 0.2 V can step over a fold.
+     - minor
+     - The tuning bench steps 0.1 V below 0.4 V.
+     - tuning bench
+   * - R14
+     - An 8 ns sweep could be read before the extracted bottom band settles.
+     - minor
+     - The sweeps run 10 ns and read the last 3 ns; the scripts refuse an unsteady window.
+     - coverage and tuning at slow on the extracted block
