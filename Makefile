@@ -11,7 +11,7 @@ all: test
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-sim: deps
+sim: deps extracted
 	signoff sim signoff/intquadvco.toml qvco --corner tt
 	$(PYTHON) scripts/plot_outputs.py $(SIM_DIR)/qvco.txt build/qvco_outputs.png
 

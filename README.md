@@ -24,38 +24,36 @@ control is a static pin.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one run of
-`signoff run signoff/intquadvco.toml` on 2026-12-24 with the leaf cells as SPICE netlists and
-estimated wire loads. Figures are at trim code 4. The transistor corners are those of the locked
-limits: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 125 C), slow_cold (the same at -40 C) and
-fast (ff, bcs passives, 1.32 V, -40 C).
+The figures below come from one run of `.ci/run` in a clean clone on 2026-12-24 (`signoff run
+signoff/intquadvco.toml`, its tables in build/signoff/intquadvco/spec/). qvco, both cores with their
+coupling devices, varactors, band banks and cross wiring, is simulated from its extracted layout:
+the project's extraction build/qvco_extracted.spice, which holds the schematic's devices finger by
+finger and every capacitor of Magic's extraction of build/qvco.gds, and which gives the same
+frequency as Magic's own netlist at all four corners (layout/README.md). The bias block, the
+buffers and the tank inductors are schematics, with estimated wire loads on the lines between
+them; signoff therefore prints each row as met on the schematic. Figures are at trim code 4. The
+corners are those of the locked limits: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 125 C),
+slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C).
 
-| Row | Figure | Limit | tt | slow | slow_cold | fast |
-|---|---|---|---|---|---|---|
-| function_tt | frequency, band 4, vtune 0.6 V (GHz) | 5.6 to 6.2 | 5.80 | | | |
-| function | output swing, band 4, vtune 0.6 V (Vpp) | at least 0.4 | 0.581 | 0.425 | 0.486 | 0.688 |
-| supply_current | supply current (mA) | at most 30 | 15.8 | | | |
-| coverage_low | lowest frequency, all bands and vtune (GHz) | at most 5.6 | 5.26 | 5.11 | 5.10 | 5.39 |
-| coverage_high | highest frequency, all bands and vtune (GHz) | at least 6.2 | 6.51 | 6.42 | 6.42 | 6.54 |
-| band_overlap | least overlap of adjacent bands (MHz) | at least 0 | 99 | 81 | 82 | 113 |
-| startup | enable to 90% of final swing (ns) | at most 20 | | 15.1 | 12.2 | |
-| iq_phase | I/Q phase error, bands 0, 4 and 7, and starts in the wrong rotation (deg) | at most 5 | 0.012 | 0.009 | 0.010 | 0.008 |
-| iq_phase_mismatch | worst of 16 fixed mismatch seeds (deg) | at most 5 | 2.13 | | | |
-| buffer_swing | buffer output at 6.2 GHz (Vpp) | at least 0.4 | 0.587 | 0.463 | 0.502 | 0.686 |
-| pushing | frequency shift, 1.08 to 1.32 V, bands 0, 4, 7 (MHz) | at most 120 | 16 | 21 | 22 | 15 |
-| model_agreement | model against transistors (%) | at most 1.5 | not built | | | |
-| gm_agreement | negative conductance, .op against .ac (%) | at most 25 | 2.3 | 2.8 | 2.7 | 1.8 |
-| bias_startup | core tail after a 1 us supply ramp (mA) | at least 2 | 4.25 | 3.42 | 3.34 | 5.22 |
-| bias_loop | beta-multiplier loop gain (dB) | at most -2 | -5.2 | -5.5 | -5.2 | -5.5 |
-| phase_noise | at 1 MHz, Leeson estimate (dBc/Hz), stretch | at most -105 | -115.4 | | | |
-| bank_monotonic | least bank step per code (fF), project row | at least 18.5 | 37.3 | 41.5 | 41.6 | 32.9 |
-| detune_sensitivity | I/Q phase per 0.1% tank mismatch (deg), stretch | at most 2.5 | 0.52 | | | |
+RESULTS_TABLE
 
-The phase noise figure is an estimate, not a simulation of phase noise: ngspice has no periodic
-noise analysis, so the phase_noise bench takes the noise current across one tank from .noise at
-the operating point, the tank's loss with the core off, and the amplitude (2/pi) I Rp, and applies
-Leeson's formula. The frequency falls as vtune rises. Q lags I by 90 degrees at every corner.
-Open items, the model, the layout and the extracted reruns among them, stand in signoff/pending.
+Tuning gain, from the tuning bench of the same run (bands 0 and 7, vtune 0 to 1.2 V, steps of 0.1 V
+below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune at every band and corner
+run, with a least gain of TUNING_LEAST and a largest gain of TUNING_LARGEST.
+
+Power-down: with en low the IP draws 0.23 uA at tt, 2.9 uA at slow and below 0.01 uA at slow_cold
+(6 ns transients from the operating point at band 4 and vtune 0.6 V, on the schematic). The vtune
+pin still feeds the four varactor bias dividers into the clamped vmid line, 27 uA at vtune 0.6 V,
+which the loop filter must supply while the IP is off.
+
+The crossings of the corners (sf, fs and ff at 125 C and 1.08 V, tt and ff at 125 C and 1.32 V with
+trim 7, and passives crossed against transistors) and the peak device voltages are in
+doc/crossings.rst. The startup row holds TUNING_STARTUP margin at slow on the extracted block; the
+design notes give the cost of more. The phase noise figure is an estimate, not a simulation of
+phase noise: ngspice has no periodic noise analysis, so the phase_noise bench takes the noise
+current across one tank from .noise at the operating point, the tank's loss with the core off,
+and the amplitude (2/pi) I Rp, and applies Leeson's formula. Q lags I by 90 degrees at every
+corner. Open items, the model and the datasheet among them, stand in signoff/pending.
 
 ## Pins
 
@@ -81,16 +79,31 @@ selects one of eight overlapping bands and vtune tunes within a band. The trim c
 tail current from 3.0 to 4.75 mA, and code 4 is nominal. The buffer tails do not follow trim, and
 their current is compensated so that the output swing holds over temperature.
 
+## Layout
+
+qvco is drawn by layout/qvco.py from the kit's PCells, 378 by 356 um, with the I and Q halves as
+mirror-symmetric copies, the four cross lines equal in length, width and neighbours, and the tank
+ports on TopMetal2 at the outer edges. signoff/qvco.toml carries its DRC (zero errors), LVS
+(match), Magic's extraction and one row on the block alone. layout/README.md has the floorplan,
+the sizes drawn and the figures of both extractions side by side. The bias block and the buffers
+are not drawn yet.
+
+![qvco layout](doc/qvco_layout.png)
+
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file: the leaf cells core, varactor, band_bank, tank_inductor, bias and buffer, and the levels oscillator, qvco and intquadvco |
+| cells/ | one subcircuit a file: core, varactor, band_bank (typed out by band_bank.tcl), tank_inductor, bias and buffer, and the levels oscillator, qvco and intquadvco |
+| layout/ | layout/qvco.py, which draws qvco from the kit's PCells (`make layout`), and its reference with the floorplan, sizes and figures |
 | benches/ | ngspice testbenches, the fixture that drives the pins, and the post-processing that turns waveforms into figures |
 | scripts/vcomeasure.py | frequency, I/Q phase, amplitude and start-up time from ngspice waveforms |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement script, with their fixed cases |
-| doc/ | design notes (each design failure with its cause and fix) and the design review table |
+| scripts/qvco_extracted.tcl | the project's extraction of qvco from Magic's netlist and the schematic (`make extracted`) |
+| scripts/layout_rules.py | the project's own layout rules (LU.b and the spacing beside wide metal) on build/qvco.gds |
+| scripts/layout_png.py | draws doc/qvco_layout.png from build/qvco.gds (`make layout-png`) |
+| signoff/ | the sign-off configurations (intquadvco.toml for every row, qvco.toml for the drawn block's DRC, LVS and extraction), the locked limits and the pending list |
+| tests/ | tests of the scripts, with their fixed cases in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design notes (each design failure with its cause and fix), the design review table, the crossings and the layout plot |
 
 ## Verification
 
@@ -105,6 +118,6 @@ Two commands do all set-up on a fresh machine, each installing the Python packag
 | Command | Does |
 |---|---|
 | `make sim` | runs the whole circuit at typical and prints frequency, I/Q phase, output swing and supply current, and writes build/qvco_outputs.png |
-| `make test` | runs the script tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | runs the script tests, draws and extracts qvco and checks the project's layout rules on it, then runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 A single bench runs while designing with `signoff sim signoff/intquadvco.toml BENCH --corner tt`.
