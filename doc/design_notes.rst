@@ -187,6 +187,18 @@ samples of the iq bench (96 transients) and the coverage sweeps take most of the
 the whole circuit costs about 3.2 s of CPU per simulated nanosecond at 2 ps steps, about 80 s for a
 25 ns run, against 15 s in the plan. The bias_startup bench takes about 6 minutes a corner.
 
+The sweeps now start kicked from the operating point and run 10 ns, the iq bench runs three
+kicked runs a sample, and no deck needs more than the default 30 minutes. With qvco drawn and
+simulated from the project's extraction, and the mismatch seeds at all four corners, `.ci/run` of commit da77d5d in a
+clean clone with a copy of shared/ beside it and an empty HOME took 2072 s (34.5 minutes) on the
+8-core design machine on 2026-12-24, against the aim of 45 minutes: 1846 s for the rows of
+signoff/intquadvco.toml, 116 s for its planted coupling fault (which redraws and re-extracts
+qvco), and about 2 minutes for signoff/qvco.toml (DRC, LVS, Magic's extraction, its row on
+Magic's netlist in 93 s, and the crossed-pair fault), the script tests, the layout and the
+layout rules. The whole `signoff run` of both configurations thus took about 34 minutes, against
+the 35 of the plan. An earlier run of signoff/intquadvco.toml alone, on 6 cores beside other
+work, took 44 minutes.
+
 Drawn tank runs 8% low
 ----------------------
 
@@ -241,3 +253,73 @@ iq_phase_mismatch now draws its 16 fixed seeds at tt, slow, slow_cold and fast. 
 samples on 5 cores, 19 minutes) the worst error was 1.99 deg at slow_cold (sigma 0.51 deg), 1.64
 at slow, 1.48 at tt and 1.40 at fast, well inside 5 deg. The 16 samples at four corners take about
 93 CPU minutes on the schematic, the largest part of the sign-off.
+
+Drawn block against the schematic
+---------------------------------
+
+The rows below moved by more than 1% from the schematic to the drawn block. Schematic: qvco from
+its levels with the fixed capacitor of 12.2 um that the schematic was designed with and no wiring,
+`signoff sim` of each bench at the four corners on 2026-12-24 with a scratch configuration (the iq
+figures from the mismatch run in the entry above). Extracted: the `.ci/run` of 2026-12-24 in a
+clean clone, qvco from its project extraction with the fixed capacitor of 7.4 um. Bias, buffers and
+inductors are schematics in both. Figures are tt / slow / slow_cold / fast unless named.
+
+============================== ============================= =============================
+Row                            Schematic                     Extracted
+============================== ============================= =============================
+function (Vpp)                 0.606 / 0.481 / 0.515 / 0.700 0.581 / 0.445 / 0.485 / 0.681
+coverage_low (GHz)             5.327 / 5.178 / 5.171 / 5.451 5.409 / 5.275 / 5.282 / 5.522
+coverage_high (GHz)            6.570 / 6.493 / 6.508 / 6.600 6.434 / 6.363 / 6.387 / 6.457
+band_overlap (MHz)             61 / 45 / 41 / 75             79 / 57 / 59 / 95
+startup (ns), slow / slow_cold 16.7 / 13.4                   18.4 / 14.3
+iq_phase (deg)                 0.005 / 0.004 / 0.005 / 0.005 0.012 / 0.046 / 0.054 / 0.097
+iq_phase_mismatch (deg)        1.48 / 1.64 / 1.99 / 1.40     1.29 / 1.51 / 1.79 / 1.17
+buffer_swing (Vpp)             0.605 / 0.499 / 0.519 / 0.699 0.583 / 0.476 / 0.494 / 0.681
+pushing (MHz)                  38 / 27 / 19 / 49             11 / 11 / 12 / 23
+gm_agreement (%)               2.2 / 2.5 / 2.7 / 1.8         4.1 / 5.4 / 5.0 / 3.1
+phase_noise (dBc/Hz), tt       -115.3                        -113.3
+tuning, least gain (MHz/V)     39 / 48 / 27 / 34             40 / 49 / 29 / 37
+tuning, largest (MHz/V)        331 / 301 / 372 / 336         307 / 283 / 357 / 313
+bank_monotonic (fF)            38.1 / 42.4 / 42.5 / 33.7     28.5 / 32.2 / 32.4 / 24.7
+detune_sensitivity (deg)       0.55                          0.64
+============================== ============================= =============================
+
+function_tt (5.868 against 5.872 GHz), supply current (18.0 mA) and block_frequency (5.918 against
+5.911 GHz at tt) moved by less than 1%, because the fixed capacitor was cut by what the wiring
+adds across the tank. The causes of the rest:
+
+- Swing, buffer swing, start-up, gm_agreement and phase noise: the wiring puts about 2.7 pF in
+  all on qvco's nets, part of it on the core's inner nodes (the stack's sources and the tail) and
+  the coupling gates. The inner nodes hang on the tank through the channels of msw and mcp, so
+  their capacitance adds loss at 6 GHz as well as shunting the stack's negative conductance: the
+  phase_noise bench reads the tank's parallel resistance with the core off as 231 ohm on the drawn
+  block against 278 ohm on the schematic at tt (tank Q 6.4 against 7.7). The tank swing at slow
+  fell from 0.53 to 0.47 V, so the buffer swing fell and band 7 took 10% longer to start at slow.
+  The gm bench's operating-point prediction does not see that capacitance and its .ac admittance
+  does, so their gap grew from 2 to 5%. The lower Rp and swing raise the Leeson estimate by 2 dB.
+- Coverage, overlap, tuning gain and the bank step: wiring on the bank's switch nodes and on the
+  varactor gates sits in series with the switched capacitors, so each bank unit and the varactor
+  change the tank by less: the bank's step fell from 38 to 28.5 fF at tt and the band range closed
+  in by 70 to 145 MHz at each end. The band edges still clear 5.6 and 6.2 GHz by 78 MHz or more.
+  The bands narrowed less than the steps between them, so the overlap grew.
+- iq_phase and detune: the drawn halves are not perfect copies (63.91 against 63.86 fF across the
+  tanks, and the cross lines' coupling), which leaves up to 0.1 deg where the schematic's identical
+  instances left 0.005. The worst mismatch seed fell by 10 to 16%; the project extraction writes each
+  device as its fingers, so the kit's width draw lands on one finger, and the seeds draw a
+  different set of numbers than on the schematic's lines.
+- Pushing: the shift from 1.08 to 1.32 V is largest in band 0, where it fell from 38 to 11 MHz at
+  tt. The earlier extraction with the schematic's device lines (`signoff run` of 2026-12-24 on 6
+  cores) read 15.7 MHz, so the wiring, not the device lines, makes most of the change. The
+  frequency sits above the LC resonance by an offset set by the coupling ratio and the coupling
+  lag (design review 4 and R11), both of which move with the tail current and so with the supply;
+  the wiring on the stack's inner nodes lengthens that lag. No run separated the two further.
+
+Start-up margin on the drawn block
+----------------------------------
+
+The startup row holds 17% margin on the schematic (16.7 ns against 20 ns at slow) and 8% on the
+drawn block (18.4 ns). On the schematic six constant-gm units a core line gave 18.7 ns and eight
+gave 16.2 ns, about 1.2 ns a unit, so 10% margin on the drawn block would take about one more unit
+a core line, some 0.26 mA a core at tt, 0.5 mA on the 18 mA supply, and a larger swing at 125 C
+and 1.32 V, where the tank node already reaches 1.74 V (doc/crossings.rst). That estimate was
+not run, and the circuit keeps eight units.

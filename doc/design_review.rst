@@ -143,7 +143,7 @@ whether they come from the schematic or the extracted block.
        at slow against 3.42 mA). Band 7 at vtune 1.2 V now takes 16.2 ns at slow and 13.4 ns at
        slow_cold on the schematic (design notes, bottom band too slow to start).
      - startup bench: bands 0 and 7 at both vtune ends, worst t90 printed, at slow and slow_cold
-       (startup row), on the extracted block
+       (startup row); 18.4 ns at slow and 14.3 ns at slow_cold on the extracted block
    * - R2
      - tt, band 0: 6.5095 GHz at vtune 0 and 6.5159 GHz at 0.1 V before falling; a PLL near vtune 0
        sees its loop sign flip.
@@ -161,17 +161,20 @@ whether they come from the schematic or the extracted block.
        netlist). Sweeps start kicked from the operating point and run 10 ns; the iq bench runs
        three kicked runs.
      - block_frequency in signoff/qvco.toml (Magic's netlist) and in signoff/intquadvco.toml (the
-       project's), side by side in layout/README.md; CI wall time in the design notes
+       project's), equal to six figures at all four corners (layout/README.md); .ci/run took 2072 s
+       in a clean clone (design notes, sign-off run time)
    * - R4
      - The mismatch seeds ran only at tt (second review S3).
      - serious
      - iq_phase_mismatch draws its 16 seeds at all four corners.
-     - iq_phase_mismatch row
+     - iq_phase_mismatch row: worst 1.79 deg at slow_cold on the extracted block (1.99 deg on the
+       schematic)
    * - R5
      - The function row read 0.425 Vpp at slow against 0.4 V, 6% margin before layout.
      - minor
-     - The tail repair of R1 raised the slow tail to 4.22 mA; the margin on the schematic and on
-       the extracted block is in the README.
+     - The tail repair of R1 raised the slow tail to 4.22 mA. On the extracted block the function
+       row reads 0.445 Vpp at slow (11% margin) and the startup row 18.4 ns (8%, against 17% on the
+       schematic); the design notes give the cause and the cost of more.
      - function row on the extracted block
    * - R6
      - With en low the IP drew 45 uA, mostly the band bank's dividers.
@@ -182,8 +185,8 @@ whether they come from the schematic or the extracted block.
    * - R7
      - The varactor gate sees 1.55 V (ff, 125 C, 1.32 V, vtune 1.2 V).
      - minor
-     - The divider of R2 lowers the top of the gate bias. The peak is 1.54 V on the schematic
-       (ff, trim 7, band 0, vtune 1.2 V).
+     - The divider of R2 lowers the top of the gate bias. The peak is 1.46 V on the drawn block
+       (tt, 125 C, 1.32 V, trim 7), 1.54 V on the schematic before drawing (ff, trim 7).
      - crossings table (doc/crossings.rst)
    * - R8
      - Once qvco is simulated from its layout, a patch to cells/qvco.spice only changes the LVS
@@ -215,8 +218,8 @@ whether they come from the schematic or the extracted block.
      - minor
      - Every pin crosses all four cross lines and the swap lies only in where the vias sit, so the
        straight pair has the same crossovers; a floating dummy line lies outside each end line.
-     - iq rows on the extracted block; tank wiring of 65.09 fF (I) against 65.04 fF (Q) in Magic's
-       netlist
+     - iq rows on the extracted block (at most 0.097 deg without mismatch); tank wiring of 63.91 fF
+       across I against 63.86 fF across Q in Magic's netlist (layout/README.md)
    * - R13
      - Steps of 0.2 V can step over a fold.
      - minor

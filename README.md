@@ -24,7 +24,7 @@ control is a static pin.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone on 2026-12-24 (`signoff run
+The figures below come from one run of `.ci/run` in a clean clone of commit da77d5d on 2026-12-24 (`signoff run
 signoff/intquadvco.toml`, its tables in build/signoff/intquadvco/spec/). qvco, both cores with their
 coupling devices, varactors, band banks and cross wiring, is simulated from its extracted layout:
 the project's extraction build/qvco_extracted.spice, which holds the schematic's devices finger by
@@ -35,11 +35,33 @@ them; signoff therefore prints each row as met on the schematic. Figures are at 
 corners are those of the locked limits: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 125 C),
 slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C).
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | slow | slow_cold | fast |
+|---|---|---|---|---|---|---|
+| function_tt | frequency, band 4, vtune 0.6 V (GHz) | 5.6 to 6.2 | 5.872 |  |  |  |
+| function | output swing, band 4, vtune 0.6 V (Vpp) | at least 0.4 | 0.581 | 0.445 | 0.485 | 0.681 |
+| supply_current | supply current (mA) | at most 30 | 18.0 |  |  |  |
+| coverage_low | lowest frequency, all bands and vtune (GHz) | at most 5.6 | 5.409 | 5.275 | 5.282 | 5.522 |
+| coverage_high | highest frequency, all bands and vtune (GHz) | at least 6.2 | 6.434 | 6.363 | 6.387 | 6.457 |
+| band_overlap | least overlap of adjacent bands (MHz) | at least 0 | 79 | 57 | 59 | 95 |
+| startup | enable to 90% of final swing, bands 0 and 7, vtune 0 and 1.2 V (ns) | at most 20 |  | 18.4 | 14.3 |  |
+| iq_phase | I/Q phase error, bands 0, 4 and 7, started in the wrong rotation (deg) | at most 5 | 0.012 | 0.046 | 0.054 | 0.097 |
+| iq_phase_mismatch | worst of 16 fixed mismatch seeds (deg) | at most 5 | 1.29 | 1.51 | 1.79 | 1.17 |
+| buffer_swing | buffer output at 6.2 GHz (Vpp) | at least 0.4 | 0.583 | 0.476 | 0.494 | 0.681 |
+| pushing | frequency shift, 1.08 to 1.32 V, bands 0, 4, 7 (MHz) | at most 120 | 11 | 11 | 12 | 23 |
+| model_agreement | model against transistors (%) | at most 1.5 | not built |  |  |  |
+| gm_agreement | negative conductance, .op against .ac (%) | at most 25 | 4.1 | 5.4 | 5.0 | 3.1 |
+| bias_startup | core tail after a 1 us supply ramp (mA) | at least 2 | 5.21 | 4.22 | 3.87 | 6.36 |
+| bias_loop | beta-multiplier loop gain (dB) | at most -2 | -5.2 | -5.5 | -5.2 | -5.5 |
+| phase_noise | at 1 MHz, Leeson estimate (dBc/Hz), stretch | at most -105 | -113.3 |  |  |  |
+| tuning_monotonic | largest wrong-sign tuning slope, bands 0 and 7 (MHz/V), project row | at most 0 | -40 | -49 | -29 | -37 |
+| bank_monotonic | least bank step per code (fF), project row | at least 18.5 | 28.5 | 32.2 | 32.4 | 24.7 |
+| detune_sensitivity | I/Q phase per 0.1% tank mismatch (deg), stretch | at most 2.5 | 0.64 |  |  |  |
+| block_frequency | qvco alone, band 4, vtune 0.6 V (GHz), project row | 5.6 to 6.2 | 5.911 | 5.780 | 5.824 | 6.019 |
 
 Tuning gain, from the tuning bench of the same run (bands 0 and 7, vtune 0 to 1.2 V, steps of 0.1 V
 below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune at every band and corner
-run, with a least gain of TUNING_LEAST and a largest gain of TUNING_LARGEST.
+run, with a least gain of 29 MHz/V (slow_cold, band 7, vtune 0 to 0.1 V) and a largest gain of
+357 MHz/V (slow_cold, band 0). At tt the gain runs from 40 to 307 MHz/V.
 
 Power-down: with en low the IP draws 0.23 uA at tt, 2.9 uA at slow and below 0.01 uA at slow_cold
 (6 ns transients from the operating point at band 4 and vtune 0.6 V, on the schematic). The vtune
@@ -48,8 +70,9 @@ which the loop filter must supply while the IP is off.
 
 The crossings of the corners (sf, fs and ff at 125 C and 1.08 V, tt and ff at 125 C and 1.32 V with
 trim 7, and passives crossed against transistors) and the peak device voltages are in
-doc/crossings.rst. The startup row holds TUNING_STARTUP margin at slow on the extracted block; the
-design notes give the cost of more. The phase noise figure is an estimate, not a simulation of
+doc/crossings.rst. The startup row holds 8% margin at slow on the
+extracted block (18.4 ns against 20 ns), against 17% on the schematic; the design notes give the
+cause and the cost of more. The phase noise figure is an estimate, not a simulation of
 phase noise: ngspice has no periodic noise analysis, so the phase_noise bench takes the noise
 current across one tank from .noise at the operating point, the tank's loss with the core off,
 and the amplitude (2/pi) I Rp, and applies Leeson's formula. Q lags I by 90 degrees at every
@@ -63,7 +86,7 @@ corner. Open items, the model and the datasheet among them, stand in signoff/pen
 | en | input, static | high enables bias, cores and buffers |
 | vtune | input, analog | 0 to 1.2 V from the loop filter, frequency falls as vtune rises |
 | band2, band1, band0 | input, static | band code, 0 is the highest band |
-| trim2, trim1, trim0 | input, static | core tail trim, 0.25 mA a step, code 4 gives 4 mA |
+| trim2, trim1, trim0 | input, static | core tail trim, about 0.26 mA a step at tt, code 4 gives 5.1 mA |
 | i_p, i_n, q_p, q_n | output | CML outputs, Q lags I by 90 degrees |
 
 The subcircuit is `intquadvco en vtune band0 band1 band2 trim0 trim1 trim2 i_p i_n q_p q_n vdd vss`
@@ -76,7 +99,8 @@ because the PDK has no inductor model.
 With en low the reference is cut and every tail gate is held at vss, so the IP draws only leakage.
 When en rises the bias settles within about 8 ns and the cores start from their own noise. The band code
 selects one of eight overlapping bands and vtune tunes within a band. The trim code sets the core
-tail current from 3.0 to 4.75 mA, and code 4 is nominal. The buffer tails do not follow trim, and
+tail current from 16 to 23 units, about 4.1 to 5.9 mA at tt (5.12 mA at code 4, the nominal; operating
+point of the bias block). The buffer tails do not follow trim, and
 their current is compensated so that the output swing holds over temperature.
 
 ## Layout
