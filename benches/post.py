@@ -137,16 +137,26 @@ def tuning():
     return figures + [("least_tank_v", min(least))]
 
 
+# a start-up run: en steps at 2 ns, and the run stops at 32 ns (startup.sp, crossings.sp)
+START_ENABLE = 2e-9
+START_STOP = 32e-9
+
+
+def start_time_ns(name):
+    """Enable to 90% of the final buffer swing, the later of I and Q."""
+    t, signals = load(name, START_STOP)
+    times = [measure.t90(t, signals[output], START_ENABLE, last(START_STOP, 4e-9),
+                         floor=OUTPUT_FLOOR)
+             for output in ("out_i", "out_q")]
+    return max(times) * 1e9
+
+
 def startup():
-    stop = 32e-9
-    enable = 2e-9
     cases = []
     for code in (0, 7):
         for control in ("0", "1.2"):
-            t, signals = load(f"startup{code}v{control}.txt", stop)
-            times = [measure.t90(t, signals[name], enable, last(stop, 4e-9), floor=OUTPUT_FLOOR)
-                     for name in ("out_i", "out_q")]
-            cases.append((f"t90_band{code}_v{label(control)}_ns", max(times) * 1e9))
+            cases.append((f"t90_band{code}_v{label(control)}_ns",
+                          start_time_ns(f"startup{code}v{control}.txt")))
     _, worst = measure.worst_case(cases)
     return [("t90_ns", worst)] + cases
 
@@ -223,12 +233,8 @@ def crossings():
         for device, value in stress(name, window).items():
             peaks[device] = max(value, peaks.get(device, 0.0))
 
-    stop = 32e-9
-    t, signals = load("crossings_startup.txt", stop)
-    times = [measure.t90(t, signals[output], 2e-9, last(stop, 4e-9), floor=OUTPUT_FLOOR)
-             for output in ("out_i", "out_q")]
-    figures.append(("t90_band7_v1p2_ns", max(times) * 1e9))
-    for device, value in stress("crossings_startup.txt", (0.0, stop)).items():
+    figures.append(("t90_band7_v1p2_ns", start_time_ns("crossings_startup.txt")))
+    for device, value in stress("crossings_startup.txt", (0.0, START_STOP)).items():
         peaks[device] = max(value, peaks[device])
 
     figures.append(("iq_error_deg", measure.worst_case(errors)[1]))

@@ -120,6 +120,7 @@ foreach words $magic_devices {
     }
 }
 set rename {}
+set magic_name {}
 set pairs {}
 foreach words $magic_devices {
     lassign $words name drain gate source
