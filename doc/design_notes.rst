@@ -197,7 +197,9 @@ qvco), and about 2 minutes for signoff/qvco.toml (DRC, LVS, Magic's extraction, 
 Magic's netlist in 93 s, and the crossed-pair fault), the script tests, the layout and the
 layout rules. The whole `signoff run` of both configurations thus took about 34 minutes, against
 the 35 of the plan. An earlier run of signoff/intquadvco.toml alone, on 6 cores beside other
-work, took 44 minutes.
+work, took 44 minutes. A second `.ci/run` in a clean clone, of commit fda94dd (a refactor of the
+post-processing and documents only), took 1896 s (31.6 minutes): 1692 s for the rows, 97 s for the
+coupling fault, and the same figures to every digit in values.csv.
 
 Drawn tank runs 8% low
 ----------------------
