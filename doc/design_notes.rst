@@ -325,3 +325,32 @@ gave 16.2 ns, about 1.2 ns a unit, so 10% margin on the drawn block would take a
 a core line, some 0.26 mA a core at tt, 0.5 mA on the 18 mA supply, and a larger swing at 125 C
 and 1.32 V, where the tank node already reaches 1.74 V (doc/crossings.rst). That estimate was
 not run, and the circuit keeps eight units.
+
+Band overlap read positive for a band out of order
+--------------------------------------------------
+
+The coverage measurement took the overlap of codes b and b + 1 as the top of b + 1 less the
+bottom of b, which assumes that every code lies below the one before. With the 4x bit built from
+two units (the bank_bit fault), code 4 holds two units against the three of code 3 and sits a band
+step above it, yet each code still meets its neighbour, so the overlap read as a normal positive
+figure and only coverage_low failed. The overlap of two adjacent codes is now the least margin by
+which the bottom edge of b lies inside b + 1 and the top edge of b + 1 lies inside b, so a code out
+of order or inside its neighbour reads negative. On the bank_bit fault at tt
+(`signoff sim signoff/intquadvco.toml coverage --corner tt` on the patched copy, extracted) the
+overlap reads -132 MHz. The drawing of that fault keeps the resistor bundle of seven units,
+because a narrower bundle moved the substrate ties into the n-well of the bit feeds.
+
+Frequency settles slowly after enable
+-------------------------------------
+
+The qvco bench, which starts from noise with en stepped at 0.2 ns, reads 5.872 GHz over 20 to
+25 ns at tt (band 4, vtune 0.6 V, extracted), while a sweep run started with en high from the
+operating point and kicked reads 5.831 GHz, steady within 0.3 MHz from 7 to 30 ns. An 80 ns run
+from enable (noise start) read 5.875, 5.865, 5.857 and 5.846 GHz at 17, 37, 52 and 79 ns, with
+vmid still rising from 0.70 V at 20 ns to 0.81 V at 79 ns and the varactor gate of core I from 0.47
+to 0.64 V. The vmid line and the varactor gate dividers (1.44 pF coupling capacitors through about
+20 kohm) settle over tens of nanoseconds after the bias turns on, so the frequency approaches its
+steady value from above, 0.7% high at 25 ns and 0.25% high at 80 ns. Every row but the function
+rows reads sweep runs from the operating point, which are the steady state. The function rows
+read the noise start, which still clears 5.6 to 6.2 GHz. A PLL must allow for this settling after
+enable. No change was made to the circuit.

@@ -230,6 +230,20 @@ def test_coverage_reports_a_gap_as_negative():
     assert result["overlap_mhz"] == pytest.approx(-80.0)
 
 
+@pytest.mark.parametrize("units", [(0, 1, 2, 3, 2, 3, 4, 5), (0, 1, 2, 1, 2, 3, 4, 5)])
+def test_coverage_band_out_of_order_is_negative(units):
+    # bank units per code with a 4x bit of two units, and with a 2x bit of one: each
+    # code's range meets the next, but one code lies a 150 MHz step above the one before
+    bands = [((6.40 - 0.15 * unit) * GHZ, (6.15 - 0.15 * unit) * GHZ) for unit in units]
+    assert vm.coverage(bands)["overlap_mhz"] == pytest.approx(-150.0)
+    assert vm.coverage(bands[:3])["overlap_mhz"] == pytest.approx(100.0)
+
+
+def test_coverage_band_inside_its_neighbour_is_negative():
+    result = vm.coverage([(6.4 * GHZ, 6.0 * GHZ), (6.3 * GHZ, 6.05 * GHZ)])
+    assert result["overlap_mhz"] == pytest.approx(-50.0)
+
+
 def test_coverage_span_both_orders_of_vtune():
     rising = vm.coverage([(6.1 * GHZ, 6.4 * GHZ), (5.6 * GHZ, 6.2 * GHZ)])
     falling = vm.coverage([(6.4 * GHZ, 6.1 * GHZ), (6.2 * GHZ, 5.6 * GHZ)])
