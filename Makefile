@@ -4,7 +4,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIM_DIR := build/signoff/intquadvco.sim.qvco/spec/qvco/tt
 CORES ?= 3
 
-.PHONY: all deps sim test test-scripts layout-rules signoff pending crossings clean layout extracted layout-png
+.PHONY: all deps sim test test-scripts test-model layout-rules signoff pending crossings clean layout extracted layout-png
 
 all: test
 
@@ -19,6 +19,10 @@ test: deps test-scripts layout-rules signoff pending
 
 test-scripts:
 	$(PYTHON) -m pytest -q tests
+
+# the model's own testbench, also part of test-scripts
+test-model:
+	$(PYTHON) -m pytest -q tests/test_model.py
 
 layout-rules: layout
 	$(PYTHON) scripts/layout_rules.py build/qvco.gds
