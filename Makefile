@@ -3,8 +3,12 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIM_DIR := build/signoff/intquadvco.sim.qvco/spec/qvco/tt
 CORES ?= 3
+RUN_DIR ?= build/signoff/intquadvco/spec
+TUNING_CORNERS := tt slow_cold fast
+COVERAGE_CORNERS := tt slow slow_cold fast
+MODEL_LOG ?= run.log
 
-.PHONY: all deps sim test test-scripts layout-rules signoff pending crossings clean layout extracted layout-png
+.PHONY: all deps sim test test-scripts layout-rules signoff pending crossings clean layout extracted layout-png plots
 
 all: test
 
@@ -52,3 +56,22 @@ build/qvco_extracted.spice: build/qvco.gds scripts/qvco_extracted.tcl cells/qvco
 
 layout-png: build/qvco.gds
 	$(PYTHON) scripts/layout_png.py build/qvco.gds doc/qvco_layout.png
+
+# datasheet plots, from the waveforms and tables of the last signoff run (make signoff)
+plots: deps build/model_report.vvp
+	$(PYTHON) scripts/plot_outputs.py $(RUN_DIR)/qvco/tt/qvco.txt doc/qvco_outputs.png
+	$(PYTHON) scripts/plot_startup.py $(RUN_DIR)/startup/slow/startup7v1.2.txt doc/startup_slow.png \
+		--title "slow, band 7, vtune 1.2 V"
+	for corner in $(TUNING_CORNERS); do \
+		vvp build/model_report.vvp +tables=$(RUN_DIR)/model/$$corner/tables +curves \
+			> build/curves_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) scripts/plot_tuning.py doc/tuning.png $(foreach corner,$(TUNING_CORNERS),\
+		--curves $(corner)=build/curves_$(corner).txt --tuning $(corner)=$(RUN_DIR)/tuning/$(corner) \
+		--points $(corner)=$(RUN_DIR)/model/$(corner)/$(MODEL_LOG))
+	$(PYTHON) scripts/plot_bands.py doc/coverage_bands.png \
+		$(foreach corner,$(COVERAGE_CORNERS),$(corner)=$(RUN_DIR)/coverage/$(corner)/post.log)
+
+build/model_report.vvp: model/intquadvco.sv benches/model_report.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^

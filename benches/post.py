@@ -106,8 +106,11 @@ def coverage():
     frequencies, least = sweep(names)
     bands = [frequencies[k:k + 2] for k in range(0, len(frequencies), 2)]
     summary = measure.coverage(bands)
+    edges = []
+    for code, pair in enumerate(bands):
+        edges += [(f"band{code}_low_ghz", min(pair) / 1e9), (f"band{code}_high_ghz", max(pair) / 1e9)]
     return [(name, summary[name]) for name in ("low_ghz", "high_ghz", "overlap_mhz")] + [
-        ("least_tank_v", least)]
+        ("least_tank_v", least)] + edges
 
 
 def pushing():
@@ -261,6 +264,31 @@ def detune():
     ]
 
 
+# nodes of core I whose lowest voltage sets the headroom, grouped by figure; the tail's
+# own is measured in headroom.sp beside its saturation voltage
+HEADROOM = [
+    ("tank", ["v(xdut.i_tp)", "v(xdut.i_tn)"]),
+    ("source", [f"v({CORE}_xcore_sp)", f"v({CORE}_xcore_sn)"]),
+]
+
+
+def headroom():
+    window = last(SWEEP_STOP)
+    nodes = [node for _, group in HEADROOM for node in group]
+    figures = []
+    for code in (0, 4, 7):
+        name = f"headroom{code}.txt"
+        t, signals = load(name, SWEEP_STOP, sweep=True)
+        figures.append((f"swing_band{code}_v", tank_amplitude(t, signals, window)))
+        t, columns = measure.read_waveform(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name),
+                                           nodes, until=window[1])
+        inside = (t >= window[0]) & (t <= window[1])
+        lowest = {node: float(column[inside].min()) for node, column in zip(nodes, columns)}
+        for group, members in HEADROOM:
+            figures.append((f"{group}_low_band{code}_v", min(lowest[node] for node in members)))
+    return figures
+
+
 BENCHES = {
     "qvco": qvco,
     "coverage": coverage,
@@ -270,6 +298,7 @@ BENCHES = {
     "tuning": tuning,
     "crossings": crossings,
     "detune": detune,
+    "headroom": headroom,
 }
 
 

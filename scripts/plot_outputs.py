@@ -3,11 +3,8 @@ import argparse
 import os
 import sys
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import plot_common as common
 import vcomeasure as measure
 
 OUTPUTS = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"]
@@ -28,17 +25,15 @@ def main():
 
     shown = t >= t[-1] - arguments.span
     picoseconds = (t[shown] - t[shown][0]) * 1e12
-    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    figure, axes = common.new_figure(width=6, height=3)
+    axes = axes[0][0]
     axes.plot(picoseconds, (i_p - i_n)[shown], label="I (i_p - i_n)")
     axes.plot(picoseconds, (q_p - q_n)[shown], label="Q (q_p - q_n)")
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("differential output (V)")
     axes.grid(True, alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(os.path.abspath(arguments.png)), exist_ok=True)
-    figure.savefig(arguments.png)
-    print(f"wrote {arguments.png}")
+    common.save(figure, arguments.png)
     return 0
 
 
