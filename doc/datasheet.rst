@@ -1,0 +1,357 @@
+intquadvco
+==========
+
+intquadvco is a quadrature LC VCO for 5.6 to 6.2 GHz, hard IP on IHP SG13G2 with sg13_lv devices,
+that drives the I and Q mixers of a transceiver LO. Two identical NMOS-only cores use the stacked
+double cross-coupled negative resistance with series quadrature coupling: each core's
+cross-coupled pair (msw) returns to its tail through coupling transistors (mcp) that the other core
+drives, and a small cross-coupled pair (mxc) runs beside the stack. Each tank has a lumped 1 nH
+inductor with its centre tap at vdd, an accumulation-mode varactor tuned by vtune and a 3-bit
+switched cap_cmim bank. A beta-multiplier reference with a 3-bit trim sets both core tails, and two
+CML buffers drive the outputs. The IP has no clock and no logic, and every control is a static pin.
+
+Block diagram
+-------------
+
+::
+
+                       vdd
+            +-----------+------------+
+      tank_inductor I          tank_inductor Q
+        i_tp    i_tn             q_tp    q_tn
+    varactor, band bank       varactor, band bank      <- vtune, band2..0
+        core I   <--- q_tp, q_tn ---   core Q
+                 --- i_tn, i_tp --->
+          |  vbn_i                   |  vbn_q
+    +-----+--------------------------+-----+
+    |  bias: beta multiplier, start-up,     |  <- en, trim2..0
+    |  vmid, vbn_buf                        |
+    +-----+--------------------------+-----+
+          |                          |
+      buffer I                   buffer Q
+      i_p  i_n                   q_p  q_n
+
+qvco (both cores, their coupling devices, varactors, band banks and the cross wiring) is drawn and
+simulated from its extraction. The bias block, the buffers and the tank inductors are schematics.
+
+Pins
+----
+
+======================= =============== ===============================================================
+Pin                     Direction       Description
+======================= =============== ===============================================================
+vdd, vss                supply          1.08 to 1.32 V
+en                      input, static   high enables the bias, both cores and both buffers
+vtune                   input, analog   0 to 1.2 V from the loop filter, the frequency falls as vtune rises
+band2, band1, band0     input, static   band code, 0 is the highest band
+trim2, trim1, trim0     input, static   core tail trim, code 4 is the nominal
+i_p, i_n                output          I, CML, differential
+q_p, q_n                output          Q, CML, differential, lags I by 90 degrees
+======================= =============== ===============================================================
+
+The subcircuit is ``intquadvco en vtune band0 band1 band2 trim0 trim1 trim2 i_p i_n q_p q_n vdd
+vss`` in cells/intquadvco.spice. Logic levels on the static pins follow vdd. Each output drives 100
+fF plus one mixer LO input.
+
+Operation
+---------
+
+Enable
+~~~~~~
+
+With en low the reference is cut, every tail gate is held at vss and vmid is clamped to vss, so the
+IP draws leakage only. After en rises the core tails settle within about 8 ns and the cores start
+from their own noise (start-up under Electrical characteristics). Note
+that vtune still feeds the four varactor bias dividers into the clamped vmid line while en is low,
+27 uA at vtune 0.6 V and tt, which the loop filter must supply.
+
+Band and tuning
+~~~~~~~~~~~~~~~
+
+The band code selects one of eight overlapping bands, code 0 the highest, and vtune tunes within
+the band. Each varactor gate sits at two thirds of vtune plus one third of vmid, so the frequency
+falls monotonically from vtune 0 to 1.2 V in every band. Most of the tuning lies above vtune 0.6 V,
+and the tuning gain there is several times that near vtune 0. After en rises, the varactor dividers
+charge their coupling capacitors with a time constant of about 35 ns, so the frequency settles
+later than the amplitude. Every bench sets band, trim and vtune before en rises, and only that
+order was run.
+
+.. figure:: tuning.png
+
+   Frequency against vtune for the eight bands at tt, slow_cold and fast, trim code 4. The lines
+   are the real-number model, from the tables of each corner's model bench. The circles are
+   transistors (the tuning bench, bands 0 and 7, extracted qvco) and the squares are the model
+   bench's transistor frequencies at vtune 0.6 V. `make plots` draws it from a sign-off run.
+
+Trim
+~~~~
+
+The trim code sets each core tail from 16 to 23 units, about 4.1 to 5.9 mA at tt, 5.12 mA at code
+4. The buffer tails do not follow trim. Their current is compensated so that the output swing holds
+over temperature.
+
+Outputs
+~~~~~~~
+
+Each buffer is a CML pair at 3 mA with 100 ohm rppd loads. Q lags I by 90 degrees at every corner
+run.
+
+.. figure:: qvco_outputs.png
+
+   I and Q outputs at tt, band 4, vtune 0.6 V, trim code 4, the last 1 ns of a 25 ns run from
+   enable (`signoff sim signoff/intquadvco.toml qvco --corner tt`, run S, extracted qvco).
+
+Electrical characteristics
+--------------------------
+
+Each figure names the run that made it:
+
+===== ==========================================================================================
+Run   What was run
+===== ==========================================================================================
+CI    `.ci/run` of commit da77d5d in a clean clone on 2026-12-24, `signoff run
+      signoff/intquadvco.toml`. qvco from its extraction, bias, buffers and inductors schematic.
+S     `signoff sim signoff/intquadvco.toml BENCH --corner C`, one bench at one corner, on the
+      sources of commit 184d65d. qvco from its extraction, bias, buffers and inductors schematic.
+X     The crossings (doc/crossings.rst), `make crossings` at commit 2a54b68, qvco from its
+      extraction.
+OP    Operating point of the bias block alone, trim code 4, schematic.
+PD    6 ns transients with en low from the operating point, band 4, vtune 0.6 V, schematic.
+M     The real-number model against the model bench's transistor frequencies.
+===== ==========================================================================================
+
+Typical is tt (1.2 V, 27 C). Minimum and maximum are taken over the four corners tt, slow (ss, wcs
+passives, 1.08 V, 125 C), slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C),
+and each names the corner where it falls. Figures are at trim code 4. A row with a single corner
+was run there alone, because the specification states it there.
+
+.. csv-table::
+   :header: "Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Unit", "Run"
+   :widths: 26, 26, 10, 8, 10, 9, 7, 5
+
+   "Frequency (function_tt)", "band 4, vtune 0.6 V", "", "5.872", "", "5.6 to 6.2", "GHz", "CI"
+   "Output swing (function)", "smaller of I and Q, band 4, vtune 0.6 V", "0.445 (slow)", "0.581", "0.681 (fast)", ">= 0.4", "Vpp", "CI"
+   "Supply current (supply_current)", "band 4, vtune 0.6 V", "", "18.0", "", "<= 30", "mA", "CI"
+   "Lowest frequency (coverage_low)", "all bands, vtune 0 to 1.2 V", "5.275 (slow)", "5.409", "5.522 (fast)", "<= 5.6", "GHz", "CI"
+   "Highest frequency (coverage_high)", "all bands, vtune 0 to 1.2 V", "6.363 (slow)", "6.434", "6.457 (fast)", ">= 6.2", "GHz", "CI"
+   "Band overlap (band_overlap)", "least of adjacent bands", "57 (slow)", "79", "95 (fast)", ">= 0", "MHz", "CI"
+   "Start-up (startup)", "en to 90% of final buffer swing, bands 0 and 7, vtune 0 and 1.2 V", "14.3 (slow_cold)", "not run", "18.4 (slow)", "<= 20", "ns", "CI"
+   "I/Q phase error (iq_phase)", "bands 0, 4 and 7, started in the wrong rotation", "0.012 (tt)", "0.012", "0.097 (fast)", "<= 5", "deg", "CI"
+   "I/Q phase error, mismatch (iq_phase_mismatch)", "worst of 16 fixed seeds", "1.17 (fast)", "1.29", "1.79 (slow_cold)", "<= 5", "deg", "CI"
+   "Buffer output (buffer_swing)", "6.2 GHz, differential", "0.476 (slow)", "0.583", "0.681 (fast)", ">= 0.4", "Vpp", "CI"
+   "Frequency pushing (pushing)", "vdd 1.08 to 1.32 V, bands 0, 4 and 7", "11 (tt)", "11", "23 (fast)", "<= 120", "MHz", "CI"
+   "Model agreement (model_agreement)", "frequency at vtune 0.6 V", "not run", "not run", "not run", "<= 1.5", "%", "M"
+   "gm agreement (gm_agreement)", "negative conductance, .op against .ac, band 4", "3.1 (fast)", "4.1", "5.4 (slow)", "<= 25", "%", "CI"
+   "Tail after supply ramp (bias_startup)", "core tail, 1 us ramp", "3.87 (slow_cold)", "5.21", "6.36 (fast)", ">= 2", "mA", "CI"
+   "Bias loop gain (bias_loop)", "beta multiplier, peak", "-5.5 (slow, fast)", "-5.2", "-5.2 (slow_cold)", "<= -2", "dB", "CI"
+   "Phase noise (phase_noise), stretch", "1 MHz offset, band 4, Leeson estimate", "", "-113.3", "", "<= -105", "dBc/Hz", "CI"
+   "Tuning gain", "bands 0 and 7, vtune 0 to 1.2 V", "29 (slow_cold)", "40 to 307", "357 (slow_cold)", "", "MHz/V", "CI"
+   "Tuning monotonicity (tuning_monotonic)", "largest rise of frequency with vtune, bands 0 and 7", "-49 (slow)", "-40", "-29 (slow_cold)", "<= 0", "MHz/V", "CI"
+   "Bank step (bank_monotonic)", "least capacitance step per code", "24.7 (fast)", "28.5", "32.4 (slow_cold)", ">= 18.5", "fF", "CI"
+   "Detune sensitivity (detune_sensitivity), stretch", "I/Q phase per 0.1% tank mismatch", "", "0.64", "", "<= 2.5", "deg", "CI"
+   "Block frequency (block_frequency)", "qvco alone, band 4, vtune 0.6 V", "5.780 (slow)", "5.911", "6.019 (fast)", "5.6 to 6.2", "GHz", "CI"
+   "Model band overlap (model_band_overlap)", "least of adjacent bands, model", "not run", "not run", "not run", ">= 0", "MHz", "M"
+   "Core tail current", "operating point", "3.87 (slow_cold)", "5.12", "6.23 (fast)", "", "mA", "OP"
+   "Power-down supply current", "en low; fast not run", "< 0.01 (slow_cold)", "0.23", "2.9 (slow)", "", "uA", "PD"
+   "vtune current, en low", "vtune 0.6 V", "", "27", "", "", "uA", "PD"
+
+The tuning gain is the least and the largest slope between adjacent points of the tuning bench
+(vtune steps of 0.1 V below 0.4 V and 0.2 V above). A negative tuning_monotonic figure means that
+the frequency falls at every step, at a slope of at least its magnitude. The phase noise figure is
+an estimate (What was run and what was not).
+
+Peak device voltages were read at the crossings, where the swing is largest (run X). Each is the
+largest magnitude in core I and buffer I over the seven crossings.
+
+================================================= ======= ===========================
+Across                                            Peak    Where
+================================================= ======= ===========================
+tank node to vss (msw and mxc drain to bulk)      1.74 V  tt_hot_high, trim 7
+varactor gate to its n-well                       1.46 V  tt_hot_high, trim 7
+bank switch drain or source to gate               1.37 V  tt_hot_high, trim 7
+mxc drain to source                               1.07 V  tt_hot_high, trim 7
+buffer input gate to source                       1.09 V  tt_hot_high, trim 7
+msw drain to source                               0.91 V  tt_hot_high, trim 7
+msw drain to gate (differential tank voltage)     0.93 V  tt_hot_high, trim 7
+================================================= ======= ===========================
+
+.. figure:: startup_slow.png
+
+   Tank envelopes from enable at slow, band 7, vtune 1.2 V, the slowest case of the startup row
+   (`signoff sim signoff/intquadvco.toml startup --corner slow`, run S, extracted qvco, 18.4 ns to
+   90% of the final buffer swing). The I and Q envelopes lie on each other.
+
+Design budgets
+--------------
+
+The three budgets below were measured on the extracted qvco with the schematic bias (run S). The
+run folders are build/signoff/intquadvco.sim.BENCH/ at tt and the folder given with ``--out`` at
+the other corners.
+
+Tank loss against negative conductance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gm bench drives the I tank of qvco differentially at vdd with the Q tank held quiet, band code 0
+to 7, vtune 0.6 V. At each code it finds the frequency f0 where the I tank with its core on and its
+1 nH inductor has no susceptance. There it takes the tank conductance G_tank (the network with the
+core I tail gate at vss, plus the inductor's own conductance) and the core's negative conductance
+G_neg (the change of conductance when the tail is switched on). It prints f0_code{k}_ghz,
+g_tank_code{k}_ms, g_inductor_code{k}_ms, g_neg_code{k}_ms and ratio_code{k} after the figure of the
+gm_agreement row, which the loop leaves as it was.
+
+G_tank in mS, with the inductor's part in parentheses, and f0 at tt:
+
+==== ======== ============ ============ ============ ============
+Band f0 (GHz) tt           slow         slow_cold    fast
+==== ======== ============ ============ ============ ============
+0    6.32     5.49 (2.37)  5.38 (2.41)  5.59 (2.37)  5.57 (2.34)
+1    6.18     5.56 (2.48)  5.52 (2.53)  5.69 (2.50)  5.62 (2.44)
+2    6.03     5.64 (2.60)  5.66 (2.66)  5.80 (2.63)  5.66 (2.54)
+3    5.91     5.72 (2.71)  5.80 (2.79)  5.91 (2.76)  5.71 (2.64)
+4    5.76     5.80 (2.84)  5.94 (2.94)  6.02 (2.91)  5.76 (2.76)
+5    5.65     5.88 (2.96)  6.07 (3.07)  6.12 (3.04)  5.81 (2.85)
+6    5.54     5.96 (3.07)  6.20 (3.20)  6.23 (3.17)  5.87 (2.96)
+7    5.44     6.04 (3.19)  6.33 (3.33)  6.34 (3.30)  5.93 (3.05)
+==== ======== ============ ============ ============ ============
+
+G_neg hardly moves with the band. It is 7.23 to 7.30 mS at tt, 5.63 to 5.71 mS at slow, 6.68 to
+6.76 mS at slow_cold and 8.85 to 8.92 mS at fast. The ratio G_neg / G_tank is the small-signal loop
+gain of one core without the other core's coupling:
+
+==== ===== ===== ========= =====
+Band tt    slow  slow_cold fast
+==== ===== ===== ========= =====
+0    1.33  1.06  1.21      1.60
+1    1.31  1.03  1.19      1.59
+2    1.29  1.00  1.16      1.57
+3    1.27  0.98  1.14      1.56
+4    1.25  0.95  1.12      1.54
+5    1.23  0.93  1.09      1.53
+6    1.21  0.91  1.07      1.51
+7    1.20  0.89  1.05      1.49
+==== ===== ===== ========= =====
+
+At slow the core alone falls below a loop gain of 1 from band 3 down, to 0.89 at band 7. There the
+cores still start, within the startup row, only because the quadrature coupling adds gain, which
+this bench does not see, so start-up at 125 C and 1.08 V has the least margin of the design. The
+inductor is about half of the tank loss. The rest is the varactor, the bank switches, the coupling
+gates of core Q and the wiring on the core's inner nodes. Note that the phase_noise bench takes its
+tank loss with en low, which switches off both cores and clamps vmid, so its parallel resistance
+(231 ohm at tt) is not the same quantity as G_tank here.
+
+Runs: build/signoff/intquadvco.sim.gm (tt) and build/signoff/gm_slow, gm_slow_cold and gm_fast
+(``--out``).
+
+Tuning range against band overlap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The coverage bench runs every band code at vtune 0 and 1.2 V, and its post prints each band's edges
+(band{k}_low_ghz and band{k}_high_ghz) beside the coverage figures. The overlap of band k with band
+k+1 is the upper edge of band k+1 less the lower edge of band k. The table below is printed by
+scripts/plot_bands.py, which also draws coverage_bands.png, from the coverage figures of a run.
+
+==== ============== ======= ========= =======
+Band tt             slow    slow_cold fast
+==== ============== ======= ========= =======
+0    6.172 to 6.434 not run not run   not run
+1    6.049 to 6.295 not run not run   not run
+2    5.928 to 6.159 not run not run   not run
+3    5.817 to 6.035 not run not run   not run
+4    5.693 to 5.896 not run not run   not run
+5    5.595 to 5.788 not run not run   not run
+6    5.498 to 5.681 not run not run   not run
+7    5.409 to 5.582 not run not run   not run
+0/1  123            not run not run   not run
+1/2  110            not run not run   not run
+2/3  106            not run not run   not run
+3/4  79             not run not run   not run
+4/5  96             not run not run   not run
+5/6  85             not run not run   not run
+6/7  84             not run not run   not run
+==== ============== ======= ========= =======
+
+Edges in GHz and overlaps in MHz, tt from run S (build/signoff/intquadvco.sim.coverage). At tt each
+band spans 173 to 262 MHz, the bands overlap by 79 MHz or more (least between bands 3 and 4), and
+the range reaches 191 MHz below 5.6 GHz and 234 MHz above 6.2 GHz. Over the four corners of run CI
+the least overlap is 57 MHz (slow), and the range reaches at least 78 MHz below 5.6 GHz (fast) and
+163 MHz above 6.2 GHz (slow).
+
+.. figure:: coverage_bands.png
+
+   Band edges at vtune 0 and 1.2 V, trim code 4, extracted qvco, with the 5.6 and 6.2 GHz edges
+   dashed.
+
+Swing and headroom at 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The headroom bench (benches/headroom.sp) runs the whole circuit at 1.08 V as a kicked 10 ns sweep at
+bands 0, 4 and 7, vtune 0.6 V, and reads the last 3 ns. The swing is the smaller of the I and Q
+differential tank amplitudes (peak). The lowest voltages are those of the tank nodes, of the msw
+sources (sp and sn) and of the tail node of core I. The tail device's saturation voltage comes from
+a replica beside the circuit, written as the extraction writes the tail (w=5u l=0.5u, 32 fingers),
+with its gate at the mean tail gate voltage of the run and its drain at the lowest tail voltage.
+The replica's operating point gives the PSP model's vdss. The extracted devices are renumbered
+and cannot be probed by name, so the replica stands in for them. The replica carries 4.21 to 4.27 mA at
+slow and 3.87 to 3.92 mA at slow_cold, the tail current of the operating point, which confirms the
+bias it was given.
+
+============================== ===== ===== ===== ===== ===== =====
+Figure (V)                     slow                          slow_cold
+------------------------------ ----------------- -----------------
+Band                           0     4     7     0     4     7
+============================== ===== ===== ===== ===== ===== =====
+tank swing (differential peak) 0.578 0.467 0.410 0.536 0.443 0.396
+lowest tank node               0.748 0.808 0.840 0.769 0.818 0.843
+lowest msw source              0.437 0.418 0.409 0.387 0.367 0.358
+lowest tail node               0.400 0.380 0.372 0.357 0.336 0.327
+tail gate, mean                0.629 0.629 0.629 0.606 0.606 0.606
+tail saturation voltage        0.337 0.337 0.337 0.215 0.215 0.215
+tail margin                    0.063 0.043 0.035 0.142 0.122 0.112
+============================== ===== ===== ===== ===== ===== =====
+
+The tail stays in saturation at both 1.08 V corners, but at slow it comes within 35 mV of its
+saturation voltage at the bottom of its ripple (band 7), because its saturation voltage is 0.34 V
+at 125 C against 0.21 V at -40 C. A larger tail current would
+therefore push the tail into triode first at 125 C and 1.08 V. The tank nodes stay at 0.75 V or above.
+
+Runs: build/signoff/headroom_slow and headroom_slow_cold (``signoff sim signoff/intquadvco.toml
+headroom --corner C --out ...``). The bench has no row, and tt and fast were not run.
+
+Layout
+------
+
+qvco is 378 by 356 um, drawn by layout/qvco.py from the PDK's PCells with the I and Q halves as
+mirror images and the tank ports on TopMetal2 at the outer edges. It is DRC clean and LVS matched
+(signoff/qvco.toml). layout/README.md gives the floorplan and the sizes drawn. The bias block and
+the buffers are not drawn.
+
+.. figure:: qvco_layout.png
+
+   qvco, drawn from build/qvco.gds by `make layout-png`.
+
+What was run and what was not
+-----------------------------
+
+Every row of signoff/intquadvco.toml was run at the four sign-off corners, except function_tt,
+supply_current, phase_noise and detune_sensitivity (tt alone) and startup (slow and slow_cold
+alone). iq_phase_mismatch draws 16 fixed mismatch seeds at each of the four corners. The crossings
+(sf, fs and ff at 1.08 V and 125 C, tt and ff at 1.32 V and 125 C with trim 7, and passives
+crossed against transistors) ran once outside CI, with the results in doc/crossings.rst.
+
+The following were not run or are not checked:
+
+- Phase noise is not simulated. ngspice has no periodic noise analysis, so the phase_noise figure is
+  a Leeson estimate from the noise current across one tank (.noise at the operating point), the
+  tank's loss with the core off and the amplitude of a current-limited core.
+- The tank inductors are a lumped model (1 nH, Q of 10 at 6 GHz) in cells/tank_inductor.spice,
+  because the PDK has no inductor model. No inductance is extracted, and the feeds from qvco to
+  the inductors are estimated wire loads.
+- The bias block, the buffers and the inductors are schematics with estimated wire loads. signoff
+  therefore prints each row as met on the schematic.
+- signoff checks neither antennas nor the voltages across devices. The peak device voltages above
+  were read once at the crossings. The tank node to vss reaches 1.74 V at tt_hot_high with trim 7,
+  above 1.6 V, as a reverse bias of the drain to bulk junction and not across oxide or channel.
+- Power-down current was not run at fast. The headroom bench ran at slow and slow_cold only, and
+  the band edges of the coverage bench at tt only.
+- The model rows (model_agreement and model_band_overlap) and the model curves of the tuning figure
+  come from the real-number model and its bench.
