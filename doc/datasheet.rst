@@ -247,7 +247,9 @@ Tuning range against band overlap
 
 The coverage bench runs every band code at vtune 0 and 1.2 V, and its post prints each band's edges
 (band{k}_low_ghz and band{k}_high_ghz) beside the coverage figures. The overlap of band k with band
-k+1 is the upper edge of band k+1 less the lower edge of band k. The table below is printed by
+k+1 is the upper edge of band k+1 less the lower edge of band k. Where band k+1 does not lie below
+band k at both edges, the overlap is the lesser edge step instead, so a band out of order reads
+zero or negative. The table below is printed by
 scripts/plot_bands.py, which also draws coverage_bands.png, from the coverage figures of a run.
 
 ==== ============== ======= ========= =======

@@ -333,9 +333,11 @@ The coverage measurement took the overlap of codes b and b + 1 as the top of b +
 bottom of b, which assumes that every code lies below the one before. With the 4x bit built from
 two units (the bank_bit fault), code 4 holds two units against the three of code 3 and sits a band
 step above it, yet each code still meets its neighbour, so the overlap read as a normal positive
-figure and only coverage_low failed. The overlap of two adjacent codes is now the least margin by
-which the bottom edge of b lies inside b + 1 and the top edge of b + 1 lies inside b, so a code out
-of order or inside its neighbour reads negative. On the bank_bit fault at tt
+figure and only coverage_low failed. Code b + 1 must now lie below code b at both edges. Where it
+does, the overlap is read as before, and where it does not, the overlap is the lesser of the two
+edge steps, so a code out of order or inside its neighbour reads zero or negative. The figures of
+an ordered plan are unchanged (the CI run of commit 374aeb4 with the step as a third bound read
+80.5 MHz at fast against 95.0 MHz, and was replaced before it landed). On the bank_bit fault at tt
 (`signoff sim signoff/intquadvco.toml coverage --corner tt` on the patched copy, extracted) the
 overlap reads -132 MHz. The drawing of that fault keeps the resistor bundle of seven units,
 because a narrower bundle moved the substrate ties into the n-well of the bit feeds.

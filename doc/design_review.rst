@@ -210,9 +210,12 @@ whether they come from the schematic or the extracted block.
    * - R11
      - The model's quadrature offset leaves out the coupling lag.
      - serious
-     - The model is not built yet; its table is to hold the coupling transconductance with its
-       phase.
-     - pending: model_agreement and model in signoff/pending
+     - The model bench drives both tanks of the extracted block in quadrature, in both rotations,
+       and takes the coupling transadmittance with its lag from the difference. The model solves
+       the phase balance of the coupled tanks with it. Its estimate without the lag, m/(2Q), reads
+       up to 3.9% high at slow_cold, where the lag reaches 72 deg.
+     - model_agreement at every corner and band code (model bench, which also prints
+       nolag_error_pct and largest_lag_deg)
    * - R12
      - The pair into core Q crosses once more than the pair into core I.
      - minor

@@ -234,17 +234,18 @@ def coverage(bands):
     code 0 the highest band. Returns low_ghz, high_ghz and overlap_mhz, where a
     negative overlap is a gap.
 
-    Each band must hand over to the next code below it, so the overlap of bands b
-    and b + 1 is the least margin by which the low edge of b lies inside b + 1 and
-    the high edge of b + 1 lies inside b. A band out of order or inside its
-    neighbour reads negative even where the two ranges meet.
+    Code b + 1 must lie below code b at both edges. Where it does not, the band plan
+    is out of order there, and the overlap reads as the lesser of the two edge steps,
+    zero or negative, even where the two ranges meet.
     """
     if len(bands) < 2:
         raise MeasurementError("coverage needs at least two band codes")
     lows = [min(pair) for pair in bands]
     highs = [max(pair) for pair in bands]
-    overlaps = [min(highs[b + 1] - lows[b], lows[b] - lows[b + 1], highs[b] - highs[b + 1])
-                for b in range(len(bands) - 1)]
+    overlaps = []
+    for b in range(len(bands) - 1):
+        order = min(lows[b] - lows[b + 1], highs[b] - highs[b + 1])
+        overlaps.append(highs[b + 1] - lows[b] if order > 0 else order)
     return {
         "low_ghz": min(lows) / 1e9,
         "high_ghz": max(highs) / 1e9,

@@ -244,6 +244,12 @@ def test_coverage_band_inside_its_neighbour_is_negative():
     assert result["overlap_mhz"] == pytest.approx(-50.0)
 
 
+def test_coverage_overlap_wider_than_the_step():
+    # bands 300 MHz wide stepping 100 MHz overlap by 200 MHz
+    result = vm.coverage([(6.4 * GHZ, 6.1 * GHZ), (6.3 * GHZ, 6.0 * GHZ)])
+    assert result["overlap_mhz"] == pytest.approx(200.0)
+
+
 def test_coverage_span_both_orders_of_vtune():
     rising = vm.coverage([(6.1 * GHZ, 6.4 * GHZ), (5.6 * GHZ, 6.2 * GHZ)])
     falling = vm.coverage([(6.4 * GHZ, 6.1 * GHZ), (6.2 * GHZ, 5.6 * GHZ)])

@@ -76,7 +76,8 @@ cause and the cost of more. The phase noise figure is an estimate, not a simulat
 phase noise: ngspice has no periodic noise analysis, so the phase_noise bench takes the noise
 current across one tank from .noise at the operating point, the tank's loss with the core off,
 and the amplitude (2/pi) I Rp, and applies Leeson's formula. Q lags I by 90 degrees at every
-corner. Open items, the model and the datasheet among them, stand in signoff/pending.
+corner. Open items stand in signoff/pending. doc/datasheet.rst is the reference manual, with the
+same figures, the design budgets and the main curves.
 
 ## Pins
 
@@ -103,6 +104,31 @@ tail current from 16 to 23 units, about 4.1 to 5.9 mA at tt (5.12 mA at code 4, 
 point of the bias block). The buffer tails do not follow trim, and
 their current is compensated so that the output swing holds over temperature.
 
+## Model
+
+model/intquadvco.sv is a real-number SystemVerilog model of the IP, one module with its pins, the
+analog pins and outputs as reals. At start it reads a set of tables of one corner from the folder
+given by `+tables=DIR`, and it stops with an error on a missing or garbled file. The tank
+capacitance is the sum of the band code's part and the varactor's change with vtune, at the tank
+amplitude. The frequency and amplitude come from the phase balance of the two coupled tanks, the
+1 nH inductor with its series loss, the tank's own admittance with the core running, and the
+coupling transadmittance with its lag. The core and coupling currents scale with the tail current of
+the trim code, the outputs follow the buffer's gain, and the supply current comes from the bias
+table.
+
+The model bench (`model`, benches/model.tcl) writes the tables at each corner from runs of the
+extracted block and its neighbours, never from the whole-circuit frequency. It drives both tanks
+in quadrature at two amplitudes around the oscillation's, in both rotations, and takes the self
+admittance from their mean and the coupling from their difference. It then runs the model in
+Icarus, runs the whole circuit at vtune 0.6 V at every band code as kicked sweep runs, and prints
+the worst frequency error of the eight codes (model_agreement) and the model's own band overlap
+(model_band_overlap). To run the model by hand on a sign-off run's tables:
+
+```
+iverilog -g2012 -o build/model_report.vvp model/intquadvco.sv benches/model_report.sv
+vvp build/model_report.vvp +tables=build/signoff/intquadvco/spec/model/tt/tables
+```
+
 ## Layout
 
 qvco is drawn by layout/qvco.py from the kit's PCells, 378 by 356 um, with the I and Q halves as
@@ -122,12 +148,15 @@ are not drawn yet.
 | layout/ | layout/qvco.py, which draws qvco from the kit's PCells (`make layout`), and its reference with the floorplan, sizes and figures |
 | benches/ | ngspice testbenches, the fixture that drives the pins, and the post-processing that turns waveforms into figures |
 | scripts/vcomeasure.py | frequency, I/Q phase, amplitude and start-up time from ngspice waveforms |
+| scripts/admittance.py | fundamental admittance of a driven tank from ngspice waveforms, for the model's tables |
+| scripts/plot_*.py | the datasheet's plots (`make plots`, after a sign-off run) |
 | scripts/qvco_extracted.tcl | the project's extraction of qvco from Magic's netlist and the schematic (`make extracted`) |
 | scripts/layout_rules.py | the project's own layout rules (LU.b and the spacing beside wide metal) on build/qvco.gds |
 | scripts/layout_png.py | draws doc/qvco_layout.png from build/qvco.gds (`make layout-png`) |
 | signoff/ | the sign-off configurations (intquadvco.toml for every row, qvco.toml for the drawn block's DRC, LVS and extraction), the locked limits and the pending list |
-| tests/ | tests of the scripts, with their fixed cases in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design notes (each design failure with its cause and fix), the design review table, the crossings and the layout plot |
+| model/ | the real-number SystemVerilog model |
+| tests/ | tests of the scripts and of the model, with their fixed cases in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the datasheet with its plots, design notes (each design failure with its cause and fix), the design review table and the crossings |
 
 ## Verification
 
