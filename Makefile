@@ -6,7 +6,7 @@ CORES ?= 3
 RUN_DIR ?= build/signoff/intquadvco/spec
 TUNING_CORNERS := tt slow_cold fast
 COVERAGE_CORNERS := tt slow slow_cold fast
-MODEL_LOG ?= run.log
+MODEL_LOG ?= command.log
 
 .PHONY: all deps sim test test-scripts test-model layout-rules signoff pending crossings clean layout extracted layout-png plots
 

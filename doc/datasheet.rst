@@ -81,7 +81,8 @@ order was run.
    Frequency against vtune for the eight bands at tt, slow_cold and fast, trim code 4. The lines
    are the real-number model, from the tables of each corner's model bench. The circles are
    transistors (the tuning bench, bands 0 and 7, extracted qvco) and the squares are the model
-   bench's transistor frequencies at vtune 0.6 V. `make plots` draws it from a sign-off run.
+   bench's transistor frequencies at vtune 0.6 V, all from run CI. `make plots` draws it from a
+   sign-off run.
 
 Trim
 ~~~~
@@ -99,7 +100,20 @@ run.
 .. figure:: qvco_outputs.png
 
    I and Q outputs at tt, band 4, vtune 0.6 V, trim code 4, the last 1 ns of a 25 ns run from
-   enable (`signoff sim signoff/intquadvco.toml qvco --corner tt`, run S, extracted qvco).
+   enable (qvco bench, run CI, extracted qvco, drawn by `make plots`).
+
+Model
+~~~~~
+
+model/intquadvco.sv is a real-number SystemVerilog model with the IP's pins, for the transceiver's
+own simulations. It reads one corner's tables (``+tables=DIR``) that the model bench writes from
+driven runs of the extracted qvco with its neighbours: the tank's self admittance per band code at
+two amplitudes, the varactor's change with vtune, the coupling transadmittance with its lag, the
+tank loss, the inductor, the tail and supply current per trim and the buffer's gain. It solves the
+phase balance of the two coupled tanks for frequency and amplitude. The quadrature offset with lag
+phi is m cos(phi) / ((1 + m sin(phi)) 2Q), and the estimate m/(2Q) without the lag reads 2.3 to
+4.6% high (nolag_error_pct of the model bench, run CI). The lag reaches 49 degrees at fast and
+74 degrees at slow.
 
 Electrical characteristics
 --------------------------
@@ -109,7 +123,7 @@ Each figure names the run that made it:
 ===== ==========================================================================================
 Run   What was run
 ===== ==========================================================================================
-CI    `.ci/run` of commit da77d5d in a clean clone on 2026-12-24, `signoff run
+CI    `.ci/run` of commit 55dd00d in a clean clone on 2026-12-24, `signoff run
       signoff/intquadvco.toml`. qvco from its extraction, bias, buffers and inductors schematic.
 S     `signoff sim signoff/intquadvco.toml BENCH --corner C`, one bench at one corner, on the
       sources of commit 184d65d. qvco from its extraction, bias, buffers and inductors schematic.
@@ -117,7 +131,7 @@ X     The crossings (doc/crossings.rst), `make crossings` at commit 2a54b68, qvc
       extraction.
 OP    Operating point of the bias block alone, trim code 4, schematic.
 PD    6 ns transients with en low from the operating point, band 4, vtune 0.6 V, schematic.
-M     The real-number model against the model bench's transistor frequencies.
+M     The real-number model on the tables that the model bench of run CI wrote at each corner.
 ===== ==========================================================================================
 
 Typical is tt (1.2 V, 27 C). Minimum and maximum are taken over the four corners tt, slow (ss, wcs
@@ -140,7 +154,7 @@ was run there alone, because the specification states it there.
    "I/Q phase error, mismatch (iq_phase_mismatch)", "worst of 16 fixed seeds", "1.17 (fast)", "1.29", "1.79 (slow_cold)", "<= 5", "deg", "CI"
    "Buffer output (buffer_swing)", "6.2 GHz, differential", "0.476 (slow)", "0.583", "0.681 (fast)", ">= 0.4", "Vpp", "CI"
    "Frequency pushing (pushing)", "vdd 1.08 to 1.32 V, bands 0, 4 and 7", "11 (tt)", "11", "23 (fast)", "<= 120", "MHz", "CI"
-   "Model agreement (model_agreement)", "frequency at vtune 0.6 V", "not run", "not run", "not run", "<= 1.5", "%", "M"
+   "Model agreement (model_agreement)", "worst of band codes 0 to 7, vtune 0.6 V", "0.032 (slow)", "0.098", "0.098 (tt)", "<= 1.5", "%", "CI, M"
    "gm agreement (gm_agreement)", "negative conductance, .op against .ac, band 4", "3.1 (fast)", "4.1", "5.4 (slow)", "<= 25", "%", "CI"
    "Tail after supply ramp (bias_startup)", "core tail, 1 us ramp", "3.87 (slow_cold)", "5.21", "6.36 (fast)", ">= 2", "mA", "CI"
    "Bias loop gain (bias_loop)", "beta multiplier, peak", "-5.5 (slow, fast)", "-5.2", "-5.2 (slow_cold)", "<= -2", "dB", "CI"
@@ -150,7 +164,7 @@ was run there alone, because the specification states it there.
    "Bank step (bank_monotonic)", "least capacitance step per code", "24.7 (fast)", "28.5", "32.4 (slow_cold)", ">= 18.5", "fF", "CI"
    "Detune sensitivity (detune_sensitivity), stretch", "I/Q phase per 0.1% tank mismatch", "", "0.64", "", "<= 2.5", "deg", "CI"
    "Block frequency (block_frequency)", "qvco alone, band 4, vtune 0.6 V", "5.780 (slow)", "5.911", "6.019 (fast)", "5.6 to 6.2", "GHz", "CI"
-   "Model band overlap (model_band_overlap)", "least of adjacent bands, model", "not run", "not run", "not run", ">= 0", "MHz", "M"
+   "Model band overlap (model_band_overlap)", "least of adjacent bands, model", "58.9 (slow)", "76.0", "80.3 (fast)", ">= 0", "MHz", "CI, M"
    "Core tail current", "operating point", "3.87 (slow_cold)", "5.12", "6.23 (fast)", "", "mA", "OP"
    "Power-down supply current", "en low; fast not run", "< 0.01 (slow_cold)", "0.23", "2.9 (slow)", "", "uA", "PD"
    "vtune current, en low", "vtune 0.6 V", "", "27", "", "", "uA", "PD"
@@ -178,7 +192,7 @@ msw drain to gate (differential tank voltage)     0.93 V  tt_hot_high, trim 7
 .. figure:: startup_slow.png
 
    Tank envelopes from enable at slow, band 7, vtune 1.2 V, the slowest case of the startup row
-   (`signoff sim signoff/intquadvco.toml startup --corner slow`, run S, extracted qvco, 18.4 ns to
+   (startup bench, run CI, extracted qvco, drawn by `make plots`, 18.4 ns to
    90% of the final buffer swing). The I and Q envelopes lie on each other.
 
 Design budgets
@@ -252,31 +266,29 @@ band k at both edges, the overlap is the lesser edge step instead, so a band out
 zero or negative. The table below is printed by
 scripts/plot_bands.py, which also draws coverage_bands.png, from the coverage figures of a run.
 
-==== ============== ======= ========= =======
-Band tt             slow    slow_cold fast
-==== ============== ======= ========= =======
-0    6.172 to 6.434 not run not run   not run
-1    6.049 to 6.295 not run not run   not run
-2    5.928 to 6.159 not run not run   not run
-3    5.817 to 6.035 not run not run   not run
-4    5.693 to 5.896 not run not run   not run
-5    5.595 to 5.788 not run not run   not run
-6    5.498 to 5.681 not run not run   not run
-7    5.409 to 5.582 not run not run   not run
-0/1  123            not run not run   not run
-1/2  110            not run not run   not run
-2/3  106            not run not run   not run
-3/4  79             not run not run   not run
-4/5  96             not run not run   not run
-5/6  85             not run not run   not run
-6/7  84             not run not run   not run
-==== ============== ======= ========= =======
+==== ============== ============== ============== ==============
+Band tt             slow           slow_cold      fast
+==== ============== ============== ============== ==============
+0    6.172 to 6.434 6.110 to 6.363 6.128 to 6.387 6.199 to 6.457
+1    6.049 to 6.295 5.972 to 6.208 5.987 to 6.228 6.092 to 6.336
+2    5.928 to 6.159 5.838 to 6.059 5.851 to 6.075 5.986 to 6.217
+3    5.817 to 6.035 5.716 to 5.923 5.727 to 5.937 5.888 to 6.107
+4    5.693 to 5.896 5.582 to 5.774 5.591 to 5.786 5.777 to 5.983
+5    5.595 to 5.788 5.476 to 5.657 5.484 to 5.667 5.690 to 5.887
+6    5.498 to 5.681 5.371 to 5.542 5.379 to 5.551 5.603 to 5.790
+7    5.409 to 5.582 5.275 to 5.436 5.282 to 5.445 5.522 to 5.702
+0/1  123            99             100            137
+1/2  110            87             88             125
+2/3  106            84             85             121
+3/4  79             57             59             95
+4/5  96             75             76             110
+5/6  85             66             67             100
+6/7  84             66             66             99
+==== ============== ============== ============== ==============
 
-Edges in GHz and overlaps in MHz, tt from run S (build/signoff/intquadvco.sim.coverage). At tt each
-band spans 173 to 262 MHz, the bands overlap by 79 MHz or more (least between bands 3 and 4), and
-the range reaches 191 MHz below 5.6 GHz and 234 MHz above 6.2 GHz. Over the four corners of run CI
-the least overlap is 57 MHz (slow), and the range reaches at least 78 MHz below 5.6 GHz (fast) and
-163 MHz above 6.2 GHz (slow).
+Edges in GHz and overlaps in MHz, from run CI. Each band spans 161 to 262 MHz, and the bands
+overlap by 57 MHz or more, least between bands 3 and 4 at every corner. The range reaches at least
+78 MHz below 5.6 GHz (fast) and 163 MHz above 6.2 GHz (slow).
 
 .. figure:: coverage_bands.png
 
@@ -356,4 +368,6 @@ The following were not run or are not checked:
 - Power-down current was not run at fast. The headroom bench ran at slow and slow_cold only, and
   the band edges of the coverage bench at tt only.
 - The model rows (model_agreement and model_band_overlap) and the model curves of the tuning figure
-  come from the real-number model and its bench.
+  come from the real-number model on its bench's tables. The model's transistor reference is the
+  whole circuit at vtune 0.6 V only. Its curves away from 0.6 V were compared with the tuning
+  bench at bands 0 and 7 by eye on the tuning figure, not by a row.

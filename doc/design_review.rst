@@ -213,7 +213,7 @@ whether they come from the schematic or the extracted block.
      - The model bench drives both tanks of the extracted block in quadrature, in both rotations,
        and takes the coupling transadmittance with its lag from the difference. The model solves
        the phase balance of the coupled tanks with it. Its estimate without the lag, m/(2Q), reads
-       up to 3.9% high at slow_cold, where the lag reaches 72 deg.
+       2.3 to 4.6% high, most at slow, where the lag reaches 74 deg.
      - model_agreement at every corner and band code (model bench, which also prints
        nolag_error_pct and largest_lag_deg)
    * - R12

@@ -24,7 +24,7 @@ control is a static pin.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit da77d5d on 2026-12-24 (`signoff run
+The figures below come from one run of `.ci/run` in a clean clone of commit 55dd00d on 2026-12-24 (`signoff run
 signoff/intquadvco.toml`, its tables in build/signoff/intquadvco/spec/). qvco, both cores with their
 coupling devices, varactors, band banks and cross wiring, is simulated from its extracted layout:
 the project's extraction build/qvco_extracted.spice, which holds the schematic's devices finger by
@@ -48,7 +48,7 @@ slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C).
 | iq_phase_mismatch | worst of 16 fixed mismatch seeds (deg) | at most 5 | 1.29 | 1.51 | 1.79 | 1.17 |
 | buffer_swing | buffer output at 6.2 GHz (Vpp) | at least 0.4 | 0.583 | 0.476 | 0.494 | 0.681 |
 | pushing | frequency shift, 1.08 to 1.32 V, bands 0, 4, 7 (MHz) | at most 120 | 11 | 11 | 12 | 23 |
-| model_agreement | model against transistors (%) | at most 1.5 | not built |  |  |  |
+| model_agreement | model against transistors, worst of band codes 0 to 7 at vtune 0.6 V (%) | at most 1.5 | 0.098 | 0.032 | 0.056 | 0.090 |
 | gm_agreement | negative conductance, .op against .ac (%) | at most 25 | 4.1 | 5.4 | 5.0 | 3.1 |
 | bias_startup | core tail after a 1 us supply ramp (mA) | at least 2 | 5.21 | 4.22 | 3.87 | 6.36 |
 | bias_loop | beta-multiplier loop gain (dB) | at most -2 | -5.2 | -5.5 | -5.2 | -5.5 |
@@ -57,6 +57,7 @@ slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C).
 | bank_monotonic | least bank step per code (fF), project row | at least 18.5 | 28.5 | 32.2 | 32.4 | 24.7 |
 | detune_sensitivity | I/Q phase per 0.1% tank mismatch (deg), stretch | at most 2.5 | 0.64 |  |  |  |
 | block_frequency | qvco alone, band 4, vtune 0.6 V (GHz), project row | 5.6 to 6.2 | 5.911 | 5.780 | 5.824 | 6.019 |
+| model_band_overlap | least overlap of adjacent bands of the model (MHz), project row | at least 0 | 76 | 59 | 59 | 80 |
 
 Tuning gain, from the tuning bench of the same run (bands 0 and 7, vtune 0 to 1.2 V, steps of 0.1 V
 below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune at every band and corner
@@ -161,7 +162,7 @@ are not drawn yet.
 ## Verification
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice 45 and
-the IHP SG13G2 PDK under $PDK_ROOT. signoff simulates every bench at the corners of the locked
+the IHP SG13G2 PDK under $PDK_ROOT, and Icarus Verilog for the model. signoff simulates every bench at the corners of the locked
 limits and holds each figure to the specification. The last line of `signoff run` is its verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending with its reason.
@@ -174,3 +175,12 @@ Two commands do all set-up on a fresh machine, each installing the Python packag
 | `make test` | runs the script tests, draws and extracts qvco and checks the project's layout rules on it, then runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 A single bench runs while designing with `signoff sim signoff/intquadvco.toml BENCH --corner tt`.
+`make plots` draws the datasheet's plots from the last `make signoff`.
+
+The planted faults are patches that signoff applies to a copy, each rebuilding the drawn block:
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| coupling_swap | core Q takes its coupling from i_tp and i_tn instead of i_tn and i_tp | iq_phase |
+| bank_bit, bank_bit_model | the band bank's 4x bit built from two units, in the schematic and the drawing | band_overlap, and the model's model_band_overlap |
+| layout_pair_crossed (signoff/qvco.toml) | one common-centroid pair with a crossed drain connection | lvs |
