@@ -49,8 +49,11 @@ cells/band_bank.spice: cells/band_bank.tcl
 
 layout: build/qvco.gds
 
+# the kit's PCell library writes its preprocessed modules to TMPDIR and deletes them, so
+# layouts built side by side (the planted faults) each get a folder of their own
 build/qvco.gds: layout/qvco.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/qvco.py $@
+	mkdir -p build/pcell_tmp
+	TMPDIR=$(abspath build/pcell_tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/qvco.py $@
 
 extracted: build/qvco_extracted.spice
 

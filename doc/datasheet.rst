@@ -164,7 +164,7 @@ was run there alone, because the specification states it there.
    "Bank step (bank_monotonic)", "least capacitance step per code", "24.7 (fast)", "28.5", "32.4 (slow_cold)", ">= 18.5", "fF", "CI"
    "Detune sensitivity (detune_sensitivity), stretch", "I/Q phase per 0.1% tank mismatch", "", "0.64", "", "<= 2.5", "deg", "CI"
    "Block frequency (block_frequency)", "qvco alone, band 4, vtune 0.6 V", "5.780 (slow)", "5.911", "6.019 (fast)", "5.6 to 6.2", "GHz", "CI"
-   "Model band overlap (model_band_overlap)", "least of adjacent bands, model", "58.9 (slow)", "76.0", "80.3 (fast)", ">= 0", "MHz", "CI, M"
+   "Model band overlap (model_band_overlap)", "least of adjacent bands, model", "58.9 (slow)", "76.0", "89.0 (fast)", ">= 0", "MHz", "CI, M"
    "Core tail current", "operating point", "3.87 (slow_cold)", "5.12", "6.23 (fast)", "", "mA", "OP"
    "Power-down supply current", "en low; fast not run", "< 0.01 (slow_cold)", "0.23", "2.9 (slow)", "", "uA", "PD"
    "vtune current, en low", "vtune 0.6 V", "", "27", "", "", "uA", "PD"

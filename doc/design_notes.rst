@@ -356,3 +356,21 @@ steady value from above, 0.7% high at 25 ns and 0.25% high at 80 ns. Every row b
 rows reads sweep runs from the operating point, which are the steady state. The function rows
 read the noise start, which still clears 5.6 to 6.2 GHz. A PLL must allow for this settling after
 enable. No change was made to the circuit.
+
+Planted faults built side by side
+---------------------------------
+
+With three planted faults that redraw qvco, signoff builds their copies side by side, and the
+kit's PCell library writes each preprocessed module to TMPDIR under a fixed name and deletes it
+after loading. In the clean-clone run of commit 55dd00d two of the three builds died on a file that
+the third had deleted, so coupling_swap and bank_bit failed as unbuilt. `make layout` now gives each
+build a TMPDIR inside its own build folder.
+
+The `.ci/run` of commit 55dd00d in a clean clone with a copy of shared/ beside it and an empty HOME
+took 2465 s (41 minutes) on the 8-core design machine on 2026-12-24, within the aim of 45 minutes:
+about 32 minutes for the rows of signoff/intquadvco.toml, of which the model bench took about 3
+minutes a corner (9 to 10 minutes of CPU, four runs side by side), 304 s for its three planted
+faults, and about 2 minutes for signoff/qvco.toml. All 22 rows were met at every corner, 153 tests
+passed, and the run failed on the two fault builds above. After the fix, `signoff run
+signoff/intquadvco.toml --only faults` in the same clone caught all three faults; the whole CI was
+not run again.

@@ -57,7 +57,7 @@ slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C).
 | bank_monotonic | least bank step per code (fF), project row | at least 18.5 | 28.5 | 32.2 | 32.4 | 24.7 |
 | detune_sensitivity | I/Q phase per 0.1% tank mismatch (deg), stretch | at most 2.5 | 0.64 |  |  |  |
 | block_frequency | qvco alone, band 4, vtune 0.6 V (GHz), project row | 5.6 to 6.2 | 5.911 | 5.780 | 5.824 | 6.019 |
-| model_band_overlap | least overlap of adjacent bands of the model (MHz), project row | at least 0 | 76 | 59 | 59 | 80 |
+| model_band_overlap | least overlap of adjacent bands of the model (MHz), project row | at least 0 | 76 | 59 | 59 | 89 |
 
 Tuning gain, from the tuning bench of the same run (bands 0 and 7, vtune 0 to 1.2 V, steps of 0.1 V
 below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune at every band and corner
