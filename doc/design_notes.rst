@@ -372,5 +372,8 @@ about 32 minutes for the rows of signoff/intquadvco.toml, of which the model ben
 minutes a corner (9 to 10 minutes of CPU, four runs side by side), 304 s for its three planted
 faults, and about 2 minutes for signoff/qvco.toml. All 22 rows were met at every corner, 153 tests
 passed, and the run failed on the two fault builds above. After the fix, `signoff run
-signoff/intquadvco.toml --only faults` in the same clone caught all three faults; the whole CI was
-not run again.
+signoff/intquadvco.toml --only faults` in the same clone built all three copies, and the runs of
+coupling_swap and bank_bit_model ended with their rows failed, as planted. That run was stopped by
+a 15 minute time-out of its own before bank_bit's coverage runs finished, so bank_bit is shown
+caught only by the coverage bench at tt on a patched copy (-132 MHz). The whole CI was not run
+again after the fix.
