@@ -120,12 +120,19 @@ def split(lagging, leading):
     return own, coupling
 
 
-def tank_row(lagging_path, leading_path, frequency, periods=DEFAULT_PERIODS):
-    amplitude, lagging = driven(lagging_path, frequency, periods)
-    other, leading = driven(leading_path, frequency, periods)
+def driven_pair(path, other_path, frequency, periods, labels):
+    """Amplitude and both admittances of two runs that must share their drive amplitude."""
+    amplitude, admittance = driven(path, frequency, periods)
+    other, other_admittance = driven(other_path, frequency, periods)
     if abs(other / amplitude - 1) > 1e-2:
         raise MeasurementError(
-            f"drive amplitudes differ: {amplitude:.4g} V lagging, {other:.4g} V leading")
+            f"drive amplitudes differ: {amplitude:.4g} V {labels[0]}, {other:.4g} V {labels[1]}")
+    return amplitude, admittance, other_admittance
+
+
+def tank_row(lagging_path, leading_path, frequency, periods=DEFAULT_PERIODS):
+    amplitude, lagging, leading = driven_pair(lagging_path, leading_path, frequency, periods,
+                                              ("lagging", "leading"))
     own, coupling = split(lagging, leading)
     return {
         "amp_v": amplitude,
@@ -139,11 +146,8 @@ def tank_row(lagging_path, leading_path, frequency, periods=DEFAULT_PERIODS):
 
 def capacitance_change(path, reference_path, frequency, periods=DEFAULT_PERIODS):
     """Amplitude and change of the tank's capacitance against the reference run."""
-    amplitude, admittance = driven(path, frequency, periods)
-    other, reference = driven(reference_path, frequency, periods)
-    if abs(other / amplitude - 1) > 1e-2:
-        raise MeasurementError(
-            f"drive amplitudes differ: {amplitude:.4g} V against {other:.4g} V in the reference")
+    amplitude, admittance, reference = driven_pair(path, reference_path, frequency, periods,
+                                                   ("in the run", "in the reference"))
     return amplitude, (admittance - reference).imag / (2 * math.pi * frequency)
 
 
