@@ -375,5 +375,21 @@ passed, and the run failed on the two fault builds above. After the fix, `signof
 signoff/intquadvco.toml --only faults` in the same clone built all three copies, and the runs of
 coupling_swap and bank_bit_model ended with their rows failed, as planted. That run was stopped by
 a 15 minute time-out of its own before bank_bit's coverage runs finished, so bank_bit is shown
-caught only by the coverage bench at tt on a patched copy (-132 MHz). The whole CI was not run
-again after the fix.
+caught only by the coverage bench at tt on a patched copy (-132 MHz).
+
+The `.ci/run` of commit cf49c8f, after the fix, in a clean clone with a copy of shared/ beside it
+and an empty HOME took 3143 s (52 minutes) on the same machine on 2026-12-24, over the aim of 45
+minutes and within CI's two hours: 2250 s for the rows of signoff/intquadvco.toml, 769 s for its
+three planted faults, and about 2 minutes for signoff/qvco.toml and the tests. All 22 rows were met
+at every corner, with the figures of the README's table from the run of 55dd00d to the digits
+printed there; all three copies were built and every fault was caught (coupling_swap after 317 s,
+bank_bit_model after 422 s, bank_bit after 768 s); both configurations ended SIGNOFF PASS and the
+run ended '154 passed, 0 failed'. The same decks ran 18 to 32% slower than in the run of 374aeb4
+(coverage 396 to 414 s a corner against 335 to 355 s, an iq sample 107 s on average against 86 s,
+tuning 475 to 513 s against 363 to 387 s, the model bench 434 to 447 s against 324 to 350 s), with
+no other work on the machine, so part of the overrun is the machine's speed on the day; scaled by
+1.25 the run would take about 42 minutes, an estimate and not a run. The rest is where the time
+goes: the model bench simulates 240 ns of the extracted block a corner (eight 10 ns sweeps and
+forty 4 ns driven runs) and runs again at all four corners for bank_bit_model, and signoff runs a
+fault's bench two corners at a time, so the last 346 s of the faults were bank_bit's coverage at
+slow_cold and fast alone on two of the eight cores.
