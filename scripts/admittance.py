@@ -100,12 +100,13 @@ def driven(path, frequency, periods=DEFAULT_PERIODS, steady=DEFAULT_STEADY):
         current = -signals[column["source"]] + (signals[column["lp"]] - signals[column["ln"]]) / 2
         halves = [fundamental(t, current, frequency, window) / fundamental(t, voltage, frequency, window)
                   for window in (first, second)]
-        admittance = fundamental(t, current, frequency, whole) / fundamental(t, voltage, frequency, whole)
+        swing = fundamental(t, voltage, frequency, whole)
+        admittance = fundamental(t, current, frequency, whole) / swing
         if abs(halves[1] - halves[0]) > steady * abs(admittance):
             raise MeasurementError(
                 f"{path}: tank {tank} not steady, admittance moves by "
                 f"{100 * abs(halves[1] - halves[0]) / abs(admittance):.3g}% over the window")
-        amplitudes.append(abs(fundamental(t, voltage, frequency, whole)))
+        amplitudes.append(abs(swing))
         admittances.append(admittance)
     return sum(amplitudes) / 2, sum(admittances) / 2
 

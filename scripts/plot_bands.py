@@ -5,6 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import plot_common as common
+import vcomeasure as measure
 
 CODES = range(8)
 
@@ -23,8 +24,8 @@ def band_edges(path):
 
 
 def overlaps(edges):
-    """Overlap of each band with the next in MHz, negative for a gap."""
-    return [(edges[code + 1][1] - edges[code][0]) * 1e3 for code in range(len(edges) - 1)]
+    """Overlap of each band with the next in MHz, as the band_overlap row reads it."""
+    return [overlap * 1e3 for overlap in measure.band_overlaps(edges)]
 
 
 def table(corners):

@@ -238,6 +238,15 @@ def coverage(bands):
     is out of order there, and the overlap reads as the lesser of the two edge steps,
     zero or negative, even where the two ranges meet.
     """
+    return {
+        "low_ghz": min(min(pair) for pair in bands) / 1e9,
+        "high_ghz": max(max(pair) for pair in bands) / 1e9,
+        "overlap_mhz": min(band_overlaps(bands)) / 1e6,
+    }
+
+
+def band_overlaps(bands):
+    """Overlap of each code with the next, in the units of bands, in the terms of coverage()."""
     if len(bands) < 2:
         raise MeasurementError("coverage needs at least two band codes")
     lows = [min(pair) for pair in bands]
@@ -246,11 +255,7 @@ def coverage(bands):
     for b in range(len(bands) - 1):
         order = min(lows[b] - lows[b + 1], highs[b] - highs[b + 1])
         overlaps.append(highs[b + 1] - lows[b] if order > 0 else order)
-    return {
-        "low_ghz": min(lows) / 1e9,
-        "high_ghz": max(highs) / 1e9,
-        "overlap_mhz": min(overlaps) / 1e6,
-    }
+    return overlaps
 
 
 def worst_case(cases):

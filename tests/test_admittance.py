@@ -13,17 +13,10 @@ SCRIPT = ROOT / "scripts" / "admittance.py"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import admittance as ad  # noqa: E402
+from wrdata import write as wrdata  # noqa: E402
 
 DRIVE = 5.87e9
 TAIL = 2.6e-3
-
-
-def wrdata(path, axis, columns, first="time"):
-    names = [first, *columns]
-    table = np.column_stack([axis, *columns.values()])
-    body = "".join(" " + "  ".join(f"{value:.10e}" for value in row) + " \n" for row in table)
-    path.write_text(" " + " ".join(f"{name:<16}" for name in names) + "\n" + body)
-    return str(path)
 
 
 def phasor_wave(t, phasor, frequency):

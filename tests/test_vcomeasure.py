@@ -12,18 +12,10 @@ SCRIPT = ROOT / "scripts" / "vcomeasure.py"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import vcomeasure as vm  # noqa: E402
+from wrdata import write as write_wrdata  # noqa: E402
 
 NOISE_SEED = 20261223
 STEP = 1e-12
-
-
-def write_wrdata(path, t, columns):
-    lines = [" " + "".join(f"{name:<16}" for name in ["time", *columns]) + "\n"]
-    for k in range(t.size):
-        values = [t[k], *(column[k] for column in columns.values())]
-        lines.append(" " + "  ".join(f"{value:.8e}" for value in values) + " \n")
-    path.write_text("".join(lines))
-    return path
 
 
 def sine(t, frequency, amplitude, degrees=0.0):
