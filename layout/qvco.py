@@ -19,8 +19,7 @@ SIZES = {
     "mfeed": dict(w=0.5, l=0.13, ng=1),
     "bank_switch": dict(w=32, l=0.13, ng=16),
     "rcp": dict(w=6, l=0.5),
-    "rg": dict(w=0.5, l=58),
-    "rm": dict(w=0.5, l=116),
+    "rdiv": dict(w=0.5, l=136),
     "rbank": dict(w=0.5, l=190),
     "cc": dict(w=31, l=31),
     "cfix": dict(w=7.4, l=7.4),  # as in cells/oscillator.spice, sized for the drawn wiring
@@ -276,7 +275,7 @@ cc, cfix, cbank = SIZES["cc"], SIZES["cfix"], SIZES["cbank"]
 tp_x = ring_x2 + 6.0
 tp_centre = tp_x + cc["w"] / 2
 resistor_pitch = 1.5
-resistor_count = 4 + 3 + 2 * len(BANK_UNITS)
+resistor_count = 6 + 3 + 2 * len(BANK_UNITS)
 bundle_x = tp_x + cc["w"] + 3.0
 bundle_end = bundle_x + resistor_count * resistor_pitch
 tn_x = bundle_end + 5.0
@@ -306,7 +305,7 @@ top_plate_up(osc, tp_centre, cc_y + cc["l"] / 2)
 top_plate_up(osc, tn_centre, cc_y + cc["l"] / 2)
 gate_y = cc_y + cc["l"] / 2 + 4.0
 # one lane a resistor, and a lane for each bit's bias riser
-names = ["rg_p", "rm_p", "rg_n", "rm_n", "bias0", "bias1", "bias2"]
+names = ["rg_p", "rm1_p", "rm2_p", "rg_n", "rm1_n", "rm2_n", "bias0", "bias1", "bias2"]
 for unit in range(len(BANK_UNITS)):
     names += [f"ra{unit}", f"rb{unit}"]
 lane = {name: bundle_x + 0.6 + index * resistor_pitch for index, name in enumerate(names)}
@@ -320,7 +319,8 @@ var = SIZES["var"]
 var_fingers = var["ng"] // 2
 var_rows = []
 var_x = bundle_x + (bundle_end - bundle_x - (var_fingers * (var["l"] + 0.38) + 0.3)) / 2
-for index, gate in enumerate(["gp", "gp", "gn", "gn"]):
+# the two gates' rows in common centroid, so tp and tn see the same varactor
+for index, gate in enumerate(["gp", "gn", "gn", "gp"]):
     row = Row(osc, "pmos", var["l"], var["w"] / var["ng"], cc_y + 3.0 + 3.6 * index, ["vss"], [gate],
               bundle_x - 1.0, bundle_end + 1.0)
     row.add(var_x, var_fingers, "vss", "vss", gate)
@@ -397,11 +397,11 @@ tie_columns = (switch_x - 2.0, switch_x + switch_width + 1.2)
 for sx in tie_columns:
     ptap_strip(osc, sx, var_rows[-1].y + 3.0, bank_top + 3.6 * 3 - var_rows[-1].y - 3.0)
 
-# bit bias, a row a bit: the pmos feed from vmid at the left, in one n-well on vmid, and the
+# bit bias, a row a bit: the pmos feed from vref at the left, in one n-well on vref, and the
 # nmos pull-down between the ties; the feed's source and drain sit on one track, split between them
 mpd, mfeed = SIZES["mpd"], SIZES["mfeed"]
-vmid_x = slot["rm_n"] + resistor_pitch / 2
-feed_x = vmid_x + 0.4
+vref_x = slot["rm1_n"] + resistor_pitch / 2
+feed_x = vref_x + 0.4
 ntap_x = slot["rg_n"] + resistor_pitch / 2 - 0.5
 mpd_rows = []
 for bit in range(3):
@@ -410,8 +410,8 @@ for bit in range(3):
               bundle_x, bundle_end, starts={f"bias{bit}": feed_x + 0.56, "vss": tie_columns[0] - 0.5})
     row.add(switch_x + switch_width / 2 - 0.4, 1, f"bias{bit}", "vss", f"band{bit}")
     feed_track = row.tracks[f"bias{bit}"]
-    row.add(feed_x, 1, f"bias{bit}", "vmid", f"band{bit}", kind="pmos", finger=mfeed["w"],
-            tracks={"vmid": feed_track, f"bias{bit}": feed_track})
+    row.add(feed_x, 1, f"bias{bit}", "vref", f"band{bit}", kind="pmos", finger=mfeed["w"],
+            tracks={"vref": feed_track, f"bias{bit}": feed_track})
     hwire(osc, "Metal2", ntap_x + 0.5, feed_x + 0.15, feed_track)
     via(osc, ntap_x + 0.5, feed_track, "Metal1", "Metal2")
     row.finish()
@@ -432,9 +432,12 @@ for y, points in ((spine_y, (ring_x1 + 2.0, ring_x2 - 2.0, tie_x)), (20.0, (ring
 
 # resistor field
 field_y = mpd_rows[-1].y + 4.0
-lengths = {"rg_p": "rg", "rm_p": "rm", "rg_n": "rg", "rm_n": "rm"}
-targets = {"rg_p": "gp", "rm_p": "gp", "rg_n": "gn", "rm_n": "gn"}
-heads = {"rg_p": "vtune", "rm_p": "vmid", "rg_n": "vtune", "rm_n": "vmid"}
+# each gate's divider in units: one to vtune, and two in series to vref, joined at their heads
+lengths, targets, heads = {}, {}, {}
+for side, gate in (("p", "gp"), ("n", "gn")):
+    lengths.update({f"rg_{side}": "rdiv", f"rm1_{side}": "rdiv", f"rm2_{side}": "rdiv"})
+    targets.update({f"rg_{side}": gate, f"rm1_{side}": "vref", f"rm2_{side}": gate})
+    heads.update({f"rg_{side}": "vtune", f"rm1_{side}": f"mid_{side}", f"rm2_{side}": f"mid_{side}"})
 for unit, bit in enumerate(BANK_UNITS):
     for side in "ab":
         lengths[f"r{side}{unit}"] = "rbank"
@@ -442,22 +445,32 @@ for unit, bit in enumerate(BANK_UNITS):
         heads[f"r{side}{unit}"] = f"bias{bit}"
 longest = max(SIZES[kind]["l"] for kind in lengths.values())
 bus_y = {net: field_y + longest + 1.5 + 0.6 * index
-         for index, net in enumerate(["vtune", "vmid", "bias0", "bias1", "bias2"])}
+         for index, net in enumerate(["vtune", "bias0", "bias1", "bias2"])}
 track_of = {}
 for row in var_rows:
     track_of.update(row.gate_tracks)
 for row in unit_rows + mpd_rows:
     track_of.update(row.tracks)
+# the vref ends of the dividers sit on a bus just below the field
+vref_bus_y = field_y - 1.2
 for name, x in slot.items():
     size = SIZES[lengths[name]]
     place(osc, pcell("rppd", w=fmt(size["w"]), l=fmt(size["l"])), x - 0.25, field_y)
-    drops = [(field_y - 0.28, "Metal1"), (track_of[targets[name]], "Metal2")]
-    drops += [(row.gate_tracks[targets[name]], "Metal2") for row in var_rows
-              if targets[name] in row.gate_tracks]
-    column(osc, x, drops)
+    if targets[name] == "vref":
+        vwire(osc, "Metal1", x, vref_bus_y, field_y - 0.28, 0.3)
+        via(osc, x, vref_bus_y, "Metal1", "Metal2")
+    else:
+        drops = [(field_y - 0.28, "Metal1"), (track_of[targets[name]], "Metal2")]
+        drops += [(row.gate_tracks[targets[name]], "Metal2") for row in var_rows
+                  if targets[name] in row.gate_tracks]
+        column(osc, x, drops)
     head_y = field_y + size["l"] + 0.28
-    vwire(osc, "Metal1", x, head_y, bus_y[heads[name]], 0.3)
-    via(osc, x, bus_y[heads[name]], "Metal1", "Metal2")
+    if heads[name] in bus_y:
+        vwire(osc, "Metal1", x, head_y, bus_y[heads[name]], 0.3)
+        via(osc, x, bus_y[heads[name]], "Metal1", "Metal2")
+    elif name.startswith("rm2"):
+        hwire(osc, "Metal1", slot[name.replace("rm2", "rm1")], x, head_y, 0.3)
+hwire(osc, "Metal2", slot["rm1_p"] - 0.3, slot["rm1_n"] + resistor_pitch / 2 + 0.3, vref_bus_y)
 for net, y in bus_y.items():
     hwire(osc, "Metal2", bundle_x, bundle_end, y)
 
@@ -468,18 +481,19 @@ for bit, row in enumerate(mpd_rows):
 
 # shared nets, risers to the top buses
 top_bus_y = {net: bus_y["bias2"] + 2.0 + 0.8 * index
-             for index, net in enumerate(["vtune", "vmid", "band0", "band1", "band2"])}
+             for index, net in enumerate(["vtune", "vref", "band0", "band1", "band2"])}
 for bit in range(3):
     x = slot[f"ra{[u for u, b in enumerate(BANK_UNITS) if b == bit][0]}"] + resistor_pitch / 2
     drops = [(row.gate_tracks[f"band{bit}"], "Metal2") for row in unit_rows + mpd_rows
              if f"band{bit}" in row.gate_tracks]
     column(osc, x, drops + [(top_bus_y[f"band{bit}"], None)])
     via(osc, x, top_bus_y[f"band{bit}"], "Metal3", "Metal4")
-# vmid runs down to the feeds as well
+# vref runs down to the divider bus and the feeds as well
 feed_drops = [(row.tracks[f"bias{bit}"], "Metal2") for bit, row in enumerate(mpd_rows)]
-for net, name, more in (("vtune", "rg_n", []), ("vmid", "rm_n", feed_drops)):
+for net, name, more in (("vtune", "rg_n", [(bus_y["vtune"], "Metal2")]),
+                        ("vref", "rm1_n", feed_drops + [(vref_bus_y, "Metal2")])):
     x = slot[name] + resistor_pitch / 2
-    column(osc, x, more + [(bus_y[net], "Metal2"), (top_bus_y[net], None)])
+    column(osc, x, more + [(top_bus_y[net], None)])
     via(osc, x, top_bus_y[net], "Metal3", "Metal4")
 
 # tank rails

@@ -171,6 +171,48 @@ foreach entry $pairs {
         dict set magic_name $net $schematic_net
     }
 }
+
+# the inner node of a resistor chain takes the name of the schematic node that joins two
+# rppd between the same two named nets
+proc chain_ends {net resistors} {
+    set ends {}
+    foreach resistor $resistors {
+        lassign $resistor first second
+        if {$first eq $net} {lappend ends $second}
+        if {$second eq $net} {lappend ends $first}
+    }
+    return [lsort $ends]
+}
+set magic_resistors {}
+foreach words $magic_devices {
+    if {[lindex $words 4] ne "rppd"} continue
+    set ends {}
+    foreach net [lrange $words 1 2] {
+        lappend ends [expr {[dict exists $magic_name $net] ? [dict get $magic_name $net] : $net}]
+    }
+    lappend magic_resistors $ends
+}
+set schematic_resistors {}
+set schematic_nets {}
+set chain_node {}
+foreach device $devices {
+    lassign $device name nets model
+    if {$model ne "rppd"} continue
+    lappend schematic_resistors [lrange $nets 0 1]
+    lappend schematic_nets {*}[lrange $nets 0 1]
+}
+foreach net [lsort -unique $schematic_nets] {
+    set ends [chain_ends $net $schematic_resistors]
+    if {[llength $ends] == 2} {dict set chain_node $ends $net}
+}
+foreach net $unnamed {
+    if {[dict exists $magic_name $net]} continue
+    set ends [chain_ends $net $magic_resistors]
+    if {[llength $ends] == 2 && [dict exists $chain_node $ends]} {
+        dict set magic_name $net [dict get $chain_node $ends]
+        dict unset chain_node $ends
+    }
+}
 foreach net $unnamed {
     if {![dict exists $magic_name $net]} {
         fail "net $net of Magic's netlist has no schematic name"

@@ -31,11 +31,24 @@ def test_bank_nets_named_from_switch_and_plate(tmp_path):
     assert "Rfloat0 net_77_77 0 1e15" in lines
 
 
+def test_divider_node_named_from_its_resistors(tmp_path):
+    status, text, _ = generate(tmp_path, CASE)
+    assert status == 0
+    assert "Cw3 xosc_q_xvaractor_mp vss 0.3e-15" in text.splitlines()
+
+
+def test_divider_node_between_other_nets_fails(tmp_path):
+    magic = tmp_path / "divider.spice"
+    magic.write_text(open(CASE).read().replace("X50 net_50_50 xosc_q_xvaractor_gp", "X50 net_50_50 vtune"))
+    status, _, message = generate(tmp_path, magic)
+    assert status != 0 and "net_50_50" in message
+
+
 def test_schematic_flattened_with_signoff_names(tmp_path):
     status, text, _ = generate(tmp_path, CASE)
     assert status == 0
     devices = [line for line in text.splitlines() if line.startswith("x")]
-    assert len(devices) == 118
+    assert len(devices) == 122
     assert "xosc_q_xcore_xmsw_p q_tp q_tn xosc_q_xcore_sp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=48 pre_layout=0 " \
         "as=0.4p ad=0.38p ps=2.4u pd=2.38u" in devices
     assert "xosc_q_xcore_xrcp_n i_tp xosc_q_xcore_cng vss rppd w=6u l=0.5u" in devices
