@@ -8,7 +8,7 @@ TUNING_CORNERS := tt slow_cold fast
 COVERAGE_CORNERS := tt slow slow_cold fast
 MODEL_LOG ?= command.log
 
-.PHONY: all deps sim test test-scripts test-model layout-rules signoff pending crossings clean layout extracted layout-png plots
+.PHONY: all deps sim test test-scripts test-model layout-rules signoff pending crossings phase-noise-record clean layout extracted layout-png plots
 
 all: test
 
@@ -37,6 +37,12 @@ signoff: layout extracted
 # run once on the drawn block before the corners close, never in CI
 crossings: deps extracted
 	signoff sim benches/crossings.toml crossings -j $(CORES)
+
+# phase noise at both band and vtune ends, for the datasheet, never in CI; one bench at a time,
+# since each runs two ngspice processes
+phase-noise-record: deps extracted
+	signoff sim signoff/intquadvco.toml phase_noise --corner tt --at band=0,7 --at vtune=0.2,1.0 \
+		-j 1 --out build/signoff/phase_noise_record
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -1,24 +1,8 @@
-phase_noise Leeson estimate of core I of qvco at band 4 and vtune 0.6 V
-
-.param enable={vdd}
-vsupply vdd 0 {vdd}
-venable en 0 {enable}
-vvtune vtune_drive 0 0.6
 rvtune vtune_drive vtune 1k
-* band 4 and trim 4
-rband0 0 band0 1k
-rband1 0 band1 1k
-rband2 vdd band2 1k
-rtrim0 0 trim0 1k
-rtrim1 0 trim1 1k
-rtrim2 vdd trim2 1k
-
-xbias en trim0 trim1 trim2 vbn_i vbn_q vbn_buffer vmid vdd 0 bias
 
 * i tank on its inductor, q tank held at the centre-tap level
 vq_p q_tp 0 {vdd}
 vq_n q_tn 0 {vdd}
-xdut tp tn q_tp q_tn vbn_i vbn_q vtune vmid band0 band1 band2 0 qvco
 xinductor tp tn vdd tank_inductor
 
 * test current across the tank, for the impedance and the input-referred noise
@@ -62,4 +46,3 @@ echo "tank_rp_ohm = $&resistance"
 let milli = $tail * 1e3
 echo "tail_ma = $&milli"
 .endc
-.end
