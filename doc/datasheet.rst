@@ -132,6 +132,9 @@ X     The crossings (doc/crossings.rst), `make crossings` at commit 2a54b68, qvc
 OP    Operating point of the bias block alone, trim code 4, schematic.
 PD    6 ns transients with en low from the operating point, band 4, vtune 0.6 V, schematic.
 M     The real-number model on the tables that the model bench of run CI wrote at each corner.
+PN    The phase_noise bench on the sources of commit e0c69f5 at tt, `signoff sim
+      signoff/intquadvco.toml phase_noise --corner tt` and `make phase-noise-record` (bands 0 and 7
+      at vtune 0.2 and 1.0 V). qvco from its extraction, bias, buffers and inductors schematic.
 ===== ==========================================================================================
 
 Typical is tt (1.2 V, 27 C). Minimum and maximum are taken over the four corners tt, slow (ss, wcs
@@ -159,6 +162,7 @@ was run there alone, because the specification states it there.
    "Tail after supply ramp (bias_startup)", "core tail, 1 us ramp", "3.87 (slow_cold)", "5.21", "6.36 (fast)", ">= 2", "mA", "CI"
    "Bias loop gain (bias_loop)", "beta multiplier, peak", "-5.5 (slow, fast)", "-5.2", "-5.2 (slow_cold)", "<= -2", "dB", "CI"
    "Phase noise (phase_noise), stretch", "1 MHz offset, band 4, Leeson estimate", "", "-113.3", "", "<= -105", "dBc/Hz", "CI"
+   "Phase noise, total (phase_noise_total)", "1 MHz offset, band 4, vtune 0.6 V, Leeson with gate and tail FM, estimate", "", "-92.0", "", "<= -105", "dBc/Hz", "PN"
    "Tuning gain", "bands 0 and 7, vtune 0 to 1.2 V", "29 (slow_cold)", "40 to 307", "357 (slow_cold)", "", "MHz/V", "CI"
    "Tuning monotonicity (tuning_monotonic)", "largest rise of frequency with vtune, bands 0 and 7", "-49 (slow)", "-40", "-29 (slow_cold)", "<= 0", "MHz/V", "CI"
    "Bank step (bank_monotonic)", "least capacitance step per code", "24.7 (fast)", "28.5", "32.4 (slow_cold)", ">= 18.5", "fF", "CI"
@@ -198,8 +202,8 @@ msw drain to gate (differential tank voltage)     0.93 V  tt_hot_high, trim 7
 Design budgets
 --------------
 
-The three budgets below were measured on the extracted qvco with the schematic bias (run S). The
-run folders are build/signoff/intquadvco.sim.BENCH/ at tt and the folder given with ``--out`` at
+The first three budgets below were measured on the extracted qvco with the schematic bias (run
+S). The run folders are build/signoff/intquadvco.sim.BENCH/ at tt and the folder given with ``--out`` at
 the other corners.
 
 Tank loss against negative conductance
@@ -331,6 +335,69 @@ therefore push the tail into triode first at 125 C and 1.08 V. The tank nodes st
 Runs: build/signoff/headroom_slow and headroom_slow_cold (``signoff sim signoff/intquadvco.toml
 headroom --corner C --out ...``). The bench has no row, and tt and fast were not run.
 
+Phase noise
+~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient, so every
+phase noise figure here is an estimate. The phase_noise bench (benches/phase_noise.tcl) adds three
+terms in power at 1 MHz offset:
+
+- The Leeson term (pn_dbc_hz, the stretch row phase_noise) takes the noise current across the I
+  tank from .noise at the operating point, the tank's loss with en low and the amplitude of a
+  current-limited core, (2/pi) I Rp.
+- The gate term takes the noise density of the mean of the four varactor gates from .noise between
+  100 kHz and 10 MHz. Both tanks are held at vdd through voltage sources, so neither oscillates,
+  and every noise source of the IP is on. The bench's 1 kohm on vtune is noiseless (noisy=0),
+  because in the PLL the loop filter sets that impedance. The gain K_gate is the change of
+  frequency over the change of the mean gate voltage between two kicked sweep runs of the whole
+  circuit at vtune plus and minus 10 mV, each gate voltage taken from the run's operating point.
+- The tail term takes the noise density of the mean of the two core tail currents from the same
+  .noise, sensed in the sources that hold the tanks. The gain K_tail is the change of frequency
+  over the change of the mean tail current between kicked runs at trim codes 4 and 5.
+
+Each frequency noise term is L(fm) = (K v_n)^2 / (2 fm^2). The project row phase_noise_total
+holds the sum to -105 dBc/Hz at tt, band 4 and vtune 0.6 V.
+
+The tail noise is 2.24 nA/rtHz at every point (mean tail 5.12 mA). Frequencies are those of the
+kicked runs at trim 4 (run PN, extracted qvco, tt).
+
+==== ===== ===== ======== ========== ======= ======== ======== ======== ========
+Band vtune f     Leeson   Gate noise K_gate  Gate     K_tail   Tail     Total
+     (V)   (GHz) (dBc/Hz) (nV/rtHz)  (MHz/V) (dBc/Hz) (MHz/mA) (dBc/Hz) (dBc/Hz)
+==== ===== ===== ======== ========== ======= ======== ======== ======== ========
+4    0.6   5.831 -113.4   82.5       -303    -95.1    11.1     -95.1    -92.0
+0    0.2   6.418 -112.8   85.2       -151    -100.8   -0.4     -123.5   -100.5
+0    1.0   6.226 -113.2   77.4       -440    -92.4    7.0      -99.1    -91.5
+7    0.2   5.573 -113.5   86.3       -87     -105.5   16.2     -91.8    -91.6
+7    1.0   5.445 -113.8   78.3       -305    -95.5    19.6     -90.2    -89.0
+==== ===== ===== ======== ========== ======= ======== ======== ======== ========
+
+The total misses -105 dBc/Hz everywhere. Both frequency noise terms come mostly from the flicker
+noise of the beta multiplier (xref_pmirror, xref_pdiode and xref_1x), which reaches the gates
+through vmid and the tails through their mirrors. The varactor reference is being changed to a
+quiet filtered node of its own, which acts on the gate term only. The tail term alone reaches
+-90.2 dBc/Hz in band 7, where the frequency moves most with the tail current. The design notes
+give the cause in full.
+
+The estimate leaves out:
+
+- the cyclostationary up-conversion of the core's own flicker noise, which needs a periodic noise
+  analysis;
+- the noise of the buffers and of the supply, which the .noise decks hold ideal;
+- the Leeson term's own assumptions (the core's noise at its operating point rather than averaged
+  over the cycle, the tank's loss with the core off and the current-limited amplitude);
+- any correlation between the terms. The gate and tail terms share their main sources, so they
+  may add in amplitude, up to 3 dB above their sum in power where they are equal, or partly
+  cancel.
+
+The tail term assumes that each core's tail moves the frequency by half as much as both together,
+which holds by symmetry. The gains are static, read from operating points, which holds because
+1 MHz lies far below the tank's bandwidth.
+
+Runs: build/signoff/intquadvco.sim.phase_noise (band 4) and build/signoff/phase_noise_record
+(``make phase-noise-record``). The same bench on the schematic of qvco, with no wiring capacitance
+since qvco is drawn, gave -88.8 dBc/Hz at band 4 and vtune 0.6 V (6.448 GHz).
+
 Layout
 ------
 
@@ -356,7 +423,9 @@ The following were not run or are not checked:
 
 - Phase noise is not simulated. ngspice has no periodic noise analysis, so the phase_noise figure is
   a Leeson estimate from the noise current across one tank (.noise at the operating point), the
-  tank's loss with the core off and the amplitude of a current-limited core.
+  tank's loss with the core off and the amplitude of a current-limited core, and phase_noise_total
+  adds the frequency noise of the varactor gates and the tails to it (Phase noise). Both ran at tt
+  alone, and phase_noise_total in run PN, not in run CI.
 - The tank inductors are a lumped model (1 nH, Q of 10 at 6 GHz) in cells/tank_inductor.spice,
   because the PDK has no inductor model. No inductance is extracted, and the feeds from qvco to
   the inductors are estimated wire loads.

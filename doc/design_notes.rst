@@ -393,3 +393,20 @@ goes: the model bench simulates 240 ns of the extracted block a corner (eight 10
 forty 4 ns driven runs) and runs again at all four corners for bank_bit_model, and signoff runs a
 fault's bench two corners at a time, so the last 346 s of the faults were bank_bit's coverage at
 slow_cold and fast alone on two of the eight cores.
+
+Bias reference flicker noise tunes the VCO
+------------------------------------------
+
+Counted whole, the phase noise at 1 MHz is -92.0 dBc/Hz at tt, band 4 and vtune 0.6 V on the
+extracted qvco (phase_noise bench), against -105 for phase_noise_total, while the Leeson term alone
+reads -113.4. Two frequency noise terms of -95.1 dBc/Hz each carry the total. The mean varactor
+gate has 82.5 nV/rtHz at 1 MHz at a gate gain of 303 MHz/V, and the mean core tail has 2.24 nA/rtHz
+at 11.1 MHz/mA. A .noise run with a summary per device at 1 MHz puts the same devices first in both:
+xref_pmirror, xref_pdiode and xref_1x of the beta multiplier, then xvgs_diode. Their flicker noise
+reaches the gates through vmid and the one-third leg of each varactor divider, and the tails
+through the mirrors that copy the reference into vbn_i and vbn_q. The tail gain grows towards the
+bottom band (19.6 MHz/mA in band 7 at vtune 1.0 V), where the tail term alone is -90.2 dBc/Hz.
+
+Not fixed yet. The varactor reference is being changed to a quiet filtered node of its own, which
+acts on the gate term only. The tail lines need their own filtering, or a reference with less
+flicker noise, before the row can be met, so phase_noise_total stands in signoff/pending.

@@ -58,6 +58,7 @@ slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C).
 | detune_sensitivity | I/Q phase per 0.1% tank mismatch (deg), stretch | at most 2.5 | 0.64 |  |  |  |
 | block_frequency | qvco alone, band 4, vtune 0.6 V (GHz), project row | 5.6 to 6.2 | 5.911 | 5.780 | 5.824 | 6.019 |
 | model_band_overlap | least overlap of adjacent bands of the model (MHz), project row | at least 0 | 76 | 59 | 59 | 89 |
+| phase_noise_total | at 1 MHz, Leeson with the gate and tail FM terms (dBc/Hz), project row, pending | at most -105 | -92.0 |  |  |  |
 
 Tuning gain, from the tuning bench of the same run (bands 0 and 7, vtune 0 to 1.2 V, steps of 0.1 V
 below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune at every band and corner
@@ -76,7 +77,12 @@ extracted block (18.4 ns against 20 ns), against 17% on the schematic; the desig
 cause and the cost of more. The phase noise figure is an estimate, not a simulation of
 phase noise: ngspice has no periodic noise analysis, so the phase_noise bench takes the noise
 current across one tank from .noise at the operating point, the tank's loss with the core off,
-and the amplitude (2/pi) I Rp, and applies Leeson's formula. Q lags I by 90 degrees at every
+and the amplitude (2/pi) I Rp, and applies Leeson's formula. phase_noise_total adds to it in
+power the frequency noise of the varactor gates and of the core tails, each a .noise density at
+the operating point times a tuning gain from two kicked sweep runs. Its figure comes from
+`signoff sim signoff/intquadvco.toml phase_noise --corner tt` on commit e0c69f5 (extracted qvco),
+not from the CI run above, and it misses the row because the bias reference's flicker noise
+reaches both the varactor gates and the tails (doc/datasheet.rst, Phase noise). Q lags I by 90 degrees at every
 corner. Open items stand in signoff/pending. doc/datasheet.rst is the reference manual, with the
 same figures, the design budgets and the main curves.
 
@@ -149,6 +155,7 @@ are not drawn yet.
 | layout/ | layout/qvco.py, which draws qvco from the kit's PCells (`make layout`), and its reference with the floorplan, sizes and figures |
 | benches/ | ngspice testbenches, the fixture that drives the pins, and the post-processing that turns waveforms into figures |
 | scripts/vcomeasure.py | frequency, I/Q phase, amplitude and start-up time from ngspice waveforms |
+| scripts/phasenoise.py | the frequency noise terms of the phase noise estimate and their sum in power, from .noise spectra and sweep runs |
 | scripts/admittance.py | fundamental admittance of a driven tank from ngspice waveforms, for the model's tables |
 | scripts/plot_*.py | the datasheet's plots (`make plots`, after a sign-off run) |
 | scripts/qvco_extracted.tcl | the project's extraction of qvco from Magic's netlist and the schematic (`make extracted`) |
@@ -175,7 +182,9 @@ Two commands do all set-up on a fresh machine, each installing the Python packag
 | `make test` | runs the script tests, draws and extracts qvco and checks the project's layout rules on it, then runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 A single bench runs while designing with `signoff sim signoff/intquadvco.toml BENCH --corner tt`.
-`make plots` draws the datasheet's plots from the last `make signoff`.
+`make plots` draws the datasheet's plots from the last `make signoff`. `make phase-noise-record`, outside CI,
+runs the phase_noise bench at bands 0 and 7 and vtune 0.2 and 1.0 V for the datasheet's table, one
+bench at a time, in about 4 minutes, and exits non-zero while phase_noise_total is missed.
 
 The planted faults are patches that signoff applies to a copy, each rebuilding the drawn block:
 
