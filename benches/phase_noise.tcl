@@ -136,7 +136,7 @@ if {$pn eq ""} {
 }
 
 set command [list python3 $script --leeson $pn \
-    --gate-noise lf_gate.txt --tail-noise lf_tail.txt \
+    --gate-noise lf_gate.txt --tail-noise lf_tail.txt --combined-noise lf_combined.txt 30 \
     --tuning vtune_low.txt vtune_high.txt --trim trim_low.txt trim_high.txt \
     --vtune-step [expr {2 * $vtune_step}] --gates {*}$gate_probes]
 if {[catch {exec {*}$command 2>@1} output]} {

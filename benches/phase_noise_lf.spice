@@ -13,6 +13,10 @@ vhold_qn hold_q q_tn 0
 htail_i tail_half 0 vsense_i 0.5
 htail_q tail_mean tail_half vsense_q 0.5
 
+* the gate mean plus 30 V/A of the tail mean, whose noise gives the correlation of the two
+ecombined_gate combined_half 0 gate_mean 0 1
+ecombined_tail combined combined_half tail_mean 0 30
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -26,4 +30,7 @@ wrdata lf_gate.txt onoise_spectrum
 noise v(tail_mean) vvtune dec 20 100k 10meg
 setplot noise3
 wrdata lf_tail.txt onoise_spectrum
+noise v(combined) vvtune dec 20 100k 10meg
+setplot noise5
+wrdata lf_combined.txt onoise_spectrum
 .endc

@@ -55,6 +55,21 @@ def fm_noise(gain_hz, density, offset):
     return 10 * math.log10(spectrum)
 
 
+def correlated_fm(gate_gain, tail_gain, gate, tail, combined, weight):
+    """Frequency noise density in Hz/rtHz of both terms with their correlation counted.
+
+    combined is the density of gate + weight * tail, which with the two alone gives the real
+    part of their cross spectrum. Returns the density and the coherence of gate and tail.
+    """
+    cross = (combined ** 2 - gate ** 2 - (weight * tail) ** 2) / (2 * weight)
+    coherence = cross / (gate * tail)
+    if abs(coherence) > 1.02:
+        raise measure.MeasurementError(
+            f"gate and tail noise give a coherence of {coherence:.3g}, outside -1 to 1")
+    power = (gate_gain * gate) ** 2 + (tail_gain * tail) ** 2 + 2 * gate_gain * tail_gain * cross
+    return math.sqrt(max(power, 0.0)), coherence
+
+
 def power_sum(levels):
     """Sum of uncorrelated terms given in dB."""
     levels = list(levels)
@@ -87,6 +102,14 @@ def estimate(arguments):
         ("sweep_gate_v", trim_low["gate_v"]),
         ("sweep_tail_ma", trim_low["tail_a"] * 1e3),
     ]
+    if arguments.combined_noise:
+        path, weight = arguments.combined_noise
+        combined = density_at(path, arguments.offset)
+        density, coherence = correlated_fm(gate_gain, tail_gain, gate_noise, tail_noise,
+                                           combined, float(weight))
+        figures.append(("gate_tail_coherence", coherence))
+        figures.append(("pn_correlated_dbc_hz",
+                        power_sum([arguments.leeson, fm_noise(1.0, density, arguments.offset)])))
     if arguments.vtune_step:
         figures.append(("vtune_gain_mhz_v", (high["freq_hz"] - low["freq_hz"]) / arguments.vtune_step / 1e6))
     return figures
@@ -103,6 +126,8 @@ def _parser():
                         help="noise spectrum of the mean core tail, A/rtHz as V at 1 V/A")
     parser.add_argument("--tuning", nargs=2, required=True, metavar=("LOW", "HIGH"),
                         help="sweep runs at two vtune levels")
+    parser.add_argument("--combined-noise", nargs=2, metavar=("FILE", "WEIGHT"),
+                        help="noise spectrum of the gate mean plus WEIGHT (V/A) times the tail mean")
     parser.add_argument("--trim", nargs=2, required=True, metavar=("LOW", "HIGH"),
                         help="sweep runs at two trim codes")
     parser.add_argument("--gates", nargs=4, required=True, metavar="NAME")

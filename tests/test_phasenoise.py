@@ -130,3 +130,23 @@ def test_truncated_sweep_run_fails(tmp_path):
     path.write_text(text[:len(text) // 2])
     with pytest.raises(vm.MeasurementError):
         figures(arguments(files))
+
+
+def test_correlated_terms_cancel_or_add_in_power():
+    # one source seen on both: 10 nV at the gate and 100 pA on the tail, coherence 1
+    gate, tail, weight = 10e-9, 100e-12, 100.0
+    combined = gate + weight * tail
+    density, coherence = pn.correlated_fm(-300e6, 30e9, gate, tail, combined, weight)
+    assert coherence == pytest.approx(1.0, rel=1e-9)
+    assert density == pytest.approx(0.0, abs=1e-3)
+
+    # independent sources add in power
+    combined = math.hypot(gate, weight * tail)
+    density, coherence = pn.correlated_fm(-300e6, 30e9, gate, tail, combined, weight)
+    assert coherence == pytest.approx(0.0, abs=1e-9)
+    assert density == pytest.approx(math.hypot(3.0, 3.0), rel=1e-9)
+
+
+def test_coherence_beyond_one_fails():
+    with pytest.raises(vm.MeasurementError, match="coherence"):
+        pn.correlated_fm(-300e6, 30e9, 10e-9, 100e-12, 40e-9, 100.0)
