@@ -132,7 +132,7 @@ X     The crossings (doc/crossings.rst), `make crossings` at commit 2a54b68, qvc
 OP    Operating point of the bias block alone, trim code 4, schematic.
 PD    6 ns transients with en low from the operating point, band 4, vtune 0.6 V, schematic.
 M     The real-number model on the tables that the model bench of run CI wrote at each corner.
-PN    The phase_noise bench on the sources of commit e0c69f5 at tt, `signoff sim
+PN    The phase_noise bench on the sources of commit 16e2344 at tt, `signoff sim
       signoff/intquadvco.toml phase_noise --corner tt` and `make phase-noise-record` (bands 0 and 7
       at vtune 0.2 and 1.0 V). qvco from its extraction, bias, buffers and inductors schematic.
 ===== ==========================================================================================
@@ -361,19 +361,19 @@ holds the sum to -105 dBc/Hz at tt, band 4 and vtune 0.6 V.
 The tail noise is 2.24 nA/rtHz at every point (mean tail 5.12 mA). Frequencies are those of the
 kicked runs at trim 4 (run PN, extracted qvco, tt).
 
-==== ===== ===== ======== ========== ======= ======== ======== ======== ========
-Band vtune f     Leeson   Gate noise K_gate  Gate     K_tail   Tail     Total
-     (V)   (GHz) (dBc/Hz) (nV/rtHz)  (MHz/V) (dBc/Hz) (MHz/mA) (dBc/Hz) (dBc/Hz)
-==== ===== ===== ======== ========== ======= ======== ======== ======== ========
-4    0.6   5.831 -113.4   82.5       -303    -95.1    11.1     -95.1    -92.0
-0    0.2   6.418 -112.8   85.2       -151    -100.8   -0.4     -123.5   -100.5
-0    1.0   6.226 -113.2   77.4       -440    -92.4    7.0      -99.1    -91.5
-7    0.2   5.573 -113.5   86.3       -87     -105.5   16.2     -91.8    -91.6
-7    1.0   5.445 -113.8   78.3       -305    -95.5    19.6     -90.2    -89.0
-==== ===== ===== ======== ========== ======= ======== ======== ======== ========
+==== ===== ===== ======== ========== ======= ======== ======== ======== ======== ==========
+Band vtune f     Leeson   Gate noise K_gate  Gate     K_tail   Tail     Total    Correlated
+     (V)   (GHz) (dBc/Hz) (nV/rtHz)  (MHz/V) (dBc/Hz) (MHz/mA) (dBc/Hz) (dBc/Hz) (dBc/Hz)
+==== ===== ===== ======== ========== ======= ======== ======== ======== ======== ==========
+4    0.6   5.831 -113.4   82.5       -303    -95.1    11.1     -95.1    -92.0    -102.8
+0    0.2   6.418 -112.8   85.2       -151    -100.8   -0.4     -123.5   -100.5   -100.0
+0    1.0   6.226 -113.2   77.4       -440    -92.4    7.0      -99.1    -91.5    -96.6
+7    0.2   5.573 -113.5   86.3       -87     -105.5   16.2     -91.8    -91.6    -93.6
+7    1.0   5.445 -113.8   78.3       -305    -95.5    19.6     -90.2    -89.0    -95.5
+==== ===== ===== ======== ========== ======= ======== ======== ======== ======== ==========
 
-The total misses -105 dBc/Hz everywhere. Both frequency noise terms come mostly from the flicker
-noise of the beta multiplier (xref_pmirror, xref_pdiode and xref_1x), which reaches the gates
+The total misses -105 dBc/Hz everywhere, and so does the correlated figure. Both frequency noise
+terms come mostly from the flicker noise of the beta multiplier (xref_pmirror, xref_pdiode and xref_1x), which reaches the gates
 through vmid and the tails through their mirrors. The varactor reference is being changed to a
 quiet filtered node of its own, which acts on the gate term only. The tail term alone reaches
 -90.2 dBc/Hz in band 7, where the frequency moves most with the tail current. The design notes
@@ -386,9 +386,16 @@ The estimate leaves out:
 - the noise of the buffers and of the supply, which the .noise decks hold ideal;
 - the Leeson term's own assumptions (the core's noise at its operating point rather than averaged
   over the cycle, the tank's loss with the core off and the current-limited amplitude);
-- any correlation between the terms. The gate and tail terms share their main sources, so they
-  may add in amplitude, up to 3 dB above their sum in power where they are equal, or partly
-  cancel.
+- the correlation between the gate and tail terms, which share their main sources. The row takes
+  their sum in power, as if they were independent.
+
+A third .noise run, of the gate mean plus 30 V/A of the tail mean, gives their cross spectrum. The
+two have a correlation coefficient of 0.91 to 0.93 at every point, with the same sign. A rising
+gate lowers the frequency, and wherever the tail gain is positive a rising tail raises it, so
+there the two terms partly cancel. The Correlated column is the Leeson
+term with the frequency noise of both counted with that correlation (pn_correlated_dbc_hz). It is
+printed beside the row's figure and gates nothing, because the cancellation rests on the ratio of
+two gains that move with band and vtune and with any change to the bias.
 
 The tail term assumes that each core's tail moves the frequency by half as much as both together,
 which holds by symmetry. The gains are static, read from operating points, which holds because

@@ -80,7 +80,7 @@ current across one tank from .noise at the operating point, the tank's loss with
 and the amplitude (2/pi) I Rp, and applies Leeson's formula. phase_noise_total adds to it in
 power the frequency noise of the varactor gates and of the core tails, each a .noise density at
 the operating point times a tuning gain from two kicked sweep runs. Its figure comes from
-`signoff sim signoff/intquadvco.toml phase_noise --corner tt` on commit e0c69f5 (extracted qvco),
+`signoff sim signoff/intquadvco.toml phase_noise --corner tt` on commit 16e2344 (extracted qvco),
 not from the CI run above, and it misses the row because the bias reference's flicker noise
 reaches both the varactor gates and the tails (doc/datasheet.rst, Phase noise). Q lags I by 90 degrees at every
 corner. Open items stand in signoff/pending. doc/datasheet.rst is the reference manual, with the
