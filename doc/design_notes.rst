@@ -406,9 +406,9 @@ xref_pmirror, xref_pdiode and xref_1x of the beta multiplier, then xvgs_diode. T
 reaches the gates through vmid and the one-third leg of each varactor divider, and the tails
 through the mirrors that copy the reference into vbn_i and vbn_q. The tail gain grows towards the
 bottom band (19.6 MHz/mA in band 7 at vtune 1.0 V), where the tail term alone is -90.2 dBc/Hz.
-The two have a correlation coefficient of 0.92 at 1 MHz, and their frequency effects have opposite signs, so counted
-with their correlation they partly cancel (-102.8 dBc/Hz at band 4), but not below -105 at any
-point recorded.
+The two have a correlation coefficient of 0.92 at 1 MHz, and their frequency effects have
+opposite signs, so counted with their correlation they partly cancel (-102.8 dBc/Hz at band 4),
+but not below -105 at any point recorded.
 
 Not fixed yet. The varactor reference is being changed to a quiet filtered node of its own, which
 acts on the gate term only. The tail lines need their own filtering, or a reference with less
