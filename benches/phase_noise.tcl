@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# phase noise at 1 MHz, the Leeson estimate of the tank and core with the frequency noise of
-# the varactor gates and of the tails added in power
+# phase noise at 1 MHz, Leeson with the frequency noise of the gates and tails
 
 set root [pwd]
 set run_dir $env(SIGNOFF_DIR)
