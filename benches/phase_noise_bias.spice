@@ -19,5 +19,5 @@ rtrim1 trim1_drive trim1 1k
 vtrim2 trim2_drive 0 {trim_bit2 * vdd}
 rtrim2 trim2_drive trim2 1k
 
-xbias en trim0 trim1 trim2 vbn_i vbn_q vbn_buffer vmid vdd 0 bias
-xdut tp tn q_tp q_tn vbn_i vbn_q vtune vmid band0 band1 band2 0 qvco
+xbias en trim0 trim1 trim2 vbn_i vbn_q vbn_buffer vref vdd 0 bias
+xdut tp tn q_tp q_tn vbn_i vbn_q vtune vref band0 band1 band2 0 qvco
