@@ -1,7 +1,7 @@
 bank capacitance per band code at 6 GHz, i tank of qvco
 .param code=0
 vsupply vdd 0 {vdd}
-xbias vdd 0 0 vdd vbn_i vbn_q vbn_buf vmid vdd 0 bias
+xbias vdd 0 0 vdd vbn_i vbn_q vbn_buf vref vdd 0 bias
 
 vvtune vtune_drive 0 0.6
 rvtune vtune_drive vtune 1k
@@ -18,7 +18,7 @@ vn i_tn 0 dc {vdd} ac 0.5 180
 vq_p q_tp 0 dc {vdd}
 vq_n q_tn 0 dc {vdd}
 
-xdut i_tp i_tn q_tp q_tn vbn_i vbn_q vtune vmid band0 band1 band2 0 qvco
+xdut i_tp i_tn q_tp q_tn vbn_i vbn_q vtune vref band0 band1 band2 0 qvco
 
 .control
 * the capacitance of the whole tank side of qvco; only its steps are the bank's

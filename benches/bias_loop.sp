@@ -11,7 +11,7 @@ ven en_pin 0 {vdd}
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 vdd 1k
-xbias en trim0 trim1 trim2 vbn_i vbn_q vbn_buf vmid vdd 0 bias
+xbias en trim0 trim1 trim2 vbn_i vbn_q vbn_buf vref vdd 0 bias
 
 * core and buffer tails
 xtail_i tail_i vbn_i 0 0 sg13_lv_nmos w=160u l=0.5u ng=32

@@ -3,7 +3,7 @@ gm agreement, core I of qvco, op step against ac admittance
 * bias block enabled, trim code 4
 * core i takes its tail gate through vtail_i, which can cancel it without moving the bias
 vdd vdd 0 dc {vdd}
-xbias vdd 0 0 vdd vbn_bias vbn_q vbn_buf vmid vdd 0 bias
+xbias vdd 0 0 vdd vbn_bias vbn_q vbn_buf vref vdd 0 bias
 vtail_i vbn_bias vbn_i dc 0
 
 * band 4, vtune 0.6 V
@@ -21,7 +21,7 @@ vstep_n i_tn tnc dc 0
 vq_p q_tp 0 dc {vdd}
 vq_n q_tn 0 dc {vdd}
 
-xdut i_tp i_tn q_tp q_tn vbn_i vbn_q vtune vmid band0 band1 band2 0 qvco
+xdut i_tp i_tn q_tp q_tn vbn_i vbn_q vtune vref band0 band1 band2 0 qvco
 
 * band code and tank inductor for the loss budget, idle until rband0 to rband2 are opened
 vband0_set band0_set 0 dc 0

@@ -5,8 +5,8 @@ vsupply vdd 0 {vdd}
 * static pins through 1 kohm, band code 4
 vvtune vtune_drive 0 0.6
 rvtune vtune_drive vtune 1k
-vvmid vmid_drive 0 0.6
-rvmid vmid_drive vmid 1k
+vvref vref_drive 0 0.69
+rvref vref_drive vref 1k
 rband0 0 band0 1k
 rband1 0 band1 1k
 rband2 vdd band2 1k
@@ -17,7 +17,7 @@ xdiode_i vbn_i vbn_i 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 ibias_q vdd vbn_q 250u
 xdiode_q vbn_q vbn_q 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 
-xdut i_tp i_tn q_tp q_tn vbn_i vbn_q vtune vmid band0 band1 band2 0 qvco
+xdut i_tp i_tn q_tp q_tn vbn_i vbn_q vtune vref band0 band1 band2 0 qvco
 xinductor_i i_tp i_tn vdd tank_inductor
 xinductor_q q_tp q_tn vdd tank_inductor
 

@@ -1,4 +1,4 @@
-.subckt bias en trim0 trim1 trim2 vbn_i vbn_q vbn_buf vmid vdd vss
+.subckt bias en trim0 trim1 trim2 vbn_i vbn_q vbn_buf vref vdd vss
 
 * enable and trim inverters
 xen_inv_p en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -89,14 +89,20 @@ xbuf_beta vbn_buf pgate vdd vdd sg13_lv_pmos w=14u l=0.25u ng=7
 xbuf_vgs vbn_buf vgs_mirror vdd vdd sg13_lv_pmos w=40u l=0.25u ng=8
 xbuf_diode vbn_buf vbn_buf vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
-* mid reference for the varactor and bank bias, the buffer line's mix of constant-gm and vgs/r
-* current into rppd, so vmid holds over the corners; 4 kohm keeps it stiff against the
-* varactor dividers, which pull it with vtune
-xmid_beta vmid pgate vdd vdd sg13_lv_pmos w=12u l=0.25u ng=6
-xmid_vgs vmid vgs_mirror vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6
-xmid_r vmid vss vss rppd w=2u l=30.8u
-xmid_c vmid vss cap_cmim w=11.5u l=11.5u
-xoff_vmid vmid en_n vss vss sg13_lv_nmos w=1u l=0.13u
+* vref for the varactor dividers and the bank feeds, always on, so nothing settles at enable
+* replica at about 3.7 uA, the density where its vgs moves least over the corners
+xvref_feed vdd vref_top vss rppd w=0.5u l=264u
+xvref_replica vref_top vref_low vref_low vref_top sg13_lv_pmos w=3u l=4u ng=1
+xvref_low vref_low vss vss rppd w=1u l=26u
+
+* filter, about 30 kHz
+xvref_rfilter vref_low vref_filter vss rhigh w=0.5u l=400u
+xvref_cfilter vref_filter vss cap_cmim w=50u l=50u
+
+* follower, ten replica fingers at ten times the replica's current, so vref repeats vref_top;
+* it sinks the dividers' current at vtune 1.2 V, and the pull-up's 35 uA covers their pull at vtune 0
+xvref_follower vss vref_filter vref vref sg13_lv_pmos w=30u l=4u ng=10
+xvref_pullup vdd vref vss rppd w=5u l=264u
 
 * wire loads, estimated
 cw_pgate pgate vss 10f
@@ -116,6 +122,8 @@ cw_trim2_n trim2_n vss 2f
 cw_follower follower vss 2f
 cw_vgs_top vgs_top vss 2f
 cw_vgs_mirror vgs_mirror vss 5f
+cw_vref_low vref_low vss 2f
+cw_vref vref vss 10f
 cw_vbn_i vbn_i vss 30f
 cw_vbn_q vbn_q vss 30f
 cw_vbn_buf vbn_buf vss 40f

@@ -1,8 +1,8 @@
-.subckt oscillator tp tn cp cn vbn vtune vmid band0 band1 band2 vss
+.subckt oscillator tp tn cp cn vbn vtune vref band0 band1 band2 vss
 
 xcore tp tn cp cn vbn vss core
-xvaractor tp tn vtune vmid vss varactor
-xbank tp tn band0 band1 band2 vmid vss band_bank
+xvaractor tp tn vtune vref vss varactor
+xbank tp tn band0 band1 band2 vref vss band_bank
 
 * fixed tank capacitance, sets the top band; 83 fF, sized so that with the drawn wiring,
 * about 65 fF across each tank and more on the varactor, bank and core nodes, band 4 at

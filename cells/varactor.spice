@@ -1,4 +1,4 @@
-.subckt varactor tp tn vtune vmid vss
+.subckt varactor tp tn vtune vref vss
 
 * coupling caps, about 6x the varactor c at full accumulation
 xcc_p tp gp cap_cmim w=31u l=31u
@@ -9,11 +9,13 @@ xcc_n tn gn cap_cmim w=31u l=31u
 xvar_p vss gp vss vss sg13_lv_pmos w=48u l=0.5u ng=48
 xvar_n vss gn vss vss sg13_lv_pmos w=48u l=0.5u ng=48
 
-* gate bias, two thirds vtune and one third vmid, which keeps the gate out of inversion
-* on the swing at vtune 0 and holds its peak near 1.1 V plus the swing at vtune 1.2 V
-xrg_p vtune gp vss rppd w=0.5u l=58u
-xrg_n vtune gn vss rppd w=0.5u l=58u
-xrm_p vmid gp vss rppd w=0.5u l=116u
-xrm_n vmid gn vss rppd w=0.5u l=116u
+* gate bias, two thirds vtune and one third vref, by units: one to vtune, two to vref
+* unit length sets the vtune-to-gate pole against the pin current
+xrg_p vtune gp vss rppd w=0.5u l=132u
+xrm1_p vref mid_p vss rppd w=0.5u l=132u
+xrm2_p mid_p gp vss rppd w=0.5u l=132u
+xrg_n vtune gn vss rppd w=0.5u l=132u
+xrm1_n vref mid_n vss rppd w=0.5u l=132u
+xrm2_n mid_n gn vss rppd w=0.5u l=132u
 
 .ends varactor
