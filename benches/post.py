@@ -182,6 +182,27 @@ def iq():
     return figures
 
 
+# the settling run starts from enable at 0.2 ns and stops at 100 ns (settling.sp)
+SETTLING_STOP = 100e-9
+SETTLING_EARLY = (30e-9, 33e-9)
+# the window that the qvco bench reads, 20 to 25 ns after the start
+FUNCTION_WINDOW = (20e-9, 25e-9)
+
+
+def settling():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "settling.txt")
+    t, (p, n) = measure.read_waveform(path, TANK_I, until=SETTLING_STOP)
+    tank = p - n
+    late = last(SETTLING_STOP)
+    return [
+        ("error_pct", measure.settling_error(t, tank, SETTLING_EARLY, late, floor=TANK_FLOOR)),
+        ("freq_30ns_ghz", measure.frequency(t, tank, SETTLING_EARLY, floor=TANK_FLOOR) / 1e9),
+        ("freq_100ns_ghz", measure.frequency(t, tank, late, floor=TANK_FLOOR) / 1e9),
+        ("function_window_error_pct",
+         measure.settling_error(t, tank, FUNCTION_WINDOW, late, floor=TANK_FLOOR)),
+    ]
+
+
 # nets inside the drawn qvco carry the flattened names of its extraction
 CORE = "xdut.xqvco.xosc_i"
 
@@ -299,6 +320,7 @@ BENCHES = {
     "crossings": crossings,
     "detune": detune,
     "headroom": headroom,
+    "settling": settling,
 }
 
 

@@ -25,7 +25,7 @@ Block diagram
           |  vbn_i                   |  vbn_q
     +-----+--------------------------+-----+
     |  bias: beta multiplier, start-up,     |  <- en, trim2..0
-    |  vmid, vbn_buf                        |
+    |  vref, vbn_buf                        |
     +-----+--------------------------+-----+
           |                          |
       buffer I                   buffer Q
@@ -59,22 +59,37 @@ Operation
 Enable
 ~~~~~~
 
-With en low the reference is cut, every tail gate is held at vss and vmid is clamped to vss, so the
-IP draws leakage only. After en rises the core tails settle within about 8 ns and the cores start
-from their own noise (start-up under Electrical characteristics). Note
-that vtune still feeds the four varactor bias dividers into the clamped vmid line while en is low,
-27 uA at vtune 0.6 V and tt, which the loop filter must supply.
+With en low the beta multiplier is cut and every tail gate is held at vss. vref, the reference of
+the varactor dividers and the bank's bit feeds, is never gated, so the varactor gates and the
+bank's off bits stay biased while the IP is off. With en low the IP draws 29 to 56 uA over the
+corners, nearly all of it in the vref generator (40.5 uA at tt). After en rises the core tails
+settle within about 8 ns and the cores start from their own noise (start-up under Electrical
+characteristics).
 
 Band and tuning
 ~~~~~~~~~~~~~~~
 
 The band code selects one of eight overlapping bands, code 0 the highest, and vtune tunes within
-the band. Each varactor gate sits at two thirds of vtune plus one third of vmid, so the frequency
+the band. Each varactor gate sits at two thirds of vtune plus one third of vref, so the frequency
 falls monotonically from vtune 0 to 1.2 V in every band. Most of the tuning lies above vtune 0.6 V,
-and the tuning gain there is several times that near vtune 0. After en rises, the varactor dividers
-charge their coupling capacitors with a time constant of about 35 ns, so the frequency settles
-later than the amplitude. Every bench sets band, trim and vtune before en rises, and only that
-order was run.
+and the tuning gain there is several times that near vtune 0. Every bench sets band, trim and
+vtune before en rises, and only that order was run.
+
+The vtune pin is a resistive load, the same with en high and low, whose Thevenin model is in the
+table below (vtune_port bench, operating point and .ac of the whole circuit at band 4). The pole
+is the least of vtune 0, 0.6 and 1.2 V, from the pin to the mean of the four varactor gates.
+
+==================================  =====  =====  =========  =====
+vtune pin                           tt     slow   slow_cold  fast
+==================================  =====  =====  =========  =====
+Thevenin resistance (kohm)          54.0   61.4   58.7       47.8
+Thevenin voltage (V)                0.703  0.679  0.690      0.706
+largest current, 0 to 1.2 V (uA)    12.8   10.9   11.5       14.5
+pole to the varactor gates (MHz)    1.98   1.62   1.69       2.43
+==================================  =====  =====  =========  =====
+
+These figures come from a project extraction of the drawing made before the divider was redrawn,
+with the new schematic devices and the old wiring capacitance.
 
 .. figure:: tuning.png
 

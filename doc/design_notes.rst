@@ -393,3 +393,60 @@ goes: the model bench simulates 240 ns of the extracted block a corner (eight 10
 forty 4 ns driven runs) and runs again at all four corners for bank_bit_model, and signoff runs a
 fault's bench two corners at a time, so the last 346 s of the faults were bank_bit's coverage at
 slow_cold and fast alone on two of the eight cores.
+
+Varactor reference loaded the vtune pin and carried the bias block's noise
+---------------------------------------------------------------------------
+
+The varactor gates were biased by 30 kohm to vtune and 60 kohm to vmid, the bias block's
+constant-gm and Vgs/R current into 4 kohm, which en clamped to vss. The vtune pin saw about 25
+kohm to vmid with en high (-32.8 uA at vtune 0 and +13 uA at 1.2 V, tt), the flicker noise of the
+beta multiplier's PMOS diode and mirror reached all four gates at once (82.5 nV/rtHz at 1 MHz on
+the mean gate, .noise at tt), and the gates settled with vmid for tens of nanoseconds after enable.
+
+The dividers now return to vref, a reference of its own in the bias block that en never gates. A
+replica PMOS (3 um by 4 um) fed from vdd through rppd sits on a small rppd to vss. That foot
+voltage is filtered at about 30 kHz (rhigh and a 3.75 pF cap_cmim) onto the gate of a follower of
+ten fingers of the replica, which runs at ten times the replica's current from a pull-up of a
+tenth of the feed's resistance, so vref repeats the replica's source. The replica runs near the
+density where its Vgs moves least over the corners, and vref at vtune 0.6 V lies within 0.675 to
+0.701 V at the four corners. The follower's output resistance is about 4 kohm, so the dividers'
+current moves vref by about 0.04 V down at vtune 0 and up at 1.2 V. The bank's bit feeds take
+vref too, so the off bits stay biased with en low. The stage has no loop and no self-biased
+start-up, so it needs neither a stability nor a start-up row.
+
+Each gate has one rppd unit (w = 0.5 um, l = 132 um) to vtune and two in series to vref, so k is
+2/3 by units. The unit length sets the trade between pin current and pole, with the least pole
+at slow (wcs resistors and capacitors, 125 C) and the largest current at fast (bcs, -40 C, where
+vref at vtune 0 is highest). The mean gate's thermal noise S obeys S^2 I = 4kT k(1-k) Delta / (1 +
+(fm/f_p)^2), which gives 12.3 nV/rtHz at tt with the figures below, against 12.6 nV/rtHz from
+.noise with every source of the IP.
+
+====================================  =====  =====  =========  =====
+vtune_port                            tt     slow   slow_cold  fast
+====================================  =====  =====  =========  =====
+vref at vtune 0 (V)                   0.657  0.626  0.645      0.665
+vref at vtune 0.6 V (V)               0.698  0.675  0.686      0.701
+vref at vtune 1.2 V (V)               0.736  0.720  0.723      0.735
+largest pin current, en high (uA)     12.8   10.9   11.5       14.5
+least vtune-to-gate pole (MHz)        1.98   1.62   1.69       2.43
+pin Thevenin resistance (kohm)        54.0   61.4   58.7       47.8
+pin Thevenin voltage (V)              0.703  0.679  0.690      0.706
+supply current, en low (uA)           40.5   31.8   29.0       55.8
+mean gate noise at 1 MHz (nV/rtHz)    12.6   14.7   11.2       10.9
+vref generator's share (nV/rtHz)      3.2    3.7    2.7        2.8
+====================================  =====  =====  =========  =====
+
+The pin's Thevenin model is the same with en low, because vref stays up. These figures come from
+the vtune_port bench on a scratch project extraction that joins the new schematic devices to
+Magic's capacitance of the unchanged drawing (the new divider's mid nodes carry no wiring
+capacitance there). The mean gate bias at vtune 0, a third of vref there, is now 0.209 to 0.222 V
+against 0.26 to 0.30 V before, and the tuning stays monotonic: the largest wrong-sign slope of the
+tuning bench is -25.1 MHz/V at slow_cold and -41.7 MHz/V at slow (bands 0 and 7, same scratch
+extraction).
+
+Because vref and the gates no longer move at enable, the frequency read by the qvco bench is now
+settled. The settling bench (start from noise with en stepped at 0.2 ns, band 4, vtune 0.6 V)
+reads 5.8387 GHz over 30 to 33 ns against 5.8380 GHz over 97 to 100 ns at tt, an error of
+0.012%, and 0.008% at slow (5.7073 against 5.7068 GHz). The window of the qvco bench, 20 to 25 ns,
+lies within 0.015% of the late value at both corners. Before, the same start read 0.7% high at 25
+ns (same scratch extraction as above).

@@ -147,6 +147,12 @@ def frequency(t, v, window, floor=DEFAULT_FLOOR, steady=DEFAULT_STEADY):
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
 
+def settling_error(t, v, early, late, floor=DEFAULT_FLOOR, steady=DEFAULT_STEADY):
+    """Frequency in the early window against the late one, |f_early / f_late - 1| in percent."""
+    final = frequency(t, v, late, floor, steady)
+    return 100 * abs(frequency(t, v, early, floor, steady) / final - 1)
+
+
 def wrap_degrees(angle):
     """Wrap to (-180, 180]."""
     wrapped = math.fmod(angle, 360.0)

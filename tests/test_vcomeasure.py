@@ -417,3 +417,44 @@ def test_kicked_dead_tank_is_refused_in_the_late_window(decay):
     v = sine(t, 5.5e9, 0.6) * np.exp(-t / decay)
     with pytest.raises(vm.MeasurementError, match="below the floor|not steady"):
         vm.frequency(t, v, (7e-9, 10e-9))
+
+
+# settling after enable
+
+def stepped_sine(t, early, late, step_time, amplitude=0.4):
+    """A sine whose frequency steps at step_time, with its phase continuous."""
+    phase = 2 * math.pi * np.where(t < step_time, early * t,
+                                   early * step_time + late * (t - step_time))
+    return amplitude * np.sin(phase)
+
+
+@pytest.mark.parametrize("early, late", [(5.906e9, 5.9e9), (5.894e9, 5.9e9)])
+def test_settling_error_of_a_known_step_in_either_direction(early, late):
+    t = time_axis(100e-9)
+    v = stepped_sine(t, early, late, 50e-9)
+    error = vm.settling_error(t, v, (30e-9, 33e-9), (97e-9, 100e-9))
+    assert error == pytest.approx(0.1017, rel=2e-3)
+
+
+def test_settling_error_of_a_steady_tank_is_zero():
+    t = time_axis(100e-9)
+    v = stepped_sine(t, 5.9e9, 5.9e9, 50e-9)
+    assert vm.settling_error(t, v, (30e-9, 33e-9), (97e-9, 100e-9)) < 1e-4
+
+
+def test_settling_error_refuses_a_tank_that_has_not_started():
+    t = time_axis(100e-9)
+    v = stepped_sine(t, 5.9e9, 5.9e9, 50e-9) * np.where(t < 40e-9, 0.1, 1.0)
+    with pytest.raises(vm.MeasurementError, match="below the floor"):
+        vm.settling_error(t, v, (30e-9, 33e-9), (97e-9, 100e-9))
+
+
+def test_settling_post_fails_on_a_run_cut_short(tmp_path, monkeypatch):
+    t = time_axis(60e-9)
+    v = stepped_sine(t, 5.9e9, 5.9e9, 50e-9)
+    write_wrdata(tmp_path / "settling.txt", t, {"v(xdut.i_tp)": 1.2 + v / 2, "v(xdut.i_tn)": 1.2 - v / 2})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sys.path.insert(0, str(ROOT / "benches"))
+    import post
+    with pytest.raises(vm.MeasurementError, match="before the window end"):
+        post.settling()

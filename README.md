@@ -64,10 +64,10 @@ below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune at ev
 run, with a least gain of 29 MHz/V (slow_cold, band 7, vtune 0 to 0.1 V) and a largest gain of
 357 MHz/V (slow_cold, band 0). At tt the gain runs from 40 to 307 MHz/V.
 
-Power-down: with en low the IP draws 0.23 uA at tt, 2.9 uA at slow and below 0.01 uA at slow_cold
-(6 ns transients from the operating point at band 4 and vtune 0.6 V, on the schematic). The vtune
-pin still feeds the four varactor bias dividers into the clamped vmid line, 27 uA at vtune 0.6 V,
-which the loop filter must supply while the IP is off.
+Power-down: with en low the IP draws 40.5 uA at tt, 31.8 uA at slow, 29.0 uA at slow_cold and 55.8 uA
+at fast, nearly all of it in the vref generator, which stays up so that the varactor gates and the
+bank's off bits need not settle at enable (vtune_port bench, operating point). The vtune pin is
+the same resistive load with en high and low, 47.8 to 61.4 kohm to 0.68 to 0.71 V over the corners.
 
 The crossings of the corners (sf, fs and ff at 125 C and 1.08 V, tt and ff at 125 C and 1.32 V with
 trim 7, and passives crossed against transistors) and the peak device voltages are in
