@@ -35,7 +35,7 @@ def test_schematic_flattened_with_signoff_names(tmp_path):
     status, text, _ = generate(tmp_path, CASE)
     assert status == 0
     devices = [line for line in text.splitlines() if line.startswith("x")]
-    assert len(devices) == 118
+    assert len(devices) == 122
     assert "xosc_q_xcore_xmsw_p q_tp q_tn xosc_q_xcore_sp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=48 pre_layout=0 " \
         "as=0.4p ad=0.38p ps=2.4u pd=2.38u" in devices
     assert "xosc_q_xcore_xrcp_n i_tp xosc_q_xcore_cng vss rppd w=6u l=0.5u" in devices

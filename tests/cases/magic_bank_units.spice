@@ -1,5 +1,5 @@
 * qvco, extracted by Magic; a MOS line with m stands for m fingers alike
-.subckt qvco i_tp i_tn q_tp q_tn vbn_i vbn_q vtune vmid band0 band1 band2 vss
+.subckt qvco i_tp i_tn q_tp q_tn vbn_i vbn_q vtune vref band0 band1 band2 vss
 X0 net_10_20 band1 net_10_30 vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=16 pre_layout=0
 X1 net_40_30 band1 net_40_20 vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=16 pre_layout=0
 X2 i_tp net_10_20 cap_cmim l=8u w=8u
@@ -15,11 +15,11 @@ X11 i_tn i_tp xosc_i_xcore_tail vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2
 X12 xosc_i_xcore_tail vbn_i vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.5u m=32 pre_layout=0
 X13 vss xosc_i_xvaractor_gp vss vss sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u m=48 pre_layout=0
 X14 vss xosc_i_xvaractor_gn vss vss sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u m=48 pre_layout=0
-X15 xosc_i_xbank_bias0 band0 vmid vmid sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
+X15 xosc_i_xbank_bias0 band0 vref vref sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
 X16 xosc_i_xbank_bias0 band0 vss vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u m=1 pre_layout=0
-X17 xosc_i_xbank_bias1 band1 vmid vmid sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
+X17 xosc_i_xbank_bias1 band1 vref vref sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
 X18 xosc_i_xbank_bias1 band1 vss vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u m=1 pre_layout=0
-X19 xosc_i_xbank_bias2 band2 vmid vmid sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
+X19 xosc_i_xbank_bias2 band2 vref vref sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
 X20 xosc_i_xbank_bias2 band2 vss vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u m=1 pre_layout=0
 X21 xosc_i_xbank_a0 band0 xosc_i_xbank_b0 vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=16 pre_layout=0
 X22 xosc_i_xbank_a3 band2 xosc_i_xbank_b3 vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=16 pre_layout=0
@@ -36,11 +36,11 @@ X32 q_tn q_tp xosc_q_xcore_tail vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2
 X33 xosc_q_xcore_tail vbn_q vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.5u m=32 pre_layout=0
 X34 vss xosc_q_xvaractor_gp vss vss sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u m=48 pre_layout=0
 X35 vss xosc_q_xvaractor_gn vss vss sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u m=48 pre_layout=0
-X36 xosc_q_xbank_bias0 band0 vmid vmid sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
+X36 xosc_q_xbank_bias0 band0 vref vref sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
 X37 xosc_q_xbank_bias0 band0 vss vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u m=1 pre_layout=0
-X38 xosc_q_xbank_bias1 band1 vmid vmid sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
+X38 xosc_q_xbank_bias1 band1 vref vref sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
 X39 xosc_q_xbank_bias1 band1 vss vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u m=1 pre_layout=0
-X40 xosc_q_xbank_bias2 band2 vmid vmid sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
+X40 xosc_q_xbank_bias2 band2 vref vref sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
 X41 xosc_q_xbank_bias2 band2 vss vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u m=1 pre_layout=0
 X42 xosc_q_xbank_a0 band0 xosc_q_xbank_b0 vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=16 pre_layout=0
 X43 xosc_q_xbank_a1 band1 xosc_q_xbank_b1 vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=16 pre_layout=0
