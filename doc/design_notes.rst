@@ -440,9 +440,9 @@ The pin's Thevenin model is the same with en low, because vref stays up. These f
 the vtune_port bench on a scratch project extraction that joins the new schematic devices to
 Magic's capacitance of the unchanged drawing (the new divider's mid nodes carry no wiring
 capacitance there). The mean gate bias at vtune 0, a third of vref there, is now 0.209 to 0.222 V
-against 0.26 to 0.30 V before, and the tuning stays monotonic: the largest wrong-sign slope of the
-tuning bench is -25.1 MHz/V at slow_cold and -41.7 MHz/V at slow (bands 0 and 7, same scratch
-extraction).
+against 0.26 to 0.30 V before, and the tuning stays monotonic. The largest wrong-sign slope of the
+tuning bench (bands 0 and 7, same scratch extraction) is -34.0, -41.7, -25.1 and -29.7 MHz/V at tt,
+slow, slow_cold and fast, and the largest gain is 343 MHz/V (slow_cold).
 
 Because vref and the gates no longer move at enable, the frequency read by the qvco bench is now
 settled. The settling bench (start from noise with en stepped at 0.2 ns, band 4, vtune 0.6 V)
