@@ -442,7 +442,10 @@ Magic's capacitance of the unchanged drawing (the new divider's mid nodes carry 
 capacitance there). The mean gate bias at vtune 0, a third of vref there, is now 0.209 to 0.222 V
 against 0.26 to 0.30 V before, and the tuning stays monotonic. The largest wrong-sign slope of the
 tuning bench (bands 0 and 7, same scratch extraction) is -34.0, -41.7, -25.1 and -29.7 MHz/V at tt,
-slow, slow_cold and fast, and the largest gain is 343 MHz/V (slow_cold).
+slow, slow_cold and fast, and the largest gain is 343 MHz/V (slow_cold). The lower gate bias at
+vtune 1.2 V also lowers the varactor's peak gate voltage at the crossings, to 1.39 V at tt_hot_high
+and 1.37 V at ff_hot_high (1.32 V, 125 C, trim 7) from 1.46 and 1.45 V. The other crossings were not
+run again.
 
 Because vref and the gates no longer move at enable, the frequency read by the qvco bench is now
 settled. The settling bench (start from noise with en stepped at 0.2 ns, band 4, vtune 0.6 V)
