@@ -5,8 +5,8 @@ vsupply vdd 0 {vdd}
 * static pins through 1 kohm, band code 4
 vvtune vtune_drive 0 0.6
 rvtune vtune_drive vtune 1k
-vvmid vmid_drive 0 0.6
-rvmid vmid_drive vref 1k
+vvref vref_drive 0 0.69
+rvref vref_drive vref 1k
 rband0 0 band0 1k
 rband1 0 band1 1k
 rband2 vdd band2 1k

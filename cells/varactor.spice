@@ -9,12 +9,13 @@ xcc_n tn gn cap_cmim w=31u l=31u
 xvar_p vss gp vss vss sg13_lv_pmos w=48u l=0.5u ng=48
 xvar_n vss gn vss vss sg13_lv_pmos w=48u l=0.5u ng=48
 
-* gate bias, two thirds vtune and one third vref, in equal units
-xrg_p vtune gp vss rppd w=0.5u l=136u
-xrm1_p vref mp vss rppd w=0.5u l=136u
-xrm2_p mp gp vss rppd w=0.5u l=136u
-xrg_n vtune gn vss rppd w=0.5u l=136u
-xrm1_n vref mn vss rppd w=0.5u l=136u
-xrm2_n mn gn vss rppd w=0.5u l=136u
+* gate bias, two thirds vtune and one third vref, by units: one to vtune, two to vref
+* unit length sets the vtune-to-gate pole against the pin current
+xrg_p vtune gp vss rppd w=0.5u l=132u
+xrm1_p vref mid_p vss rppd w=0.5u l=132u
+xrm2_p mid_p gp vss rppd w=0.5u l=132u
+xrg_n vtune gn vss rppd w=0.5u l=132u
+xrm1_n vref mid_n vss rppd w=0.5u l=132u
+xrm2_n mid_n gn vss rppd w=0.5u l=132u
 
 .ends varactor

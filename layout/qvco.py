@@ -19,7 +19,7 @@ SIZES = {
     "mfeed": dict(w=0.5, l=0.13, ng=1),
     "bank_switch": dict(w=32, l=0.13, ng=16),
     "rcp": dict(w=6, l=0.5),
-    "rdiv": dict(w=0.5, l=136),
+    "rdiv": dict(w=0.5, l=132),
     "rbank": dict(w=0.5, l=190),
     "cc": dict(w=31, l=31),
     "cfix": dict(w=7.4, l=7.4),  # as in cells/oscillator.spice, sized for the drawn wiring

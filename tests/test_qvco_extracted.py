@@ -34,7 +34,7 @@ def test_bank_nets_named_from_switch_and_plate(tmp_path):
 def test_divider_node_named_from_its_resistors(tmp_path):
     status, text, _ = generate(tmp_path, CASE)
     assert status == 0
-    assert "Cw3 xosc_q_xvaractor_mp vss 0.3e-15" in text.splitlines()
+    assert "Cw3 xosc_q_xvaractor_mid_p vss 0.3e-15" in text.splitlines()
 
 
 def test_divider_node_between_other_nets_fails(tmp_path):

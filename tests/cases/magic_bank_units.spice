@@ -49,8 +49,8 @@ X45 xosc_q_xbank_a3 band2 xosc_q_xbank_b3 vss sg13_lv_nmos ad=0.38p pd=2.38u as=
 X46 xosc_q_xbank_a4 band2 xosc_q_xbank_b4 vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=16 pre_layout=0
 X47 xosc_q_xbank_a5 band2 xosc_q_xbank_b5 vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=16 pre_layout=0
 X48 xosc_q_xbank_a6 band2 xosc_q_xbank_b6 vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=16 pre_layout=0
-X49 vref net_50_50 vss rppd l=136u w=0.5u b=0
-X50 net_50_50 xosc_q_xvaractor_gp vss rppd l=136u w=0.5u b=0
+X49 vref net_50_50 vss rppd l=132u w=0.5u b=0
+X50 net_50_50 xosc_q_xvaractor_gp vss rppd l=132u w=0.5u b=0
 Cw0 net_10_20 vss 2.5e-15
 Cw1 net_40_30 i_tn 1.5e-15
 Cw2 i_tp net_77_77 0.4e-15
