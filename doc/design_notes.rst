@@ -445,7 +445,10 @@ tuning bench (bands 0 and 7, same scratch extraction) is -34.0, -41.7, -25.1 and
 slow, slow_cold and fast, and the largest gain is 343 MHz/V (slow_cold). The lower gate bias at
 vtune 1.2 V also lowers the varactor's peak gate voltage at the crossings, to 1.39 V at tt_hot_high
 and 1.37 V at ff_hot_high (1.32 V, 125 C, trim 7) from 1.46 and 1.45 V. The other crossings were not
-run again.
+run again. The coverage bench gives a lowest frequency of 5.417, 5.278, 5.290 and 5.537 GHz, a
+highest of 6.427, 6.356, 6.379 and 6.449 GHz and a least band overlap of 66, 51, 45 and 74 MHz at
+tt, slow, slow_cold and fast, against 79, 57, 59 and 95 MHz before, because the smaller gate span
+costs tuning range.
 
 Because vref and the gates no longer move at enable, the frequency read by the qvco bench is now
 settled. The settling bench (start from noise with en stepped at 0.2 ns, band 4, vtune 0.6 V)
