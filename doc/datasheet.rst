@@ -265,7 +265,7 @@ cores still start, within the startup row, only because the quadrature coupling 
 this bench does not see, so start-up at 125 C and 1.08 V has the least margin of the design. The
 inductor is about half of the tank loss. The rest is the varactor, the bank switches, the coupling
 gates of core Q and the wiring on the core's inner nodes. Note that the phase_noise bench takes its
-tank loss with en low, which switches off both cores and clamps vmid, so its parallel resistance
+tank loss with en low, which switches off both cores, so its parallel resistance
 (231 ohm at tt) is not the same quantity as G_tank here.
 
 Runs: build/signoff/intquadvco.sim.gm (tt) and build/signoff/gm_slow, gm_slow_cold and gm_fast
