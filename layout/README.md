@@ -10,7 +10,7 @@ committed, and `make layout-png` redraws doc/qvco_layout.png from it with script
 
 ## Floorplan
 
-The block is 378 by 356 um. One oscillator cell is drawn and placed twice, mirrored about the
+The block is 384 by 356 um. One oscillator cell is drawn and placed twice, mirrored about the
 block's vertical centre line, with core Q on the left and core I on the right. From the centre
 outward each half holds the core in its guard ring of substrate ties, the tp column, a bundle of
 vertical Metal3 lines with the varactor PMOS and the bank switches under it, and the tn column. The
@@ -18,13 +18,18 @@ tp column holds the coupling capacitor cc_p, the fixed capacitor and the seven b
 tp, and the tn column holds cc_n and the seven bank capacitors on tn. A TopMetal2 tank rail, 4 um
 wide, runs over each column and carries the tank port, and TopMetal1 lines 2 um wide join the core
 to the rails. Above the bank, one row for each bit holds the bit's PMOS feed and NMOS pull-down:
-the three feeds stand at the bundle's left in one n-well, which an ntap ties to vmid, and the
+the three feeds stand at the bundle's left in one n-well, which an ntap ties to vref, and the
 pull-downs stand between two columns of substrate ties. The source and drain of a feed share one
-Metal2 track, split at the device, with vmid to the left and the bit's bias node to the right. The
+Metal2 track, split at the device, with vref to the left and the bit's bias node to the right. The
 bias resistors stand in one row above these, their lower heads on the bundle's lines and their
-upper heads on Metal2 buses. vmid comes down to the feeds on the Metal3 lane of its riser, and
-each bias node goes up to its bus on a lane of its own. vtune, vmid and band0 to band2 cross the
-block on Metal4 buses along its top edge.
+upper heads on Metal2 buses. Each varactor gate's divider is three equal rppd units side by side:
+one from vtune, and two joined at their upper heads by a short Metal1 strap, whose other lower head
+sits on a Metal2 vref bus just below the row. vref comes down to that bus and to the feeds on the
+Metal3 lane of its riser, and each bias node goes up to its bus on a lane of its own. vtune, vref
+and band0 to band2 cross the block on Metal4 buses along its top edge.
+
+The varactor PMOS stand in four rows, gp, gn, gn, gp from the bottom, so that the two gates of a
+core share a centroid and tp and tn see the same varactor.
 
 The core is built in rows of PCells. From the bottom they are the tail on the core's centre line,
 two mcp rows (ABBA and BAAB, so the two mcp devices share a common centroid in both directions), the
@@ -52,13 +57,12 @@ is several PCells in parallel, which LVS merges.
 | mcp | 8 PCells in two rows, 4 a side | 192 um | 0.13 um | 96 |
 | mxc | 4 PCells ABBA | 4 um | 0.13 um | 2 |
 | mtail | 1 PCell | 160 um | 0.5 um | 32 |
-| varactor PMOS | 2 PCells a side, one n-well at vss | 48 um | 0.5 um | 48 |
+| varactor PMOS | 2 PCells a side, rows gp gn gn gp, one n-well at vss | 48 um | 0.5 um | 48 |
 | bank switch | 1 PCell a unit | 32 um | 0.13 um | 16 |
 | bit pull-down | 1 PCell a bit | 1 um | 0.13 um | 1 |
-| bit feed (PMOS) | 1 PCell a bit, n-well on vmid | 0.5 um | 0.13 um | 1 |
+| bit feed (PMOS) | 1 PCell a bit, n-well on vref | 0.5 um | 0.13 um | 1 |
 | rcp | rppd | 6 um | 0.5 um | |
-| rg | rppd | 0.5 um | 58 um | |
-| rm | rppd | 0.5 um | 116 um | |
+| rg, rm1, rm2 (divider units) | rppd, 3 a gate | 0.5 um | 132 um | |
 | ra, rb | rppd | 0.5 um | 190 um | |
 | cc | cmim | 31 um | 31 um | |
 | cfix | cmim | 7.4 um | 7.4 um | |
@@ -73,7 +77,7 @@ Labels sit on the metal's layer with datatype 25 in the top cell.
 | i_tp, i_tn | TopMetal2 | (102.4, 20), (172.9, 20) |
 | q_tp, q_tn | TopMetal2 | (-102.4, 20), (-172.9, 20) |
 | vbn_i, vbn_q | Metal2 | (7, 3), (-7, 3) |
-| vtune, vmid, band0, band1, band2 | Metal4 | x = 0, y = 354.5 to 357.7 |
+| vtune, vref, band0, band1, band2 | Metal4 | x = 0, y = 354.5 to 357.7 |
 | vss | Metal1 | (8.89, 12), on the guard ring of core I |
 
 ## Checks
@@ -87,8 +91,8 @@ build/qvco.gds, and `make test` runs it after `make layout`. Its tests draw a sm
 small failing case of each rule.
 
 The row block_frequency runs benches/qvco_block.sp, which holds qvco alone with the two lumped tank
-inductors, a bench bias of 0.25 mA into a diode of the tail's unit for each core, vmid and vtune at
-0.6 V through 1 kohm, and band code 4. It starts from the operating point with a 0.3 ns quadrature
+inductors, a bench bias of 0.25 mA into a diode of the tail's unit for each core, vref at 0.69 V
+and vtune at 0.6 V through 1 kohm, and band code 4. It starts from the operating point with a 0.3 ns quadrature
 current kick across each tank and reads the frequency over the last 3 ns of 8 ns.
 
 The fixed capacitor sets the drawn block's frequency. With cfix at 12.2 um square (225 fF) the
@@ -138,7 +142,8 @@ extracted` runs `signoff extract signoff/qvco.toml qvco` and scripts/qvco_extrac
 writes build/qvco_extracted.spice: the schematic of qvco flattened with signoff's net names (x1/n
 becomes x1_n) and every Cw and Rfloat line of Magic's netlist. Magic leaves the a and b nets of
 interchangeable bank units unnamed, so the script names them from the switch that joins each pair
-and from the plate that each net takes on its capacitor. A scratch configuration with `extracted =
+and from the plate that each net takes on its capacitor. It names the inner node of each varactor
+divider from the two named nets at the ends of its two resistors. A scratch configuration with `extracted =
 "build/qvco_extracted.spice"` passed LVS and pex (2729 fF of wiring).
 
 Each MOS goes out as one line, but as its fingers: w/ng with ng=1, m=ng and pre_layout=0, with
