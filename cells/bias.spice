@@ -82,6 +82,9 @@ xvgs_bias follower pgate vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
 xvgs_sense follower vgs_top vss vss sg13_lv_nmos w=20u l=0.5u ng=2
 xvgs_follow vgs_mirror follower vgs_top vss sg13_lv_nmos w=20u l=0.5u ng=2
 xvgs_r vgs_top vss vss rppd w=1u l=26.8u
+* sets the loop's dominant pole at follower for 60 deg of phase margin. Its far plate is en_b,
+* so the enable edge lifts follower toward its level at once instead of slowing it
+xvgs_comp follower en_b cap_cmim w=5u l=5u
 xvgs_diode vgs_mirror vgs_mirror vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2
 
 * buffer line, about 45% constant-gm and 55% vgs/r, which holds i*r_load over the corners

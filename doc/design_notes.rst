@@ -393,3 +393,34 @@ goes: the model bench simulates 240 ns of the extracted block a corner (eight 10
 forty 4 ns driven runs) and runs again at all four corners for bank_bit_model, and signoff runs a
 fault's bench two corners at a time, so the last 346 s of the faults were bank_bit's coverage at
 slow_cold and fast alone on two of the eight cores.
+
+Vgs/R loop short of phase margin at fast
+----------------------------------------
+
+The Vgs/R loop of the bias block (vgs_top through xvgs_sense to follower, and back through the
+source follower xvgs_follow) had 65.0 deg of phase margin at tt and 59.1 deg at fast, against the
+60 deg of the vgs_loop_margin row (vgs_loop bench, schematic bias). Its dominant pole sits at
+follower, which carries only its own wiring and junctions, and the second pole at vgs_top, where
+the gate of xvgs_sense (20 um by 0.5 um) hangs on the follower's source, lies about 1.5 times
+above the unity-gain frequency of 1.15 GHz at fast.
+
+A cap_cmim of 5 um square (37.5 fF) now sits from follower to en_b. At every analysis en_b is a
+static node at vdd, so the cap lowers the dominant pole, and the margin is 79.9, 84.7, 84.3 and
+74.0 deg at tt, slow, slow_cold and fast, with the unity-gain frequency at 493, 317, 411 and
+728 MHz (`signoff sim ... vgs_loop`, schematic bias). A cap to vss of the same size slowed the
+core tail by 1.1 to 1.4 ns after enable, because follower starts from vss and has to charge it.
+Tied to en_b, the enable edge lifts follower toward its level instead, and the core tail reaches
+90% of its final current 6.3, 8.1, 7.7 and 5.1 ns after en at tt, slow, slow_cold and fast,
+against 7.8, 9.9, 9.8 and 6.2 ns before, with no overshoot (bias block alone with its tails held
+at 0.4 V, scratch transients with a 100 ps en edge through 1 kohm). When en falls, the cap pushes
+follower below vss for a moment until xoff_follower clamps it.
+
+The bench opens the loop at the gate of xvgs_sense. A replica with copies of that device's gate
+and drain voltages cancels its drain current at follower, and a second replica whose gate is the
+test source puts it back, so the figure is the return ratio of the device's forward
+transadmittance. The first reading agreed with the closed loop: the transimpedance from a current
+into follower to vgs_top peaked by 0.04 dB at tt and 0.44 dB at fast, which a second-order loop
+shows at about 65 and 59 deg. Opening the loop at the gate of xvgs_follow instead, with a replica
+of that gate as the load, read 54 and 49 deg, because the replica's gate-source capacitance then
+sees the whole follower swing where the closed loop bootstraps it. With the cap, the closed-loop
+transimpedance shows no peaking at any of the four corners.
