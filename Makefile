@@ -4,11 +4,14 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIM_DIR := build/signoff/intquadvco.sim.qvco/spec/qvco/tt
 CORES ?= 3
 RUN_DIR ?= build/signoff/intquadvco/spec
+MODEL_DIR ?= $(RUN_DIR)
+TUNING_DIR ?= $(RUN_DIR)
+TABLE_SOURCE ?= the sign-off run in $(RUN_DIR)
 TUNING_CORNERS := tt slow_cold fast
 COVERAGE_CORNERS := tt slow slow_cold fast
 MODEL_LOG ?= command.log
 
-.PHONY: all deps sim test test-scripts test-model layout-rules signoff pending crossings clean layout extracted layout-png plots
+.PHONY: all deps sim test test-scripts test-model layout-rules signoff pending crossings clean layout extracted layout-png plots curves tuning-table
 
 all: test
 
@@ -64,20 +67,28 @@ build/qvco_extracted.spice: build/qvco.gds scripts/qvco_extracted.tcl cells/qvco
 layout-png: build/qvco.gds
 	$(PYTHON) scripts/layout_png.py build/qvco.gds doc/qvco_layout.png
 
-# datasheet plots, from the waveforms and tables of the last signoff run (make signoff)
-plots: deps build/model_report.vvp
+# datasheet plots and the model's tuning table, from the waveforms and tables of the last signoff
+# run (make signoff); MODEL_DIR and TUNING_DIR point at single-bench runs instead
+plots: deps curves
 	$(PYTHON) scripts/plot_outputs.py $(RUN_DIR)/qvco/tt/qvco.txt doc/qvco_outputs.png
 	$(PYTHON) scripts/plot_startup.py $(RUN_DIR)/startup/slow/startup7v1.2.txt doc/startup_slow.png \
 		--title "slow, band 7, vtune 1.2 V"
-	for corner in $(TUNING_CORNERS); do \
-		vvp build/model_report.vvp +tables=$(RUN_DIR)/model/$$corner/tables +curves \
-			> build/curves_$$corner.txt || exit 1; \
-	done
 	$(PYTHON) scripts/plot_tuning.py doc/tuning.png $(foreach corner,$(TUNING_CORNERS),\
-		--curves $(corner)=build/curves_$(corner).txt --tuning $(corner)=$(RUN_DIR)/tuning/$(corner) \
-		--points $(corner)=$(RUN_DIR)/model/$(corner)/$(MODEL_LOG))
+		--curves $(corner)=build/curves_$(corner).txt --tuning $(corner)=$(TUNING_DIR)/tuning/$(corner) \
+		--points $(corner)=$(MODEL_DIR)/model/$(corner)/$(MODEL_LOG))
 	$(PYTHON) scripts/plot_bands.py doc/coverage_bands.png \
 		$(foreach corner,$(COVERAGE_CORNERS),$(corner)=$(RUN_DIR)/coverage/$(corner)/post.log)
+
+tuning-table: deps curves
+	$(PYTHON) scripts/tuning_table.py doc/tuning_table.rst --source "$(TABLE_SOURCE)" \
+		$(foreach corner,$(TUNING_CORNERS),\
+		--curves $(corner)=build/curves_$(corner).txt --tuning $(corner)=$(TUNING_DIR)/tuning/$(corner))
+
+curves: build/model_report.vvp
+	for corner in $(TUNING_CORNERS); do \
+		vvp build/model_report.vvp +tables=$(MODEL_DIR)/model/$$corner/tables +curves \
+			> build/curves_$$corner.txt || exit 1; \
+	done
 
 build/model_report.vvp: model/intquadvco.sv benches/model_report.sv
 	mkdir -p build
