@@ -59,14 +59,20 @@ def model_bench_points(path, pattern):
     return {code: common.figure_of(figures, pattern.format(code=code), path) for code in CODES}
 
 
-def main():
-    parser = argparse.ArgumentParser(
-        description="Frequency against vtune: model curves with the transistor points that exist.")
-    parser.add_argument("png")
+def curve_parser(description, output, tuning_required):
+    """Arguments shared with the tuning table: the output file, model curves and tuning folders."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument(output)
     parser.add_argument("--curves", action="append", required=True, metavar="CORNER=FILE",
                         help="output of the model report run with +curves")
-    parser.add_argument("--tuning", action="append", metavar="CORNER=DIR",
+    parser.add_argument("--tuning", action="append", required=tuning_required, metavar="CORNER=DIR",
                         help="run folder of the tuning bench")
+    return parser
+
+
+def main():
+    parser = curve_parser("Frequency against vtune: model curves with the transistor points that exist.",
+                          "png", False)
     parser.add_argument("--points", action="append", metavar="CORNER=FILE",
                         help="log of the model bench, with the transistor frequency at vtune 0.6 V")
     parser.add_argument("--point-name", default="code{code}_transistor_ghz",

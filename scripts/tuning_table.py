@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 
 import plot_common as common
@@ -65,13 +64,8 @@ def render(curves, points, source):
 
 
 def main():
-    parser = argparse.ArgumentParser(
-        description="rst table of the model's curves against the tuning bench at bands 0 and 7.")
-    parser.add_argument("rst")
-    parser.add_argument("--curves", action="append", required=True, metavar="CORNER=FILE",
-                        help="output of the model report run with +curves")
-    parser.add_argument("--tuning", action="append", required=True, metavar="CORNER=DIR",
-                        help="run folder of the tuning bench")
+    parser = plot_tuning.curve_parser(
+        "rst table of the model's curves against the tuning bench at bands 0 and 7.", "rst", True)
     parser.add_argument("--source", required=True, help="the run that made both, for the table's text")
     arguments = parser.parse_args()
 
