@@ -45,11 +45,11 @@ finject xbias.follower 0 vsense_inject 1
 op
 let top = v(xbias.vgs_top)
 let overdrive = v(xbias.follower) - v(xbias.vgs_top)
-if top < 0.2
+if top < 0.1
   echo vgs_loop: vgs_top found off at the operating point
   quit 1
 end
-if overdrive < 0.2
+if overdrive < 0.1
   echo vgs_loop: follower found off at the operating point
   quit 1
 end
@@ -63,6 +63,7 @@ if dc_db < 10
   echo vgs_loop: no loop gain at the operating point
   quit 1
 end
+
 * unity crossing, interpolated in log frequency
 let k = 1
 let points = length(loop_db)

@@ -233,3 +233,162 @@ whether they come from the schematic or the extracted block.
      - minor
      - The sweeps run 10 ns and read the last 3 ns; the scripts refuse an unsteady window.
      - coverage and tuning at slow on the extracted block
+
+Third round
+-----------
+
+The drawn core, the model and the datasheet had met every locked row in a clean-clone CI run. The
+third review ran the circuit where no bench looked (trim code 0, the vtune pin's current, .noise at
+the varactor gates, tuning at 0.05 V steps, a 2 fF tank detune, en toggled on the drawn core),
+checked the layout by hand and read the whole design. T1 to T10 are its findings. P1 to P8 come from
+a reading of the revised plan. Each pending item keeps its planned fix until the work that closes
+it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - tt, en high: the vtune pin draws -32.8 uA at vtune 0, -10.0 uA at 0.6 V and +13.0 uA at
+       1.2 V, about 25 kohm to vmid, and sees 22.8 kohm to vss with en low. A charge pump must
+       supply that current in lock, which gives a static phase offset and spurs.
+     - serious
+     - The varactor divider is rescaled on its noise and current trade-off (P3): at most 15 uA in
+       magnitude at every corner with en high, and a vtune-to-gate pole at 1.5 MHz or more. The
+       datasheet gives the pin's DC model.
+     - project rows vtune_port_current and vtune_port_pole (vtune_port bench), every corner
+   * - T2
+     - tt, band 4, vtune 0.6 V: the mean varactor gate carries 82.5 nV/rtHz at 1 MHz from the
+       bias reference's PMOS devices through vmid. With 160 to 340 MHz/V of gate gain that is
+       -94 to -101 dBc/Hz, against -113.3 dBc/Hz for the tank alone.
+     - serious
+     - The divider's reference leg is a quiet, filtered node of its own (vref), whose share at the
+       mean gate is at most 5 nV/rtHz.
+     - project row phase_noise_total (phase_noise bench), the Leeson, gate and tail terms summed,
+       at most -105 dBc/Hz at tt
+   * - T3
+     - slow, band 7, vtune 1.2 V, trim code 0 (3.42 mA): 27.4 ns to 90% of a final buffer swing
+       of only 0.339 Vpp. The bias spread of 8.1% one sigma is worth about 1.9 ns of start-up,
+       against 1.6 ns of margin at code 4.
+     - serious
+     - Pending. Every trim code is to meet start-up and swing at slow and slow_cold, with code 0
+       as the design case (bottom band tank loss, constant-gm share of the tail, trim span).
+     - pending: rows on start-up and swing at trim code 0; bias spread reported per corner
+   * - T4
+     - One vss label, on core I's ring. Core Q's tail returns through a 0.5 um Metal4 strap and
+       single-cut via stacks, 22 to 31 ohm, which at tt, band 0, gives a Q swing 0.69 of I's and
+       22 to 28 deg of I/Q error. The capacitance-only extraction cannot see it.
+     - serious
+     - Pending. A vss pin on each half with wide multi-cut straps, at most 1 ohm from each tail to
+       its pin measured on the GDS, and vias sized for their current.
+     - pending: the project's layout script in make test, with a failing case
+   * - T5
+     - tt, en re-enabled: the frequency is 20 MHz high 30 ns later and still falls by 0.5 MHz/ns
+       with vmid, while the function rows read 20 to 25 ns after enable.
+     - minor
+     - The varactor reference stays biased with en low (P4), so the gates need not settle at
+       enable.
+     - project row settling_error (settling bench): the frequency 30 ns after en within 0.1% of
+       its value at 100 ns, tt and slow
+   * - T6
+     - xvgs_sense and xvgs_follow form a feedback loop with gain, and only the beta multiplier had
+       a stability row.
+     - serious
+     - The vgs_loop bench opens the loop at the gate of xvgs_sense at the true operating point. It
+       read 59.1 deg of phase margin at fast, so a 37.5 fF cap_cmim from follower to en_b now sets
+       the dominant pole (design notes, Vgs/R loop short of phase margin at fast).
+     - project rows vgs_loop_margin (at least 60 deg) and vgs_loop_wrap_gain (at most -10 dB),
+       every corner
+   * - T7
+     - The documents said that the frequency falls monotonically in every band, but only bands 0
+       and 7 ran on transistors, and that the tails settle within about 8 ns, a figure from the
+       bias before the change to 8 constant-gm and 8 Vgs/R units.
+     - minor
+     - The datasheet names the bands shown on transistors and those shown by the model, prints
+       the model against the tuning bench at bands 0 and 7, and gives the tail settling of the
+       present bias with its run.
+     - datasheet
+   * - T8
+     - The kit's density rules fail on the block (Activ 1.6% against 35%, Metal1 to Metal5 0.6 to
+       5.3%), and fill added later would change the tanks unseen.
+     - minor
+     - Pending. The macro becomes a finished tile with its fill drawn and extracted.
+     - pending: signoff's DRC of the macro with density = true
+   * - T9
+     - Track resistance and inductance are not extracted. The tn tank line is 131.5 um against
+       74.5 um for tp, and the bank units hang up to 120 um along 143 um rails.
+     - minor
+     - Pending. The series resistance of the tank, source and tail tracks is estimated from the
+       drawing and added in one recorded run at slow, trim code 0.
+     - pending: design notes
+   * - T10
+     - The varactor rows are stacked gp, gp, gn, gn, with 7.2 um between the centroids of each
+       pair, which unbalances tp against tn.
+     - minor
+     - The varactor pairs are interleaved in layout/qvco.py.
+     - iq rows on the extracted block
+   * - P1
+     - slow_cold, 5.800 GHz: band 4 reads 5.741 GHz at vtune 0.6 V, nearer than band 3, but tops
+       out at 5.786 GHz. Over vtune 0.2 to 1.0 V bands 3 and 4 overlap by -5.6 MHz at slow_cold,
+       and a band's top falls 12 to 16 MHz from slow_cold to slow.
+     - serious
+     - Pending. Calibration searches on an edge of the usable window with a drift allowance, and
+       adjacent bands overlap by at least 30 MHz within vtune 0.2 to 1.0 V at every corner.
+     - pending: the model's window overlap row; calibration bench at every corner with the cold
+       to hot check
+   * - P2
+     - With only the macro listed, gm, bank, phase_noise and qvco_block lose the block ports they
+       drive, and bias_loop, which includes cells/bias.spice itself, would pass on the schematic.
+     - serious
+     - Pending. qvco, bias and buffer stay listed with their own layouts beside the macro, and no
+       bench includes a cell file (vgs_loop includes none).
+     - pending: every row printed as extracted
+   * - P3
+     - The mean gate's thermal noise S and the pin current I obey S^2 I = 4kT k (1 - k) Delta /
+       (1 + (fm / f_p)^2), so 10 uA with a 2 MHz pole gives 13.3 nV/rtHz, above the 10 nV/rtHz
+       budget before the reference is counted.
+     - serious
+     - The design point is 15 uA with a 1.5 MHz pole (10.1 nV/rtHz) and at most 5 nV/rtHz from the
+       reference, about -108.7 dBc/Hz in total at the highest gate gain against -105 dBc/Hz.
+     - vtune_port_current, vtune_port_pole and phase_noise_total
+   * - P4
+     - A 100 kHz reference filter is a 1.6 us time constant: 30 ns after enable it holds 1.9% of its
+       final value and the frequency is 32 to 89 MHz off.
+     - serious
+     - The reference and its filter stay biased with en low, at micro-power, and their current is
+       stated with the power-down figures.
+     - settling_error; the power-down pin rows
+   * - P5
+     - 40 MHz reference, N of 147, LO 5.3 to 6.5 GHz: the divided LO runs at 36 to 44 MHz, and
+       sampled at 40 MHz it reads 0.1 to 4 MHz.
+     - serious
+     - Pending. The counter runs in the divided LO's own domain with its gate synchronised in, is
+       read back after a handshake or in Gray code, and a timeout in the reference domain flags an
+       absent input.
+     - pending: calibration bench, reset test and flow
+   * - P6
+     - Trim code 0 is 82, 81 and 86% of code 4 at tt, slow and slow_cold, so 6.5% one sigma is
+       2.8, 2.9 and 2.15 sigma, and 16 seeds estimate sigma only to about 18%.
+     - minor
+     - Pending. The spread is a design figure per corner, and start-up at code 0 is the row.
+     - pending: bias spread bench; start-up at trim code 0
+   * - P7
+     - The run time was budgeted rather than measured. The clean-clone CI took 52 minutes before
+       any addition, and qvco on Magic's netlist costs 10 to 12 s of CPU per simulated ns.
+     - minor
+     - Pending. The budget starts from measured times, rows of kind analog are short kicked runs,
+       and long records are make targets with their results recorded.
+     - pending: CI wall time in the design notes
+   * - P8
+     - The budget listed the cores at 8.0 mA against 10.24 mA built, and the tail saturation
+       voltage at most 0.2 V against 0.337 V at slow, where trim code 7 would use most of the 35 mV
+       margin.
+     - minor
+     - Pending. The budget rows follow the built circuit, and trim code 7 at slow joins the
+       headroom run.
+     - pending: headroom bench

@@ -60,9 +60,17 @@ slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C).
 | model_band_overlap | least overlap of adjacent bands of the model (MHz), project row | at least 0 | 76 | 59 | 59 | 89 |
 
 Tuning gain, from the tuning bench of the same run (bands 0 and 7, vtune 0 to 1.2 V, steps of 0.1 V
-below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune at every band and corner
-run, with a least gain of 29 MHz/V (slow_cold, band 7, vtune 0 to 0.1 V) and a largest gain of
-357 MHz/V (slow_cold, band 0). At tt the gain runs from 40 to 307 MHz/V.
+below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune in bands 0 and 7 at
+every corner run, with a least gain of 29 MHz/V (slow_cold, band 7, vtune 0 to 0.1 V) and a largest
+gain of 357 MHz/V (slow_cold, band 0). At tt the gain runs from 40 to 307 MHz/V. Bands 1 to 6 were
+not run on transistors across vtune and are shown monotonic by the model only; the datasheet
+compares the model's curves with the tuning bench at bands 0 and 7.
+
+The Vgs/R loop of the bias block has its own stability rows, added after that run: vgs_loop_margin
+(at least 60 deg) and vgs_loop_wrap_gain (at most -10 dB). `signoff sim signoff/intquadvco.toml
+vgs_loop` on the schematic bias of commit afce815 read a phase margin of 79.9, 84.7, 84.3 and
+74.0 deg and a gain near the phase wrap of -19.7, -20.3, -20.3 and -18.9 dB at tt, slow, slow_cold
+and fast.
 
 Power-down: with en low the IP draws 0.23 uA at tt, 2.9 uA at slow and below 0.01 uA at slow_cold
 (6 ns transients from the operating point at band 4 and vtune 0.6 V, on the schematic). The vtune
