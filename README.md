@@ -107,8 +107,9 @@ because the PDK has no inductor model.
 ## Operation
 
 With en low the reference is cut and every tail gate is held at vss, so the IP draws only leakage.
-When en rises the bias settles within about 8 ns and the cores start from their own noise. The band code
-selects one of eight overlapping bands and vtune tunes within a band. The trim code sets the core
+When en rises the core tails reach 98% of their final current within 7.8 ns at tt and 11.7 ns at
+slow (whole circuit from enable, band 4, vtune 0.6 V, extracted qvco with the schematic bias), and
+the cores start from their own noise. The band code selects one of eight overlapping bands and vtune tunes within a band. The trim code sets the core
 tail current from 16 to 23 units, about 4.1 to 5.9 mA at tt (5.12 mA at code 4, the nominal; operating
 point of the bias block). The buffer tails do not follow trim, and
 their current is compensated so that the output swing holds over temperature.
