@@ -432,7 +432,7 @@ The plan allows 8 ns from enable to settled tail gates. Whole-circuit runs from 
 vtune 0.6 V, 100 ps en edge through 1 kohm, 60 ns, extracted qvco with the schematic bias and the
 Vgs/R compensation above) put the core I tail at 90% of its final current 6.6 ns after en at tt and
 8.4 ns at slow, and at 98% after 7.8 and 11.7 ns, with 1.4% overshoot. The core Q tail follows
-within 0.05 ns. The earlier figure of the bias block alone, 98% within 7.5 ns at slow, predates the core
-lines' change to 8 constant-gm and 8 Vgs/R units. The budget is therefore met at tt and missed at
-slow. No change was made, because the startup row, which includes the bias settling, is the
+within 0.05 ns. The earlier figure of the bias block alone, 98% within 7.5 ns at slow, predates the
+core lines' change to 8 constant-gm and 8 Vgs/R units. The budget is therefore met at tt and missed
+at slow. No change was made, because the startup row, which includes the bias settling, is the
 binding figure there. slow_cold and fast were not run.
