@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import sys
+import textwrap
 
 import plot_common as common
 import plot_tuning
@@ -57,9 +58,10 @@ def render(curves, points, source):
                   rule]
         lines += [line(row) for row in rows(curves, points, code)]
         lines += [rule, ""]
-    lines.append(f"The largest error is {worst(curves, points):.3f}%. Transistors: the tuning bench "
-                 f"on the extracted qvco. Model: its curves on the model bench's tables of the same "
-                 f"corner. Both from {source}.")
+    summary = (f"The largest error is {worst(curves, points):.3f}%. Transistors: the tuning bench on "
+               f"the extracted qvco. Model: its curves on the model bench's tables of the same corner. "
+               f"Both from {source}.")
+    lines += textwrap.wrap(summary, 100)
     return "\n".join(lines) + "\n"
 
 
