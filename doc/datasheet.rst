@@ -60,21 +60,24 @@ Enable
 ~~~~~~
 
 With en low the reference is cut, every tail gate is held at vss and vmid is clamped to vss, so the
-IP draws leakage only. After en rises the core tails settle within about 8 ns and the cores start
-from their own noise (start-up under Electrical characteristics). Note
+IP draws leakage only. After en rises the core tails reach 90% of their final current within
+6.6 ns at tt and 8.4 ns at slow, and 98% within 7.8 and 11.7 ns (run E), and the cores start from
+their own noise (start-up under Electrical characteristics). Note
 that vtune still feeds the four varactor bias dividers into the clamped vmid line while en is low,
 27 uA at vtune 0.6 V and tt, which the loop filter must supply.
 
 Band and tuning
 ~~~~~~~~~~~~~~~
 
-The band code selects one of eight overlapping bands, code 0 the highest, and vtune tunes within
-the band. Each varactor gate sits at two thirds of vtune plus one third of vmid, so the frequency
-falls monotonically from vtune 0 to 1.2 V in every band. Most of the tuning lies above vtune 0.6 V,
-and the tuning gain there is several times that near vtune 0. After en rises, the varactor dividers
-charge their coupling capacitors with a time constant of about 35 ns, so the frequency settles
-later than the amplitude. Every bench sets band, trim and vtune before en rises, and only that
-order was run.
+The band code selects one of eight overlapping bands, code 0 the highest, and vtune tunes within the
+band. Each varactor gate sits at two thirds of vtune plus one third of vmid, which keeps the gate
+out of inversion at vtune 0. On transistors the frequency falls monotonically from vtune 0 to 1.2 V
+in bands 0 and 7, the two ends of the bank, at every corner (tuning bench, row tuning_monotonic).
+Bands 1 to 6 are shown monotonic by the model only. Most of the tuning lies above vtune 0.6 V, and
+the tuning gain there is several times that near vtune 0. After en rises, the varactor dividers
+charge their coupling capacitors with a time constant of about 35 ns, so the frequency settles later
+than the amplitude. Every bench sets band, trim and vtune before en rises, and only that order was
+run.
 
 .. figure:: tuning.png
 
@@ -83,6 +86,12 @@ order was run.
    transistors (the tuning bench, bands 0 and 7, extracted qvco) and the squares are the model
    bench's transistor frequencies at vtune 0.6 V, all from run CI. `make plots` draws it from a
    sign-off run.
+
+The model's curves follow the tuning bench's transistor points at bands 0 and 7 as below. `make
+tuning-table` writes this table from a sign-off run (RUN_DIR, or TUNING_DIR and MODEL_DIR for
+single-bench runs), and it must be written again whenever the tank or its bias changes.
+
+.. include:: tuning_table.rst
 
 Trim
 ~~~~
@@ -129,6 +138,11 @@ S     `signoff sim signoff/intquadvco.toml BENCH --corner C`, one bench at one c
       sources of commit 184d65d. qvco from its extraction, bias, buffers and inductors schematic.
 X     The crossings (doc/crossings.rst), `make crossings` at commit 2a54b68, qvco from its
       extraction.
+L     `signoff sim signoff/intquadvco.toml vgs_loop --corner tt,slow,slow_cold,fast` on the
+      sources of commit afce815, bias schematic.
+E     Whole circuit from en (100 ps edge through 1 kohm, band 4, vtune 0.6 V), 60 ns transients
+      on the sources of commit afce815, qvco from its extraction, bias, buffers and inductors
+      schematic. The core tail is the sum of the inductor currents of core I, averaged over 1 ns.
 OP    Operating point of the bias block alone, trim code 4, schematic.
 PD    6 ns transients with en low from the operating point, band 4, vtune 0.6 V, schematic.
 M     The real-number model on the tables that the model bench of run CI wrote at each corner.
@@ -158,6 +172,10 @@ was run there alone, because the specification states it there.
    "gm agreement (gm_agreement)", "negative conductance, .op against .ac, band 4", "3.1 (fast)", "4.1", "5.4 (slow)", "<= 25", "%", "CI"
    "Tail after supply ramp (bias_startup)", "core tail, 1 us ramp", "3.87 (slow_cold)", "5.21", "6.36 (fast)", ">= 2", "mA", "CI"
    "Bias loop gain (bias_loop)", "beta multiplier, peak", "-5.5 (slow, fast)", "-5.2", "-5.2 (slow_cold)", "<= -2", "dB", "CI"
+   "Vgs/R loop phase margin (vgs_loop_margin)", "opened at the gate of xvgs_sense", "74.0 (fast)", "79.9", "84.7 (slow)", ">= 60", "deg", "L"
+   "Vgs/R loop gain near the phase wrap (vgs_loop_wrap_gain)", "largest where the lag is within 10 deg of 180 or beyond", "-20.3 (slow)", "-19.7", "-18.9 (fast)", "<= -10", "dB", "L"
+   "Vgs/R loop gain", "low frequency", "21.4 (slow)", "24.4", "26.5 (fast)", "", "dB", "L"
+   "Vgs/R loop unity-gain frequency", "", "317 (slow)", "493", "728 (fast)", "", "MHz", "L"
    "Phase noise (phase_noise), stretch", "1 MHz offset, band 4, Leeson estimate", "", "-113.3", "", "<= -105", "dBc/Hz", "CI"
    "Tuning gain", "bands 0 and 7, vtune 0 to 1.2 V", "29 (slow_cold)", "40 to 307", "357 (slow_cold)", "", "MHz/V", "CI"
    "Tuning monotonicity (tuning_monotonic)", "largest rise of frequency with vtune, bands 0 and 7", "-49 (slow)", "-40", "-29 (slow_cold)", "<= 0", "MHz/V", "CI"
@@ -165,6 +183,8 @@ was run there alone, because the specification states it there.
    "Detune sensitivity (detune_sensitivity), stretch", "I/Q phase per 0.1% tank mismatch", "", "0.64", "", "<= 2.5", "deg", "CI"
    "Block frequency (block_frequency)", "qvco alone, band 4, vtune 0.6 V", "5.780 (slow)", "5.911", "6.019 (fast)", "5.6 to 6.2", "GHz", "CI"
    "Model band overlap (model_band_overlap)", "least of adjacent bands, model", "58.9 (slow)", "76.0", "89.0 (fast)", ">= 0", "MHz", "CI, M"
+   "Core tail settling, 90%", "from en, band 4, vtune 0.6 V; slow_cold and fast not run", "", "6.6", "8.4 (slow)", "", "ns", "E"
+   "Core tail settling, 98%", "from en, band 4, vtune 0.6 V; slow_cold and fast not run", "", "7.8", "11.7 (slow)", "", "ns", "E"
    "Core tail current", "operating point", "3.87 (slow_cold)", "5.12", "6.23 (fast)", "", "mA", "OP"
    "Power-down supply current", "en low; fast not run", "< 0.01 (slow_cold)", "0.23", "2.9 (slow)", "", "uA", "PD"
    "vtune current, en low", "vtune 0.6 V", "", "27", "", "", "uA", "PD"
@@ -365,9 +385,14 @@ The following were not run or are not checked:
 - signoff checks neither antennas nor the voltages across devices. The peak device voltages above
   were read once at the crossings. The tank node to vss reaches 1.74 V at tt_hot_high with trim 7,
   above 1.6 V, as a reverse bias of the drain to bulk junction and not across oxide or channel.
+- The Vgs/R loop's compensation capacitor (design notes) came after run CI. Since then the
+  vgs_loop bench ran at the four corners (run L), the tuning and model benches at tt, slow_cold
+  and fast (the table under Band and tuning), the startup bench at slow and slow_cold, and the
+  tail settling at tt and slow (run E). The other rows were not rerun, and the table of
+  electrical characteristics keeps the figures of run CI.
 - Power-down current was not run at fast. The headroom bench ran at slow and slow_cold only, and
   the band edges of the coverage bench at tt only.
 - The model rows (model_agreement and model_band_overlap) and the model curves of the tuning figure
   come from the real-number model on its bench's tables. The model's transistor reference is the
-  whole circuit at vtune 0.6 V only. Its curves away from 0.6 V were compared with the tuning
-  bench at bands 0 and 7 by eye on the tuning figure, not by a row.
+  whole circuit at vtune 0.6 V only. Its curves away from 0.6 V are compared with the tuning
+  bench at bands 0 and 7 in the table under Band and tuning, which no row holds.

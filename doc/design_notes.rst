@@ -405,15 +405,17 @@ the gate of xvgs_sense (20 um by 0.5 um) hangs on the follower's source, lies ab
 above the unity-gain frequency of 1.15 GHz at fast.
 
 A cap_cmim of 5 um square (37.5 fF) now sits from follower to en_b. At every analysis en_b is a
-static node at vdd, so the cap lowers the dominant pole, and the margin is 79.9, 84.7, 84.3 and
-74.0 deg at tt, slow, slow_cold and fast, with the unity-gain frequency at 493, 317, 411 and
-728 MHz (`signoff sim ... vgs_loop`, schematic bias). A cap to vss of the same size slowed the
-core tail by 1.1 to 1.4 ns after enable, because follower starts from vss and has to charge it.
-Tied to en_b, the enable edge lifts follower toward its level instead, and the core tail reaches
-90% of its final current 6.3, 8.1, 7.7 and 5.1 ns after en at tt, slow, slow_cold and fast,
-against 7.8, 9.9, 9.8 and 6.2 ns before, with no overshoot (bias block alone with its tails held
-at 0.4 V, scratch transients with a 100 ps en edge through 1 kohm). When en falls, the cap pushes
-follower below vss for a moment until xoff_follower clamps it.
+static node at vdd, so the cap lowers the dominant pole, and the margin is 79.9, 84.7, 84.3 and 74.0
+deg at tt, slow, slow_cold and fast, with the unity-gain frequency at 493, 317, 411 and 728 MHz
+(`signoff sim ... vgs_loop`, schematic bias). A cap to vss of the same size slowed the core tail by
+1.1 to 1.4 ns after enable, because follower starts from vss and has to charge it. Tied to en_b, the
+enable edge lifts follower toward its level instead, and the core tail reaches 90% of its final
+current 6.3, 8.1, 7.7 and 5.1 ns after en at tt, slow, slow_cold and fast, against 7.8, 9.9, 9.8 and
+6.2 ns before, with no overshoot (bias block alone with its tails held at 0.4 V, scratch transients
+with a 100 ps en edge through 1 kohm). When en falls, the cap pushes follower below vss for a moment
+until xoff_follower clamps it. With the cap in place the startup bench read 17.4 ns at slow and 11.9
+ns at slow_cold, against 18.4 and 14.3 ns in the CI run of commit 55dd00d (`signoff sim ...
+startup`, extracted qvco).
 
 The bench opens the loop at the gate of xvgs_sense. A replica with copies of that device's gate
 and drain voltages cancels its drain current at follower, and a second replica whose gate is the
