@@ -160,6 +160,7 @@ are not drawn yet.
 | scripts/vcomeasure.py | frequency, I/Q phase, amplitude and start-up time from ngspice waveforms |
 | scripts/admittance.py | fundamental admittance of a driven tank from ngspice waveforms, for the model's tables |
 | scripts/plot_*.py | the datasheet's plots (`make plots`, after a sign-off run) |
+| scripts/tuning_table.py | the datasheet's table of the model against the tuning bench (`make tuning-table`, after a sign-off run) |
 | scripts/qvco_extracted.tcl | the project's extraction of qvco from Magic's netlist and the schematic (`make extracted`) |
 | scripts/layout_rules.py | the project's own layout rules (LU.b and the spacing beside wide metal) on build/qvco.gds |
 | scripts/layout_png.py | draws doc/qvco_layout.png from build/qvco.gds (`make layout-png`) |
@@ -184,7 +185,8 @@ Two commands do all set-up on a fresh machine, each installing the Python packag
 | `make test` | runs the script tests, draws and extracts qvco and checks the project's layout rules on it, then runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 A single bench runs while designing with `signoff sim signoff/intquadvco.toml BENCH --corner tt`.
-`make plots` draws the datasheet's plots from the last `make signoff`.
+`make plots` draws the datasheet's plots from the last `make signoff`, and `make tuning-table`
+writes its table of the model's curves against the tuning bench.
 
 The planted faults are patches that signoff applies to a copy, each rebuilding the drawn block:
 
