@@ -476,3 +476,47 @@ but not below -105 at any point recorded.
 Not fixed yet. The varactor reference is being changed to a quiet filtered node of its own, which
 acts on the gate term only. The tail lines need their own filtering, or a reference with less
 flicker noise, before the row can be met, so phase_noise_total stands in signoff/pending.
+Vgs/R loop short of phase margin at fast
+----------------------------------------
+
+The Vgs/R loop of the bias block (vgs_top through xvgs_sense to follower, and back through the
+source follower xvgs_follow) had 65.0 deg of phase margin at tt and 59.1 deg at fast, against the
+60 deg of the vgs_loop_margin row (vgs_loop bench, schematic bias). Its dominant pole sits at
+follower, which carries only its own wiring and junctions, and the second pole at vgs_top, where
+the gate of xvgs_sense (20 um by 0.5 um) hangs on the follower's source, lies about 1.5 times
+above the unity-gain frequency of 1.15 GHz at fast.
+
+A cap_cmim of 5 um square (37.5 fF) now sits from follower to en_b. At every analysis en_b is a
+static node at vdd, so the cap lowers the dominant pole, and the margin is 79.9, 84.7, 84.3 and 74.0
+deg at tt, slow, slow_cold and fast, with the unity-gain frequency at 493, 317, 411 and 728 MHz
+(`signoff sim ... vgs_loop`, schematic bias). A cap to vss of the same size slowed the core tail by
+1.1 to 1.4 ns after enable, because follower starts from vss and has to charge it. Tied to en_b, the
+enable edge lifts follower toward its level instead, and the core tail reaches 90% of its final
+current 6.3, 8.1, 7.7 and 5.1 ns after en at tt, slow, slow_cold and fast, against 7.8, 9.9, 9.8 and
+6.2 ns before, with no overshoot (bias block alone with its tails held at 0.4 V, scratch transients
+with a 100 ps en edge through 1 kohm). When en falls, the cap pushes follower below vss for a moment
+until xoff_follower clamps it. With the cap in place the startup bench read 17.4 ns at slow and 11.9
+ns at slow_cold, against 18.4 and 14.3 ns in the CI run of commit 55dd00d (`signoff sim ...
+startup`, extracted qvco).
+
+The bench opens the loop at the gate of xvgs_sense. A replica with copies of that device's gate
+and drain voltages cancels its drain current at follower, and a second replica whose gate is the
+test source puts it back, so the figure is the return ratio of the device's forward
+transadmittance. The first reading agreed with the closed loop: the transimpedance from a current
+into follower to vgs_top peaked by 0.04 dB at tt and 0.44 dB at fast, which a second-order loop
+shows at about 65 and 59 deg. Opening the loop at the gate of xvgs_follow instead, with a replica
+of that gate as the load, read 54 and 49 deg, because the replica's gate-source capacitance then
+sees the whole follower swing where the closed loop bootstraps it. With the cap, the closed-loop
+transimpedance shows no peaking at any of the four corners.
+
+Core tail settles past the 8 ns budget at slow
+----------------------------------------------
+
+The plan allows 8 ns from enable to settled tail gates. Whole-circuit runs from enable (band 4,
+vtune 0.6 V, 100 ps en edge through 1 kohm, 60 ns, extracted qvco with the schematic bias and the
+Vgs/R compensation above) put the core I tail at 90% of its final current 6.6 ns after en at tt and
+8.4 ns at slow, and at 98% after 7.8 and 11.7 ns, with 1.4% overshoot. The core Q tail follows
+within 0.05 ns. The earlier figure of the bias block alone, 98% within 7.5 ns at slow, predates the
+core lines' change to 8 constant-gm and 8 Vgs/R units. The budget is therefore met at tt and missed
+at slow. No change was made, because the startup row, which includes the bias settling, is the
+binding figure there. slow_cold and fast were not run.

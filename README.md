@@ -61,9 +61,17 @@ slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C).
 | phase_noise_total | at 1 MHz, Leeson with the gate and tail FM terms (dBc/Hz), project row, pending | at most -105 | -92.0 |  |  |  |
 
 Tuning gain, from the tuning bench of the same run (bands 0 and 7, vtune 0 to 1.2 V, steps of 0.1 V
-below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune at every band and corner
-run, with a least gain of 29 MHz/V (slow_cold, band 7, vtune 0 to 0.1 V) and a largest gain of
-357 MHz/V (slow_cold, band 0). At tt the gain runs from 40 to 307 MHz/V.
+below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune in bands 0 and 7 at
+every corner run, with a least gain of 29 MHz/V (slow_cold, band 7, vtune 0 to 0.1 V) and a largest
+gain of 357 MHz/V (slow_cold, band 0). At tt the gain runs from 40 to 307 MHz/V. Bands 1 to 6 were
+not run on transistors across vtune and are shown monotonic by the model only; the datasheet
+compares the model's curves with the tuning bench at bands 0 and 7.
+
+The Vgs/R loop of the bias block has its own stability rows, added after that run: vgs_loop_margin
+(at least 60 deg) and vgs_loop_wrap_gain (at most -10 dB). `signoff sim signoff/intquadvco.toml
+vgs_loop` on the schematic bias of commit afce815 read a phase margin of 79.9, 84.7, 84.3 and
+74.0 deg and a gain near the phase wrap of -19.7, -20.3, -20.3 and -18.9 dB at tt, slow, slow_cold
+and fast.
 
 Power-down: with en low the IP draws 40.5 uA at tt, 31.8 uA at slow, 29.0 uA at slow_cold and 55.8 uA
 at fast, nearly all of it in the vref generator, which stays up so that the varactor gates and the
@@ -105,8 +113,9 @@ because the PDK has no inductor model.
 ## Operation
 
 With en low the reference is cut and every tail gate is held at vss, so the IP draws only leakage.
-When en rises the bias settles within about 8 ns and the cores start from their own noise. The band code
-selects one of eight overlapping bands and vtune tunes within a band. The trim code sets the core
+When en rises the core tails reach 98% of their final current within 7.8 ns at tt and 11.7 ns at
+slow (whole circuit from enable, band 4, vtune 0.6 V, extracted qvco with the schematic bias), and
+the cores start from their own noise. The band code selects one of eight overlapping bands and vtune tunes within a band. The trim code sets the core
 tail current from 16 to 23 units, about 4.1 to 5.9 mA at tt (5.12 mA at code 4, the nominal; operating
 point of the bias block). The buffer tails do not follow trim, and
 their current is compensated so that the output swing holds over temperature.
@@ -158,6 +167,7 @@ are not drawn yet.
 | scripts/phasenoise.py | the frequency noise terms of the phase noise estimate and their sum in power, from .noise spectra and sweep runs |
 | scripts/admittance.py | fundamental admittance of a driven tank from ngspice waveforms, for the model's tables |
 | scripts/plot_*.py | the datasheet's plots (`make plots`, after a sign-off run) |
+| scripts/tuning_table.py | the datasheet's table of the model against the tuning bench (`make tuning-table`, after a sign-off run) |
 | scripts/qvco_extracted.tcl | the project's extraction of qvco from Magic's netlist and the schematic (`make extracted`) |
 | scripts/layout_rules.py | the project's own layout rules (LU.b and the spacing beside wide metal) on build/qvco.gds |
 | scripts/layout_png.py | draws doc/qvco_layout.png from build/qvco.gds (`make layout-png`) |
@@ -182,9 +192,10 @@ Two commands do all set-up on a fresh machine, each installing the Python packag
 | `make test` | runs the script tests, draws and extracts qvco and checks the project's layout rules on it, then runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 A single bench runs while designing with `signoff sim signoff/intquadvco.toml BENCH --corner tt`.
-`make plots` draws the datasheet's plots from the last `make signoff`. `make phase-noise-record`, outside CI,
-runs the phase_noise bench at bands 0 and 7 and vtune 0.2 and 1.0 V for the datasheet's table, one
-bench at a time, in about 4 minutes, and exits non-zero while phase_noise_total is missed.
+`make plots` draws the datasheet's plots from the last `make signoff`, and `make tuning-table`
+writes its table of the model's curves against the tuning bench. `make phase-noise-record`, outside
+CI, runs the phase_noise bench at bands 0 and 7 and vtune 0.2 and 1.0 V for the datasheet's table,
+one bench at a time, in about 4 minutes, and exits non-zero while phase_noise_total is missed.
 
 The planted faults are patches that signoff applies to a copy, each rebuilding the drawn block:
 
