@@ -35,6 +35,9 @@ xstart_inject pdiode kick ngate vss sg13_lv_nmos w=4u l=0.5u
 * also drags the slice gate line down while the loop starts, kept weak because a stronger drag
 * overshoots the tails at slow_cold
 xstart_line pgate kick vss vss sg13_lv_nmos w=0.6u l=0.5u
+* drags the vgs/r mirror gate as well, which otherwise slews on the follower's 36 ua and is the
+* last to settle; 0.8 um stays short of an overshoot at fast
+xstart_vgs vgs_mirror kick vss vss sg13_lv_nmos w=0.8u l=0.5u
 
 * enable clamps
 xoff_pgate pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -62,20 +65,56 @@ xslice2_off slice2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * core line i, 16 fixed units and slices of 1, 2, 4
 * the fixed part is 8 constant-gm units and 8 units' worth of vgs/r; the vgs/r part holds the
 * tail up at slow_cold, and the constant-gm part at 125 C, where band 7 was slowest to start
-xi_fixed vbn_i pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8
-xi_vgs vbn_i vgs_mirror vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6
-xi_slice0 vbn_i slice0 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
-xi_slice1 vbn_i slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
-xi_slice2 vbn_i slice2 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
-xi_diode vbn_i vbn_i vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xi_fixed line_i pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8
+xi_vgs line_i vgs_mirror vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6
+xi_slice0 line_i slice0 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
+xi_slice1 line_i slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
+xi_slice2 line_i slice2 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
+xi_diode line_i line_i vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* tail gate low-pass, about 25 khz at tt
+* the resistor is a channel at zero current, about 4 mohm at tt; longer would let the tail gate's
+* 0.4 na of leakage pull the tail down by more than 1%
+xi_filter vbn_i vss line_i vdd sg13_lv_pmos w=0.15u l=12u
+xi_hold vbn_i vss cap_cmim w=16u l=16u
+xi_lift vbn_i lift cap_cmim w=16u l=16u
+xi_bypass_n line_i bypass_n vbn_i vss sg13_lv_nmos w=20u l=0.13u ng=4
+* sized against the nmos so that the two release charges nearly cancel
+xi_bypass_p line_i bypass_p vbn_i vdd sg13_lv_pmos w=30u l=0.13u ng=6
 
 * core line q
-xq_fixed vbn_q pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8
-xq_vgs vbn_q vgs_mirror vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6
-xq_slice0 vbn_q slice0 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
-xq_slice1 vbn_q slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
-xq_slice2 vbn_q slice2 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
-xq_diode vbn_q vbn_q vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xq_fixed line_q pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8
+xq_vgs line_q vgs_mirror vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6
+xq_slice0 line_q slice0 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
+xq_slice1 line_q slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
+xq_slice2 line_q slice2 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
+xq_diode line_q line_q vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xq_filter vbn_q vss line_q vdd sg13_lv_pmos w=0.15u l=12u
+xq_hold vbn_q vss cap_cmim w=16u l=16u
+xq_lift vbn_q lift cap_cmim w=16u l=16u
+xq_bypass_n line_q bypass_n vbn_q vss sg13_lv_nmos w=20u l=0.13u ng=4
+xq_bypass_p line_q bypass_p vbn_q vdd sg13_lv_pmos w=30u l=0.13u ng=6
+
+* lift, a copy of en_b under the lower plate of half the filter cap, steps each tail gate to about
+* 0.4 v at enable, so the line need not charge the whole cap
+xlift_p lift en_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xlift_n lift en_n vss vss sg13_lv_nmos w=2u l=0.13u
+
+* filter bypass, released about 15 ns after the kick ends
+xrelease_r en_b release vss rppd w=0.5u l=60u
+xrelease_c release vss cap_cmim w=21u l=21u
+xrelease_kick release kick vss vss sg13_lv_nmos w=1u l=0.13u
+xrelease_off release en_n vss vss sg13_lv_nmos w=1u l=0.13u
+xrelease_inv_p release_n release vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrelease_inv_n release_n release vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrelease_buf_p bypass_p release_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrelease_buf_n bypass_p release_n vss vss sg13_lv_nmos w=1u l=0.13u
+* weak pull-up, so the rising lines lift the nmos bypass gates above vdd; at slow_cold the
+* lines sit near 0.6 v, where a bypass gated at vdd alone barely conducts
+xbypass_pull bypass_n bypass_p vdd vdd sg13_lv_pmos w=0.15u l=2u
+xbypass_release bypass_n bypass_p vss vss sg13_lv_nmos w=2u l=0.13u
+* holds the lift under 1.6 v at fast
+xbypass_c bypass_n vss cap_cmim w=6u l=6u
 
 * vgs/r current for the buffers and part of the cores
 xvgs_bias follower pgate vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
@@ -118,5 +157,11 @@ cw_vgs_top vgs_top vss 2f
 cw_vgs_mirror vgs_mirror vss 5f
 cw_vbn_i vbn_i vss 30f
 cw_vbn_q vbn_q vss 30f
+cw_line_i line_i vss 5f
+cw_line_q line_q vss 5f
+cw_release release vss 2f
+cw_lift lift vss 5f
+cw_bypass_n bypass_n vss 5f
+cw_bypass_p bypass_p vss 5f
 cw_vbn_buf vbn_buf vss 40f
 .ends
