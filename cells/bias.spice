@@ -72,9 +72,9 @@ xi_slice1 line_i slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
 xi_slice2 line_i slice2 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
 xi_diode line_i line_i vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
-* tail gate low-pass, about 25 khz at tt
-* the resistor is a channel at zero current, about 4 mohm at tt; longer would let the tail gate's
-* 0.4 na of leakage pull the tail down by more than 1%
+* tail gate low-pass, about 30 khz at tt
+* the resistor is a channel at zero current, about 4 mohm at tt; the tail gate's 0.4 na of leakage
+* across it lowers the tail by 1%, which sets its length
 xi_filter vbn_i vss line_i vdd sg13_lv_pmos w=0.15u l=12u
 xi_hold vbn_i vss cap_cmim w=16u l=16u
 xi_lift vbn_i lift cap_cmim w=16u l=16u
@@ -100,20 +100,21 @@ xq_bypass_p line_q bypass_p vbn_q vdd sg13_lv_pmos w=30u l=0.13u ng=6
 xlift_p lift en_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xlift_n lift en_n vss vss sg13_lv_nmos w=2u l=0.13u
 
-* filter bypass, released about 15 ns after the kick ends
-xrelease_r en_b release vss rppd w=0.5u l=60u
-xrelease_c release vss cap_cmim w=21u l=21u
-xrelease_kick release kick vss vss sg13_lv_nmos w=1u l=0.13u
+* filter bypass, released 0.8 to 2.6 us after the bias is up
+* the timer runs on about 0.1 ua mirrored from pgate, so a slow supply ramp with en tied high holds
+* the bypass until the lines have settled; a fixed delay from en released it at 0.45 v on the line
+xrelease_charge release pgate vdd vdd sg13_lv_pmos w=0.15u l=3u
+xrelease_c release vss cap_cmim w=16u l=16u
 xrelease_off release en_n vss vss sg13_lv_nmos w=1u l=0.13u
 xrelease_inv_p release_n release vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrelease_inv_n release_n release vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrelease_buf_p bypass_p release_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 xrelease_buf_n bypass_p release_n vss vss sg13_lv_nmos w=1u l=0.13u
-* weak pull-up, so the rising lines lift the nmos bypass gates above vdd; at slow_cold the
+* weak pull-up, so the rising lines carry the nmos bypass gates above vdd; at slow_cold the
 * lines sit near 0.6 v, where a bypass gated at vdd alone barely conducts
 xbypass_pull bypass_n bypass_p vdd vdd sg13_lv_pmos w=0.15u l=2u
 xbypass_release bypass_n bypass_p vss vss sg13_lv_nmos w=2u l=0.13u
-* holds the lift under 1.6 v at fast
+* holds the bypass gates under 1.6 v at fast
 xbypass_c bypass_n vss cap_cmim w=6u l=6u
 
 * vgs/r current for the buffers and part of the cores
