@@ -79,8 +79,9 @@ xi_filter vbn_i vss line_i vdd sg13_lv_pmos w=0.15u l=12u
 xi_hold vbn_i vss cap_cmim w=16u l=16u
 xi_lift vbn_i lift cap_cmim w=16u l=16u
 xi_bypass_n line_i bypass_n vbn_i vss sg13_lv_nmos w=20u l=0.13u ng=4
-* sized against the nmos so that the two release charges nearly cancel
-xi_bypass_p line_i bypass_p vbn_i vdd sg13_lv_pmos w=30u l=0.13u ng=6
+* sized against the nmos so that the two release charges nearly cancel; its well sits on the line,
+* because a well at vdd leaked into vbn_i at 125 c and raised the tail by 2%
+xi_bypass_p line_i bypass_p vbn_i line_i sg13_lv_pmos w=30u l=0.13u ng=6
 
 * core line q
 xq_fixed line_q pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8
@@ -93,10 +94,10 @@ xq_filter vbn_q vss line_q vdd sg13_lv_pmos w=0.15u l=12u
 xq_hold vbn_q vss cap_cmim w=16u l=16u
 xq_lift vbn_q lift cap_cmim w=16u l=16u
 xq_bypass_n line_q bypass_n vbn_q vss sg13_lv_nmos w=20u l=0.13u ng=4
-xq_bypass_p line_q bypass_p vbn_q vdd sg13_lv_pmos w=30u l=0.13u ng=6
+xq_bypass_p line_q bypass_p vbn_q line_q sg13_lv_pmos w=30u l=0.13u ng=6
 
-* lift, a copy of en_b under the lower plate of half the filter cap, steps each tail gate to about
-* 0.4 v at enable, so the line need not charge the whole cap
+* lift, a copy of en_b under the lower plate of half the filter cap, steps each tail gate by about
+* 0.3 v at enable, so the line need not charge the whole cap
 xlift_p lift en_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xlift_n lift en_n vss vss sg13_lv_nmos w=2u l=0.13u
 

@@ -413,3 +413,66 @@ but not below -105 at any point recorded.
 Not fixed yet. The varactor reference is being changed to a quiet filtered node of its own, which
 acts on the gate term only. The tail lines need their own filtering, or a reference with less
 flicker noise, before the row can be met, so phase_noise_total stands in signoff/pending.
+
+Core tail noise filtered at the tail gates
+------------------------------------------
+
+The mean core tail carried 2.24 nA/rtHz at 1 MHz, a tail term of -95.2 dBc/Hz at 11.0 MHz/mA (tt,
+band 4, vtune 0.6 V, phase_noise bench on the extracted qvco with the bias schematic). The summary
+per device put 92% of the noise power in the beta multiplier (xref_pmirror, xref_pdiode, xref_1x,
+mostly flicker noise), and the copy, the Vgs/R branch and the core lines together still gave about
+0.6 nA/rtHz, against the 0.35 nA/rtHz that a tail term of -112 dBc/Hz allows. Larger devices in the
+reference alone could not reach that, because the devices that multiply its current up to the tail
+add as much again.
+
+Each core line now ends in a low-pass at the tail gate. The line's diode node (line_i, line_q)
+reaches vbn_i and vbn_q through a PMOS channel at zero current (0.15 um by 12 um, gate at vss, about
+4 Mohm at tt) into 0.77 pF of cap_cmim and the tail's own gate, a corner near 30 kHz. Every source
+in the bias block is then filtered at 1 MHz. What is left is mostly the thermal noise of the two
+filter channels (0.13 nA/rtHz each), and the mean tail carries 0.193 nA/rtHz.
+
+A corner that low takes microseconds to settle, so a transmission gate across each filter channel
+(NMOS 20 um, PMOS 30 um) bypasses it while the bias starts. At slow_cold the tail gate sits near
+0.6 V, where neither half of a gate driven to the rails conducts well (8.7 kohm for 4 um and 8 um),
+so the NMOS gates have only a weak pull-up and the rising lines carry them to 1.3 V (slow_cold) to
+1.6 V (fast). Even bypassed, the filter capacitance delayed the tail, and with the bypass alone
+startup read 19.05 ns at slow against 18.33 ns before. Two changes recover that. A copy of en_b
+under half of the filter capacitance steps each tail gate by about 0.3 V at enable, so the line
+charges only the rest. The start-up kick now also drags vgs_mirror (xstart_vgs, 0.8 um), which
+otherwise settled last, slewing on the follower's 36 uA. A drag of 1 um overshot the tail by 10% at
+fast.
+
+The bypass is released by a timer fed with about 0.1 uA mirrored from pgate, 0.75 us after enable
+at fast, 1.26 us at tt and 1.8 to 1.9 us at slow and slow_cold. A first timer, an RC delay from en_b
+restarted by the kick, released about 20 ns after enable. With the supply ramped over 1 us and en
+tied high, as in bias_startup, it released while the lines still rose with the supply, and the
+tails then sat 27% low at slow and 24% high at slow_cold for microseconds (scratch runs of the bias
+with qvco's tanks held at vdd). A timer that runs on the bias current waits until the bias is up.
+
+At release the bypass gates' charge steps the tail by -1.35%, -0.47%, +0.29% and +1.14% at fast,
+tt, slow and slow_cold, and the tail then returns over some microseconds with the filter. In
+band 7, at 19.6 MHz/mA, that is at most 0.03% of the frequency. The release comes after 100 ns, so
+the frequency 30 ns after enable is not affected. The filter channel also carries the tail gate's
+leakage of about 0.4 nA, which lowers the tail at its operating point by up to 1.5%. With the
+PMOS bypass in a well at vdd, that well's junction leaked into vbn_i at 125 C and raised the tail
+at slow by 2.2% (3.9% at trim 0), so each PMOS bypass has its own well on its line.
+
+================================== ===================== =====================
+Figure                             Before                After
+================================== ===================== =====================
+tail noise at 1 MHz (nA/rtHz)      2.24                  0.193
+tail term (dBc/Hz)                 -95.2                 -116.4
+pn_total_dbc_hz (dBc/Hz)           -92.4                 -95.8
+startup, slow (ns)                 18.33                 17.77
+startup, slow_cold (ns)            14.3                  10.91
+tail at trim 4, tt / slow (mA)     5.131 / 4.230         5.080 / 4.199
+tail at trim 4, slow_cold / fast   3.872 / 6.242         3.860 / 6.148
+bias_loop (dB)                     -5.25 to -5.47        unchanged
+================================== ===================== =====================
+
+The noise and startup figures come from `signoff sim` of phase_noise (tt) and startup (slow,
+slow_cold), extracted qvco with the bias schematic. The slow_cold startup figure before is from
+the drawn-block table above, and the tail currents from operating points of the bias with qvco's
+tanks held at vdd. The total still misses -105 dBc/Hz because of the gate term (-95.9 dBc/Hz),
+which the quiet varactor reference addresses. The Leeson and tail terms alone sum to -111.6 dBc/Hz.
+Band 7 at vtune 1.0 V, with the largest tail gain, was not rerun.
