@@ -62,23 +62,20 @@ Enable
 With en low the beta multiplier is cut and every tail gate is held at vss. vref, the reference of
 the varactor dividers and the bank's bit feeds, is never gated, so the varactor gates and the
 bank's off bits stay biased while the IP is off. With en low the IP draws 29 to 56 uA over the
-corners, nearly all of it in the vref generator (40.5 uA at tt). After en rises the core tails
-settle within about 8 ns and the cores start from their own noise (start-up under Electrical
-characteristics).
-With en low the reference is cut, every tail gate is held at vss and vmid is clamped to vss, so the
-IP draws leakage only. After en rises the core tails reach 90% of their final current within
-6.6 ns at tt and 8.4 ns at slow, and 98% within 7.8 and 11.7 ns (run E), and the cores start from
-their own noise (start-up under Electrical characteristics). Note
-that vtune still feeds the four varactor bias dividers into the clamped vmid line while en is low,
-27 uA at vtune 0.6 V and tt, which the loop filter must supply.
+corners, nearly all of it in the vref generator (vtune_port bench). After en rises the core tails
+reach 90% of their final current within 6.6 ns at tt and 8.4 ns at slow, and 98% within 7.8 and
+11.7 ns (run E), and the cores start from their own noise (start-up under Electrical
+characteristics). Each core tail gate then runs through a low-pass filter of about 25 kHz, which
+a bypass holds shorted until 0.75 to 2.6 us after the bias is up, so the filter slows neither
+start-up nor the settling of the frequency.
 
 Band and tuning
 ~~~~~~~~~~~~~~~
 
 The band code selects one of eight overlapping bands, code 0 the highest, and vtune tunes within
-the band. Each varactor gate sits at two thirds of vtune plus one third of vref, so the frequency
-falls monotonically from vtune 0 to 1.2 V in every band. Most of the tuning lies above vtune 0.6 V,
-and the tuning gain there is several times that near vtune 0. Every bench sets band, trim and
+the band. Each varactor gate sits at two thirds of vtune plus one third of vref, which keeps the
+gate out of inversion on the swing at vtune 0. Most of the tuning lies above vtune 0.6 V, and the
+tuning gain there is several times that near vtune 0. Every bench sets band, trim and
 vtune before en rises, and only that order was run.
 
 The vtune pin is a resistive load, the same with en high and low, whose Thevenin model is in the
@@ -94,17 +91,9 @@ largest current, 0 to 1.2 V (uA)    12.8   10.9   11.5       14.5
 pole to the varactor gates (MHz)    1.98   1.62   1.69       2.43
 ==================================  =====  =====  =========  =====
 
-These figures come from a project extraction of the drawing made before the divider was redrawn,
-with the new schematic devices and the old wiring capacitance.
-The band code selects one of eight overlapping bands, code 0 the highest, and vtune tunes within the
-band. Each varactor gate sits at two thirds of vtune plus one third of vmid, which keeps the gate
-out of inversion at vtune 0. On transistors the frequency falls monotonically from vtune 0 to 1.2 V
-in bands 0 and 7, the two ends of the bank, at every corner (tuning bench, row tuning_monotonic).
-Bands 1 to 6 are shown monotonic by the model only. Most of the tuning lies above vtune 0.6 V, and
-the tuning gain there is several times that near vtune 0. After en rises, the varactor dividers
-charge their coupling capacitors with a time constant of about 35 ns, so the frequency settles later
-than the amplitude. Every bench sets band, trim and vtune before en rises, and only that order was
-run.
+On transistors the frequency falls monotonically from vtune 0 to 1.2 V in bands 0 and 7, the two
+ends of the bank, at every corner (tuning bench, row tuning_monotonic). Bands 1 to 6 are shown
+monotonic by the model only.
 
 .. figure:: tuning.png
 

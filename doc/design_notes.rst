@@ -473,9 +473,14 @@ The two have a correlation coefficient of 0.92 at 1 MHz, and their frequency eff
 opposite signs, so counted with their correlation they partly cancel (-102.8 dBc/Hz at band 4),
 but not below -105 at any point recorded.
 
-Not fixed yet. The varactor reference is being changed to a quiet filtered node of its own, which
-acts on the gate term only. The tail lines need their own filtering, or a reference with less
-flicker noise, before the row can be met, so phase_noise_total stands in signoff/pending.
+The varactor dividers now return to vref (the entry above), which took the gate term to -112.7
+dBc/Hz (12.6 nV/rtHz at 259 MHz/V), and each core tail gate is now low-pass filtered (the entry
+"Core tail noise filtered at the tail gates" below), which took the tail noise to 0.19 nA/rtHz and
+the tail term to -116.7 dBc/Hz. The total at tt, band 4 and vtune 0.6 V is -109.2 dBc/Hz
+(`signoff sim signoff/intquadvco.toml phase_noise --corner tt` on the sources of commit 3a31671,
+extracted qvco, bias, buffers and inductors schematic). The gate and tail noise are now nearly
+uncorrelated (coherence below 1e-5), so the correlated figure equals the power sum.
+
 Vgs/R loop short of phase margin at fast
 ----------------------------------------
 
