@@ -101,7 +101,7 @@ xq_bypass_p line_q bypass_p vbn_q line_q sg13_lv_pmos w=30u l=0.13u ng=6
 xlift_p lift en_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xlift_n lift en_n vss vss sg13_lv_nmos w=2u l=0.13u
 
-* filter bypass, released 0.8 to 2.6 us after the bias is up
+* filter bypass, released 0.75 to 1.9 us after enable
 * the timer runs on about 0.1 ua mirrored from pgate, so a slow supply ramp with en tied high holds
 * the bypass until the lines have settled; a fixed delay from en released it at 0.45 v on the line
 xrelease_charge release pgate vdd vdd sg13_lv_pmos w=0.15u l=3u

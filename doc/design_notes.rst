@@ -467,12 +467,17 @@ startup, slow (ns)                 18.33                 17.77
 startup, slow_cold (ns)            14.3                  10.91
 tail at trim 4, tt / slow (mA)     5.131 / 4.230         5.080 / 4.199
 tail at trim 4, slow_cold / fast   3.872 / 6.242         3.860 / 6.148
+bias_startup, tt / slow (mA)       5.21 / 4.22           5.21 / 4.22
+bias_startup, slow_cold / fast     3.87 / 6.36           3.87 / 6.36
 bias_loop (dB)                     -5.25 to -5.47        unchanged
+qvco at tt: GHz, Vpp, mA           5.868, 0.581, 18.0    5.863, 0.581, 17.98
 ================================== ===================== =====================
 
-The noise and startup figures come from `signoff sim` of phase_noise (tt) and startup (slow,
-slow_cold), extracted qvco with the bias schematic. The slow_cold startup figure before is from
-the drawn-block table above, and the tail currents from operating points of the bias with qvco's
-tanks held at vdd. The total still misses -105 dBc/Hz because of the gate term (-95.9 dBc/Hz),
+The noise, startup, bias_startup, bias_loop and qvco figures come from `signoff sim` of each bench
+(extracted qvco, bias schematic). The figures before are from the same benches on the previous bias,
+except slow_cold startup and the qvco and bias_startup figures, which are from the CI run in the
+README. The tail currents and the release steps come from scratch runs of the bias with qvco's
+tanks held at vdd. With en low the supply current of that circuit is unchanged (0.14 uA at tt,
+1.77 uA at slow). The NMOS bypass gates peak at 1.58 V at 1.32 V and 125 C (ff). The total still misses -105 dBc/Hz because of the gate term (-95.9 dBc/Hz),
 which the quiet varactor reference addresses. The Leeson and tail terms alone sum to -111.6 dBc/Hz.
 Band 7 at vtune 1.0 V, with the largest tail gain, was not rerun.
