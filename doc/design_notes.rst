@@ -474,10 +474,13 @@ qvco at tt: GHz, Vpp, mA           5.868, 0.581, 18.0    5.863, 0.581, 17.98
 ================================== ===================== =====================
 
 The noise, startup, bias_startup, bias_loop and qvco figures come from `signoff sim` of each bench
-(extracted qvco, bias schematic). The figures before are from the same benches on the previous bias,
-except slow_cold startup and the qvco and bias_startup figures, which are from the CI run in the
-README. The tail currents and the release steps come from scratch runs of the bias with qvco's
-tanks held at vdd. With en low the supply current of that circuit is unchanged (0.14 uA at tt,
-1.77 uA at slow). The NMOS bypass gates peak at 1.58 V at 1.32 V and 125 C (ff). The total still misses -105 dBc/Hz because of the gate term (-95.9 dBc/Hz),
-which the quiet varactor reference addresses. The Leeson and tail terms alone sum to -111.6 dBc/Hz.
-Band 7 at vtune 1.0 V, with the largest tail gain, was not rerun.
+(extracted qvco, bias schematic). The figures before are from the same benches on the previous
+bias, except slow_cold startup and the qvco and bias_startup figures, which are from the CI run in
+the README. bias_loop ran only on the new bias, whose loop devices are those of the old one. The
+tail currents and the release steps come from scratch runs of the bias with qvco's tanks held at
+vdd. With en low the supply current of that circuit is unchanged (0.14 uA at tt, 1.77 uA at slow).
+The NMOS bypass gates peak at 1.58 V at 1.32 V and 125 C (ff).
+
+The total still misses -105 dBc/Hz because of the gate term (-95.9 dBc/Hz), which the quiet
+varactor reference addresses. The Leeson and tail terms alone sum to -111.6 dBc/Hz. Band 7 at
+vtune 1.0 V, with the largest tail gain, was not rerun.
