@@ -471,11 +471,12 @@ bias_startup, tt / slow (mA)       5.21 / 4.22           5.21 / 4.22
 bias_startup, slow_cold / fast     3.87 / 6.36           3.87 / 6.36
 bias_loop (dB)                     -5.25 to -5.47        unchanged
 qvco at tt: GHz, Vpp, mA           5.868, 0.581, 18.0    5.863, 0.581, 17.98
+buffer_swing, slow_cold (Vpp)      0.494                 0.497
 ================================== ===================== =====================
 
 The noise, startup, bias_startup, bias_loop and qvco figures come from `signoff sim` of each bench
 (extracted qvco, bias schematic). The figures before are from the same benches on the previous
-bias, except slow_cold startup and the qvco and bias_startup figures, which are from the CI run in
+bias, except slow_cold startup and the qvco, bias_startup and buffer figures, which are from the CI run in
 the README. bias_loop ran only on the new bias, whose loop devices are those of the old one. The
 tail currents and the release steps come from scratch runs of the bias with qvco's tanks held at
 vdd. With en low the supply current of that circuit is unchanged (0.14 uA at tt, 1.77 uA at slow).
