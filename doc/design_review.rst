@@ -268,7 +268,9 @@ it lands.
        -94 to -101 dBc/Hz, against -113.3 dBc/Hz for the tank alone.
      - serious
      - The divider's reference leg is a quiet, filtered node of its own (vref), whose share at the
-       mean gate is at most 5 nV/rtHz.
+       mean gate is at most 5 nV/rtHz. Counted whole, the same reference noise also reached the
+       core tails (a tail term of -95 dBc/Hz), so each tail gate is now low-pass filtered, with a
+       bypass while the bias starts (design notes, Core tail noise filtered at the tail gates).
      - project row phase_noise_total (phase_noise bench), the Leeson, gate and tail terms summed,
        at most -105 dBc/Hz at tt
    * - T3
