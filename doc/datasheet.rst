@@ -79,7 +79,7 @@ tuning gain there is several times that near vtune 0. Every bench sets band, tri
 vtune before en rises, and only that order was run.
 
 The vtune pin is a resistive load, the same with en high and low, whose Thevenin model is in the
-table below (vtune_port bench, operating point and .ac of the whole circuit at band 4). The pole
+table below (vtune_port bench of run CI, operating point and .ac of the whole circuit at band 4). The pole
 is the least of vtune 0, 0.6 and 1.2 V, from the pin to the mean of the four varactor gates.
 
 ==================================  =====  =====  =========  =====
@@ -148,23 +148,21 @@ Each figure names the run that made it:
 ===== ==========================================================================================
 Run   What was run
 ===== ==========================================================================================
-CI    `.ci/run` of commit 55dd00d in a clean clone on 2026-12-24, `signoff run
+CI    `.ci/run` of commit 3a31671 in a clean clone on 2026-12-25, `signoff run
       signoff/intquadvco.toml`. qvco from its extraction, bias, buffers and inductors schematic.
 S     `signoff sim signoff/intquadvco.toml BENCH --corner C`, one bench at one corner, on the
       sources of commit 184d65d. qvco from its extraction, bias, buffers and inductors schematic.
 X     The crossings (doc/crossings.rst), `make crossings` at commit 2a54b68, qvco from its
       extraction.
-L     `signoff sim signoff/intquadvco.toml vgs_loop --corner tt,slow,slow_cold,fast` on the
-      sources of commit afce815, bias schematic.
 E     Whole circuit from en (100 ps edge through 1 kohm, band 4, vtune 0.6 V), 60 ns transients
       on the sources of commit afce815, qvco from its extraction, bias, buffers and inductors
       schematic. The core tail is the sum of the inductor currents of core I, averaged over 1 ns.
-OP    Operating point of the bias block alone, trim code 4, schematic.
-PD    6 ns transients with en low from the operating point, band 4, vtune 0.6 V, schematic.
+OP    Operating points of the bias block with qvco's tanks held at vdd, trim code 4, on the sources
+      of commit 930fe2e, schematic bias.
 M     The real-number model on the tables that the model bench of run CI wrote at each corner.
-PN    The phase_noise bench on the sources of commit 16e2344 at tt, `signoff sim
-      signoff/intquadvco.toml phase_noise --corner tt` and `make phase-noise-record` (bands 0 and 7
-      at vtune 0.2 and 1.0 V). qvco from its extraction, bias, buffers and inductors schematic.
+PN    `make phase-noise-record` (bands 0 and 7 at vtune 0.2 and 1.0 V, phase_noise bench at tt)
+      on the sources of commit 3a31671. qvco from its extraction, bias, buffers and inductors
+      schematic.
 ===== ==========================================================================================
 
 Typical is tt (1.2 V, 27 C). Minimum and maximum are taken over the four corners tt, slow (ss, wcs
@@ -176,38 +174,42 @@ was run there alone, because the specification states it there.
    :header: "Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Unit", "Run"
    :widths: 26, 26, 10, 8, 10, 9, 7, 5
 
-   "Frequency (function_tt)", "band 4, vtune 0.6 V", "", "5.872", "", "5.6 to 6.2", "GHz", "CI"
-   "Output swing (function)", "smaller of I and Q, band 4, vtune 0.6 V", "0.445 (slow)", "0.581", "0.681 (fast)", ">= 0.4", "Vpp", "CI"
-   "Supply current (supply_current)", "band 4, vtune 0.6 V", "", "18.0", "", "<= 30", "mA", "CI"
-   "Lowest frequency (coverage_low)", "all bands, vtune 0 to 1.2 V", "5.275 (slow)", "5.409", "5.522 (fast)", "<= 5.6", "GHz", "CI"
-   "Highest frequency (coverage_high)", "all bands, vtune 0 to 1.2 V", "6.363 (slow)", "6.434", "6.457 (fast)", ">= 6.2", "GHz", "CI"
-   "Band overlap (band_overlap)", "least of adjacent bands", "57 (slow)", "79", "95 (fast)", ">= 0", "MHz", "CI"
-   "Start-up (startup)", "en to 90% of final buffer swing, bands 0 and 7, vtune 0 and 1.2 V", "14.3 (slow_cold)", "not run", "18.4 (slow)", "<= 20", "ns", "CI"
-   "I/Q phase error (iq_phase)", "bands 0, 4 and 7, started in the wrong rotation", "0.012 (tt)", "0.012", "0.097 (fast)", "<= 5", "deg", "CI"
-   "I/Q phase error, mismatch (iq_phase_mismatch)", "worst of 16 fixed seeds", "1.17 (fast)", "1.29", "1.79 (slow_cold)", "<= 5", "deg", "CI"
-   "Buffer output (buffer_swing)", "6.2 GHz, differential", "0.476 (slow)", "0.583", "0.681 (fast)", ">= 0.4", "Vpp", "CI"
-   "Frequency pushing (pushing)", "vdd 1.08 to 1.32 V, bands 0, 4 and 7", "11 (tt)", "11", "23 (fast)", "<= 120", "MHz", "CI"
-   "Model agreement (model_agreement)", "worst of band codes 0 to 7, vtune 0.6 V", "0.032 (slow)", "0.098", "0.098 (tt)", "<= 1.5", "%", "CI, M"
-   "gm agreement (gm_agreement)", "negative conductance, .op against .ac, band 4", "3.1 (fast)", "4.1", "5.4 (slow)", "<= 25", "%", "CI"
+   "Frequency (function_tt)", "band 4, vtune 0.6 V", "", "5.832", "", "5.6 to 6.2", "GHz", "CI"
+   "Output swing (function)", "smaller of I and Q, band 4, vtune 0.6 V", "0.446 (slow)", "0.582", "0.682 (fast)", ">= 0.4", "Vpp", "CI"
+   "Supply current (supply_current)", "band 4, vtune 0.6 V", "", "17.8", "", "<= 30", "mA", "CI"
+   "Lowest frequency (coverage_low)", "all bands, vtune 0 to 1.2 V", "5.274 (slow)", "5.414", "5.535 (fast)", "<= 5.6", "GHz", "CI"
+   "Highest frequency (coverage_high)", "all bands, vtune 0 to 1.2 V", "6.341 (slow)", "6.412", "6.434 (fast)", ">= 6.2", "GHz", "CI"
+   "Band overlap (band_overlap)", "least of adjacent bands", "44 (slow_cold)", "65", "73 (fast)", ">= 0", "MHz", "CI"
+   "Start-up (startup)", "en to 90% of final buffer swing, bands 0 and 7, vtune 0 and 1.2 V", "8.1 (slow_cold)", "not run", "16.1 (slow)", "<= 20", "ns", "CI"
+   "I/Q phase error (iq_phase)", "bands 0, 4 and 7, started in the wrong rotation", "0.025 (tt)", "0.025", "0.098 (fast)", "<= 5", "deg", "CI"
+   "I/Q phase error, mismatch (iq_phase_mismatch)", "worst of 16 fixed seeds", "2.32 (fast)", "2.76", "3.39 (slow_cold)", "<= 5", "deg", "CI"
+   "Buffer output (buffer_swing)", "6.2 GHz, differential", "0.477 (slow)", "0.584", "0.682 (fast)", ">= 0.4", "Vpp", "CI"
+   "Frequency pushing (pushing)", "vdd 1.08 to 1.32 V, bands 0, 4 and 7", "11 (tt)", "11", "20 (slow_cold)", "<= 120", "MHz", "CI"
+   "Model agreement (model_agreement)", "worst of band codes 0 to 7, vtune 0.6 V", "0.035 (slow)", "0.099", "0.112 (fast)", "<= 1.5", "%", "CI, M"
+   "gm agreement (gm_agreement)", "negative conductance, .op against .ac, band 4", "3.2 (fast)", "4.1", "5.4 (slow)", "<= 25", "%", "CI"
    "Tail after supply ramp (bias_startup)", "core tail, 1 us ramp", "3.87 (slow_cold)", "5.21", "6.36 (fast)", ">= 2", "mA", "CI"
-   "Bias loop gain (bias_loop)", "beta multiplier, peak", "-5.5 (slow, fast)", "-5.2", "-5.2 (slow_cold)", "<= -2", "dB", "CI"
-   "Vgs/R loop phase margin (vgs_loop_margin)", "opened at the gate of xvgs_sense", "74.0 (fast)", "79.9", "84.7 (slow)", ">= 60", "deg", "L"
-   "Vgs/R loop gain near the phase wrap (vgs_loop_wrap_gain)", "largest where the lag is within 10 deg of 180 or beyond", "-20.3 (slow)", "-19.7", "-18.9 (fast)", "<= -10", "dB", "L"
+   "Bias loop gain (bias_loop)", "beta multiplier, peak", "-5.5 (slow, fast)", "-5.2", "-5.2 (tt, slow_cold)", "<= -2", "dB", "CI"
+   "Vgs/R loop phase margin (vgs_loop_margin)", "opened at the gate of xvgs_sense", "74.3 (fast)", "80.2", "85.0 (slow)", ">= 60", "deg", "CI"
+   "Vgs/R loop gain near the phase wrap (vgs_loop_wrap_gain)", "largest where the lag is within 10 deg of 180 or beyond", "-20.3 (slow, slow_cold)", "-19.7", "-19.0 (fast)", "<= -10", "dB", "CI"
    "Vgs/R loop gain", "low frequency", "21.4 (slow)", "24.4", "26.5 (fast)", "", "dB", "L"
    "Vgs/R loop unity-gain frequency", "", "317 (slow)", "493", "728 (fast)", "", "MHz", "L"
    "Phase noise (phase_noise), stretch", "1 MHz offset, band 4, Leeson estimate", "", "-113.3", "", "<= -105", "dBc/Hz", "CI"
-   "Phase noise, total (phase_noise_total)", "1 MHz offset, band 4, vtune 0.6 V, Leeson with gate and tail FM, estimate", "", "-92.0", "", "<= -105", "dBc/Hz", "PN"
-   "Tuning gain", "bands 0 and 7, vtune 0 to 1.2 V", "29 (slow_cold)", "40 to 307", "357 (slow_cold)", "", "MHz/V", "CI"
-   "Tuning monotonicity (tuning_monotonic)", "largest rise of frequency with vtune, bands 0 and 7", "-49 (slow)", "-40", "-29 (slow_cold)", "<= 0", "MHz/V", "CI"
-   "Bank step (bank_monotonic)", "least capacitance step per code", "24.7 (fast)", "28.5", "32.4 (slow_cold)", ">= 18.5", "fF", "CI"
+   "Phase noise, total (phase_noise_total)", "1 MHz offset, band 4, vtune 0.6 V, Leeson with gate and tail FM, estimate", "", "-109.2", "", "<= -105", "dBc/Hz", "CI"
+   "Tuning gain", "bands 0 and 7, vtune 0 to 1.2 V", "25 (slow_cold)", "34 to 298", "337 (slow_cold)", "", "MHz/V", "CI"
+   "Tuning monotonicity (tuning_monotonic)", "largest rise of frequency with vtune, bands 0 and 7", "-41 (slow)", "-34", "-25 (slow_cold)", "<= 0", "MHz/V", "CI"
+   "Bank step (bank_monotonic)", "least capacitance step per code", "24.5 (fast)", "28.3", "32.1 (slow_cold)", ">= 18.5", "fF", "CI"
    "Detune sensitivity (detune_sensitivity), stretch", "I/Q phase per 0.1% tank mismatch", "", "0.64", "", "<= 2.5", "deg", "CI"
-   "Block frequency (block_frequency)", "qvco alone, band 4, vtune 0.6 V", "5.780 (slow)", "5.911", "6.019 (fast)", "5.6 to 6.2", "GHz", "CI"
-   "Model band overlap (model_band_overlap)", "least of adjacent bands, model", "58.9 (slow)", "76.0", "89.0 (fast)", ">= 0", "MHz", "CI, M"
-   "Core tail settling, 90%", "from en, band 4, vtune 0.6 V; slow_cold and fast not run", "", "6.6", "8.4 (slow)", "", "ns", "E"
-   "Core tail settling, 98%", "from en, band 4, vtune 0.6 V; slow_cold and fast not run", "", "7.8", "11.7 (slow)", "", "ns", "E"
-   "Core tail current", "operating point", "3.87 (slow_cold)", "5.12", "6.23 (fast)", "", "mA", "OP"
-   "Power-down supply current", "en low; fast not run", "< 0.01 (slow_cold)", "0.23", "2.9 (slow)", "", "uA", "PD"
-   "vtune current, en low", "vtune 0.6 V", "", "27", "", "", "uA", "PD"
+   "Block frequency (block_frequency)", "qvco alone, band 4, vtune 0.6 V", "5.756 (slow)", "5.887", "5.997 (fast)", "5.6 to 6.2", "GHz", "CI"
+   "Model band overlap (model_band_overlap)", "least of adjacent bands, model", "44.9 (slow_cold)", "62.8", "69.4 (fast)", ">= 0", "MHz", "CI, M"
+   "Core tail settling, 90%", "from en, band 4, vtune 0.6 V, before the tail gate filter; slow_cold and fast not run", "", "6.6", "8.4 (slow)", "", "ns", "E"
+   "Core tail settling, 98%", "from en, band 4, vtune 0.6 V, before the tail gate filter; slow_cold and fast not run", "", "7.8", "11.7 (slow)", "", "ns", "E"
+   "Core tail current", "operating point, with the tail gate filter", "3.86 (slow_cold)", "5.08", "6.15 (fast)", "", "mA", "OP"
+   "Power-down supply current", "en low, nearly all in the vref generator", "29.0 (slow_cold)", "40.5", "55.8 (fast)", "", "uA", "CI"
+   "vtune pin current (vtune_port_current)", "largest magnitude, vtune 0, 0.6 and 1.2 V, en high", "10.9 (slow)", "12.8", "14.5 (fast)", "<= 15", "uA", "CI"
+   "vtune pin pole (vtune_port_pole)", "least of vtune 0, 0.6 and 1.2 V, pin to the mean varactor gate", "1.62 (slow)", "1.97", "2.42 (fast)", ">= 1.5", "MHz", "CI"
+   "Mean varactor gate noise", "1 MHz, band 4, vtune 0.6 V, the bench's 1 kohm on vtune noiseless", "10.9 (fast)", "12.6", "14.6 (slow)", "", "nV/rtHz", "CI"
+   "Share of the vref generator", "the same", "2.7 (slow_cold)", "3.2", "3.7 (slow)", "", "nV/rtHz", "CI"
+   "Frequency settling (settling_error)", "30 to 33 ns after en against 97 to 100 ns, band 4, vtune 0.6 V", "0.008 (slow)", "0.011", "", "<= 0.1", "%", "CI"
 
 The tuning gain is the least and the largest slope between adjacent points of the tuning bench
 (vtune steps of 0.1 V below 0.4 V and 0.2 V above). A negative tuning_monotonic figure means that
@@ -309,26 +311,26 @@ scripts/plot_bands.py, which also draws coverage_bands.png, from the coverage fi
 ==== ============== ============== ============== ==============
 Band tt             slow           slow_cold      fast
 ==== ============== ============== ============== ==============
-0    6.172 to 6.434 6.110 to 6.363 6.128 to 6.387 6.199 to 6.457
-1    6.049 to 6.295 5.972 to 6.208 5.987 to 6.228 6.092 to 6.336
-2    5.928 to 6.159 5.838 to 6.059 5.851 to 6.075 5.986 to 6.217
-3    5.817 to 6.035 5.716 to 5.923 5.727 to 5.937 5.888 to 6.107
-4    5.693 to 5.896 5.582 to 5.774 5.591 to 5.786 5.777 to 5.983
-5    5.595 to 5.788 5.476 to 5.657 5.484 to 5.667 5.690 to 5.887
-6    5.498 to 5.681 5.371 to 5.542 5.379 to 5.551 5.603 to 5.790
-7    5.409 to 5.582 5.275 to 5.436 5.282 to 5.445 5.522 to 5.702
-0/1  123            99             100            137
-1/2  110            87             88             125
-2/3  106            84             85             121
-3/4  79             57             59             95
-4/5  96             75             76             110
-5/6  85             66             67             100
-6/7  84             66             66             99
+0    6.170 to 6.412 6.100 to 6.341 6.129 to 6.367 6.204 to 6.434
+1    6.049 to 6.276 5.964 to 6.189 5.989 to 6.210 6.099 to 6.316
+2    5.929 to 6.143 5.832 to 6.042 5.854 to 6.060 5.994 to 6.199
+3    5.819 to 6.021 5.711 to 5.908 5.730 to 5.923 5.897 to 6.092
+4    5.696 to 5.884 5.578 to 5.761 5.595 to 5.774 5.787 to 5.971
+5    5.599 to 5.778 5.473 to 5.646 5.489 to 5.658 5.701 to 5.876
+6    5.503 to 5.672 5.369 to 5.533 5.384 to 5.543 5.615 to 5.781
+7    5.414 to 5.575 5.274 to 5.429 5.288 to 5.438 5.535 to 5.694
+0/1  105            89             82             112
+1/2  94             78             71             101
+2/3  91             76             70             98
+3/4  65             50             44             73
+4/5  82             68             62             89
+5/6  73             59             54             80
+6/7  72             59             54             79
 ==== ============== ============== ============== ==============
 
-Edges in GHz and overlaps in MHz, from run CI. Each band spans 161 to 262 MHz, and the bands
-overlap by 57 MHz or more, least between bands 3 and 4 at every corner. The range reaches at least
-78 MHz below 5.6 GHz (fast) and 163 MHz above 6.2 GHz (slow).
+Edges in GHz and overlaps in MHz, from run CI. Each band spans 150 to 242 MHz, and the bands
+overlap by 44 MHz or more, least between bands 3 and 4 at every corner. The range reaches at least
+65 MHz below 5.6 GHz (fast) and 141 MHz above 6.2 GHz (slow).
 
 .. figure:: coverage_bands.png
 
@@ -394,26 +396,27 @@ terms in power at 1 MHz offset:
 Each frequency noise term is L(fm) = (K v_n)^2 / (2 fm^2). The project row phase_noise_total
 holds the sum to -105 dBc/Hz at tt, band 4 and vtune 0.6 V.
 
-The tail noise is 2.24 nA/rtHz at every point (mean tail 5.12 mA). Frequencies are those of the
-kicked runs at trim 4 (run PN, extracted qvco, tt).
+The mean gate carries 12.5 to 12.7 nV/rtHz and the mean tail 0.193 nA/rtHz at 1 MHz at every
+point (mean tail 5.08 mA). Frequencies are those of the kicked runs at trim 4. Band 4 is from run
+CI, bands 0 and 7 from run PN, all extracted qvco at tt.
 
-==== ===== ===== ======== ========== ======= ======== ======== ======== ======== ==========
-Band vtune f     Leeson   Gate noise K_gate  Gate     K_tail   Tail     Total    Correlated
-     (V)   (GHz) (dBc/Hz) (nV/rtHz)  (MHz/V) (dBc/Hz) (MHz/mA) (dBc/Hz) (dBc/Hz) (dBc/Hz)
-==== ===== ===== ======== ========== ======= ======== ======== ======== ======== ==========
-4    0.6   5.831 -113.4   82.5       -303    -95.1    11.1     -95.1    -92.0    -102.8
-0    0.2   6.418 -112.8   85.2       -151    -100.8   -0.4     -123.5   -100.5   -100.0
-0    1.0   6.226 -113.2   77.4       -440    -92.4    7.0      -99.1    -91.5    -96.6
-7    0.2   5.573 -113.5   86.3       -87     -105.5   16.2     -91.8    -91.6    -93.6
-7    1.0   5.445 -113.8   78.3       -305    -95.5    19.6     -90.2    -89.0    -95.5
-==== ===== ===== ======== ========== ======= ======== ======== ======== ======== ==========
+==== ===== ===== ======== ========== ======= ======== ======== ======== ========
+Band vtune f     Leeson   Gate noise K_gate  Gate     K_tail   Tail     Total
+     (V)   (GHz) (dBc/Hz) (nV/rtHz)  (MHz/V) (dBc/Hz) (MHz/mA) (dBc/Hz) (dBc/Hz)
+==== ===== ===== ======== ========== ======= ======== ======== ======== ========
+4    0.6   5.831 -113.3   12.6       -260    -112.7   10.7     -116.7   -109.2
+0    0.2   6.399 -112.8   12.6       -121    -119.3   -1.2     -136.1   -111.9
+0    1.0   6.227 -113.2   12.5       -445    -108.1   4.8      -123.8   -106.9
+7    0.2   5.568 -113.5   12.7       -71     -123.9   16.7     -112.8   -110.0
+7    1.0   5.454 -113.7   12.5       -314    -111.1   19.5     -111.5   -107.2
+==== ===== ===== ======== ========== ======= ======== ======== ======== ========
 
-The total misses -105 dBc/Hz everywhere, and so does the correlated figure. Both frequency noise
-terms come mostly from the flicker noise of the beta multiplier (xref_pmirror, xref_pdiode and xref_1x), which reaches the gates
-through vmid and the tails through their mirrors. The varactor reference is being changed to a
-quiet filtered node of its own, which acts on the gate term only. The tail term alone reaches
--90.2 dBc/Hz in band 7, where the frequency moves most with the tail current. The design notes
-give the cause in full.
+The total meets -105 dBc/Hz at every point recorded, with the least margin (1.9 dB) in band 0 at
+vtune 1.0 V, where the gate gain is largest. The gate noise is now mostly the thermal noise of the
+divider resistors (the vref generator's share is 3.2 nV/rtHz at tt, vtune_port bench), and the tail
+noise mostly the thermal noise of the two tail gate filter channels. Before the two repairs the
+same bench read 82.5 nV/rtHz at the gates and 2.24 nA/rtHz in the tails, and a total of -92.0
+dBc/Hz at band 4 (design notes).
 
 The estimate leaves out:
 
@@ -422,29 +425,23 @@ The estimate leaves out:
 - the noise of the buffers and of the supply, which the .noise decks hold ideal;
 - the Leeson term's own assumptions (the core's noise at its operating point rather than averaged
   over the cycle, the tank's loss with the core off and the current-limited amplitude);
-- the correlation between the gate and tail terms, which share their main sources. The row takes
-  their sum in power, as if they were independent.
-
-A third .noise run, of the gate mean plus 30 V/A of the tail mean, gives their cross spectrum. The
-two have a correlation coefficient of 0.91 to 0.93 at every point, with the same sign. A rising
-gate lowers the frequency, and wherever the tail gain is positive a rising tail raises it, so
-there the two terms partly cancel. The Correlated column is the Leeson
-term with the frequency noise of both counted with that correlation (pn_correlated_dbc_hz). It is
-printed beside the row's figure and gates nothing, because the cancellation rests on the ratio of
-two gains that move with band and vtune and with any change to the bias.
+- the correlation between the gate and tail terms. The row takes their sum in power. A third
+  .noise run, of the gate mean plus 30 V/A of the tail mean, gives their cross spectrum, and the
+  bench prints it as gate_tail_coherence and pn_correlated_dbc_hz. With the filtered reference and
+  tail gates the two share no main source any more (coherence below 1e-4 at every point), so the
+  correlated figure equals the sum.
 
 The tail term assumes that each core's tail moves the frequency by half as much as both together,
 which holds by symmetry. The gains are static, read from operating points, which holds because
 1 MHz lies far below the tank's bandwidth.
 
-Runs: build/signoff/intquadvco.sim.phase_noise (band 4) and build/signoff/phase_noise_record
-(``make phase-noise-record``). The same bench on the schematic of qvco, with no wiring capacitance
-since qvco is drawn, gave -88.8 dBc/Hz at band 4 and vtune 0.6 V (6.448 GHz).
+Runs: build/signoff/intquadvco/spec/phase_noise (band 4, in every sign-off run) and
+build/signoff/phase_noise_record (``make phase-noise-record``).
 
 Layout
 ------
 
-qvco is 378 by 356 um, drawn by layout/qvco.py from the PDK's PCells with the I and Q halves as
+qvco is 384 by 356 um, drawn by layout/qvco.py from the PDK's PCells with the I and Q halves as
 mirror images and the tank ports on TopMetal2 at the outer edges. It is DRC clean and LVS matched
 (signoff/qvco.toml). layout/README.md gives the floorplan and the sizes drawn. The bias block and
 the buffers are not drawn.
@@ -457,8 +454,8 @@ What was run and what was not
 -----------------------------
 
 Every row of signoff/intquadvco.toml was run at the four sign-off corners, except function_tt,
-supply_current, phase_noise and detune_sensitivity (tt alone) and startup (slow and slow_cold
-alone). iq_phase_mismatch draws 16 fixed mismatch seeds at each of the four corners. The crossings
+supply_current, phase_noise, phase_noise_total and detune_sensitivity (tt alone), startup and
+settling_error (slow and slow_cold, and tt and slow, alone). iq_phase_mismatch draws 16 fixed mismatch seeds at each of the four corners. The crossings
 (sf, fs and ff at 1.08 V and 125 C, tt and ff at 1.32 V and 125 C with trim 7, and passives
 crossed against transistors) ran once outside CI, with the results in doc/crossings.rst.
 
@@ -468,7 +465,7 @@ The following were not run or are not checked:
   a Leeson estimate from the noise current across one tank (.noise at the operating point), the
   tank's loss with the core off and the amplitude of a current-limited core, and phase_noise_total
   adds the frequency noise of the varactor gates and the tails to it (Phase noise). Both ran at tt
-  alone, and phase_noise_total in run PN, not in run CI.
+  alone in run CI, and bands 0 and 7 in run PN.
 - The tank inductors are a lumped model (1 nH, Q of 10 at 6 GHz) in cells/tank_inductor.spice,
   because the PDK has no inductor model. No inductance is extracted, and the feeds from qvco to
   the inductors are estimated wire loads.
@@ -477,12 +474,12 @@ The following were not run or are not checked:
 - signoff checks neither antennas nor the voltages across devices. The peak device voltages above
   were read once at the crossings. The tank node to vss reaches 1.74 V at tt_hot_high with trim 7,
   above 1.6 V, as a reverse bias of the drain to bulk junction and not across oxide or channel.
-- The Vgs/R loop's compensation capacitor (design notes) came after run CI. Since then the
-  vgs_loop bench ran at the four corners (run L), the tuning and model benches at tt, slow_cold
-  and fast (the table under Band and tuning), the startup bench at slow and slow_cold, and the
-  tail settling at tt and slow (run E). The other rows were not rerun, and the table of
-  electrical characteristics keeps the figures of run CI.
-- Power-down current was not run at fast. The headroom bench ran at slow and slow_cold only, and
+- The crossings and the peak device voltages above are from run X, before the quiet reference
+  and the tail gate filter. Since then the varactor gate's peak was read again at tt_hot_high and
+  ff_hot_high only (1.39 and 1.37 V, design notes), and the bootstrapped gates of the tail filter
+  bypass reach 1.57 to 1.58 V at 1.32 V (design notes); the other crossings were not rerun. The
+  core tail settling (run E) predates the tail gate filter and was not rerun.
+- The headroom bench ran at slow and slow_cold only, and
   the band edges of the coverage bench at tt only.
 - The model rows (model_agreement and model_band_overlap) and the model curves of the tuning figure
   come from the real-number model on its bench's tables. The model's transistor reference is the

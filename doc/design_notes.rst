@@ -598,3 +598,33 @@ The NMOS bypass gates peak at 1.58 V at 1.32 V and 125 C (ff).
 The total still misses -105 dBc/Hz because of the gate term (-95.9 dBc/Hz), which the quiet
 varactor reference addresses. The Leeson and tail terms alone sum to -111.6 dBc/Hz. Band 7 at
 vtune 1.0 V, with the largest tail gain, was not rerun.
+
+Sign-off run with the quiet reference and the tail gate filter
+--------------------------------------------------------------
+
+The `.ci/run` of commit 3a31671 in a clean clone with a copy of shared/ beside it and an empty
+HOME took 4440 s (74 minutes) on the 8-core design machine on 2026-12-25, over the 52 minutes of
+the run of cf49c8f and over the aim, within CI's two hours: 3056 s for the rows of
+signoff/intquadvco.toml, 1222 s for its three planted faults, and about 3 minutes for
+signoff/qvco.toml and the tests. All 26 rows were met at every corner, every fault was caught, both
+configurations ended SIGNOFF PASS and the run ended '174 passed, 0 failed'.
+
+The same decks ran 20 to 50% longer than in the run of cf49c8f (coverage 474 to 494 s a corner
+against 396 to 414 s, an iq sample about 150 s against 107 s, tuning 663 to 734 s against 475 to
+513 s, the model bench 634 to 655 s against 434 to 447 s). Part of it is the circuit: the qvco
+deck (8 ns from enable at tt) ran 19.8 s with the present bias against 18.0 s with the bias before
+the tail gate filter, and the iq deck at tt 144.6 s against 134.0 s, each pair run alone or side by
+side on an idle machine after the CI run, so the filter's added devices cost about 8 to 10% a deck.
+The new benches add about 900 s of CPU, 4% of the 23,450 s that the rows took. The rest is the
+machine on the day: the qvco_block deck at tt ran 11.5 s alone, against 7.8 s recorded under load
+for nearly the same netlist on 2026-12-24, and the deck with the earlier bias ran 22.4 s alone
+against 18.0 s for the present one within the same hour, so single timings vary by 20% or more.
+Scaled by the per-deck cost alone, the run would take about 59 minutes on the machine of the
+cf49c8f run, an estimate and not a run. The wall time follows the CPU time closely (23,450 s of
+rows on 8 cores is 2930 s), so a shorter run needs less simulated time, not more parallel work: the
+iq bench is 41% of it, and the model bench at four corners is the planted faults' longest path.
+
+The worst of the 16 mismatch seeds rose from 1.29 to 2.76 deg at tt and from 1.79 to 3.39 deg at
+slow_cold. The bias block gained devices ahead of qvco in the netlist, so each fixed seed now draws
+a different set of numbers for the cores; the new worst seeds were not traced to a device, and the
+rise was not separated from that change of draw by a run.

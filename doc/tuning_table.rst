@@ -5,15 +5,15 @@ Band 0, frequency in GHz and model error in %:
 --------- ------------------------------- ------------------------------- -------------------------------
 vtune (V) transistors  model    error     transistors  model    error     transistors  model    error
 ========= ============ ======== ========= ============ ======== ========= ============ ======== =========
-0.0       6.4341       6.4295   -0.072    6.3875       6.3918   +0.068    6.4565       6.4529   -0.056
-0.1       6.4273       6.4201   -0.113    6.3827       6.3854   +0.043    6.4507       6.4445   -0.096
-0.2       6.4184       6.4107   -0.120    6.3766       6.3791   +0.039    6.4429       6.4361   -0.106
-0.3       6.4065       6.4014   -0.079    6.3687       6.3727   +0.063    6.4324       6.4278   -0.072
-0.4       6.3906       6.3812   -0.147    6.3582       6.3573   -0.014    6.4180       6.4092   -0.138
-0.6       6.3458       6.3414   -0.068    6.3232       6.3268   +0.056    6.3763       6.3725   -0.058
-0.8       6.2878       6.2833   -0.072    6.2647       6.2643   -0.006    6.3204       6.3164   -0.064
-1.0       6.2264       6.2270   +0.010    6.1933       6.1995   +0.101    6.2579       6.2598   +0.031
-1.2       6.1724       6.1727   +0.005    6.1283       6.1326   +0.069    6.1986       6.2029   +0.068
+0.0       6.4118       6.4092   -0.041    6.3668       6.3719   +0.080    6.4336       6.4312   -0.038
+0.1       6.4063       6.4017   -0.071    6.3626       6.3665   +0.061    6.4290       6.4248   -0.065
+0.2       6.3991       6.3942   -0.076    6.3574       6.3611   +0.058    6.4230       6.4184   -0.071
+0.3       6.3896       6.3867   -0.045    6.3508       6.3557   +0.078    6.4151       6.4121   -0.047
+0.4       6.3769       6.3698   -0.110    6.3421       6.3432   +0.018    6.4044       6.3973   -0.111
+0.6       6.3392       6.3365   -0.043    6.3139       6.3185   +0.074    6.3713       6.3681   -0.051
+0.8       6.2868       6.2825   -0.068    6.2635       6.2631   -0.007    6.3229       6.3177   -0.081
+1.0       6.2271       6.2274   +0.005    6.1960       6.2012   +0.084    6.2644       6.2639   -0.008
+1.2       6.1704       6.1713   +0.014    6.1286       6.1333   +0.077    6.2042       6.2067   +0.041
 ========= ============ ======== ========= ============ ======== ========= ============ ======== =========
 
 Band 7, frequency in GHz and model error in %:
@@ -23,18 +23,17 @@ Band 7, frequency in GHz and model error in %:
 --------- ------------------------------- ------------------------------- -------------------------------
 vtune (V) transistors  model    error     transistors  model    error     transistors  model    error
 ========= ============ ======== ========= ============ ======== ========= ============ ======== =========
-0.0       5.5824       5.5799   -0.044    5.4452       5.4474   +0.041    5.7015       5.6982   -0.059
-0.1       5.5783       5.5744   -0.071    5.4423       5.4437   +0.026    5.6979       5.6930   -0.085
-0.2       5.5731       5.5688   -0.077    5.4387       5.4400   +0.023    5.6931       5.6878   -0.093
-0.3       5.5662       5.5633   -0.053    5.4342       5.4363   +0.037    5.6868       5.6827   -0.072
-0.4       5.5569       5.5506   -0.114    5.4284       5.4275   -0.016    5.6781       5.6706   -0.132
-0.6       5.5286       5.5255   -0.056    5.4090       5.4101   +0.019    5.6510       5.6468   -0.075
-0.8       5.4886       5.4849   -0.068    5.3728       5.3697   -0.058    5.6113       5.6063   -0.090
-1.0       5.4453       5.4457   +0.007    5.3247       5.3272   +0.045    5.5654       5.5651   -0.007
-1.2       5.4087       5.4081   -0.011    5.2824       5.2826   +0.002    5.5223       5.5231   +0.016
+0.0       5.5751       5.5723   -0.051    5.4384       5.4403   +0.036    5.6939       5.6894   -0.079
+0.1       5.5717       5.5677   -0.071    5.4359       5.4371   +0.023    5.6910       5.6854   -0.098
+0.2       5.5675       5.5632   -0.076    5.4328       5.4339   +0.021    5.6873       5.6814   -0.103
+0.3       5.5620       5.5587   -0.058    5.4290       5.4307   +0.032    5.6825       5.6775   -0.089
+0.4       5.5546       5.5484   -0.113    5.4241       5.4236   -0.009    5.6761       5.6681   -0.142
+0.6       5.5317       5.5279   -0.069    5.4087       5.4095   +0.015    5.6556       5.6496   -0.106
+0.8       5.4961       5.4905   -0.103    5.3787       5.3745   -0.078    5.6221       5.6140   -0.144
+1.0       5.4537       5.4519   -0.032    5.3334       5.3339   +0.009    5.5793       5.5748   -0.079
+1.2       5.4143       5.4123   -0.036    5.2883       5.2878   -0.008    5.5347       5.5323   -0.044
 ========= ============ ======== ========= ============ ======== ========= ============ ======== =========
 
-The largest error is 0.147%. Transistors: the tuning bench on the extracted qvco. Model: its curves
-on the model bench's tables of the same corner. Both from single-bench runs on the circuit of commit
-afce815 (signoff sim of the tuning and model benches at each corner, extracted qvco with the
-schematic bias, buffers and inductors).
+The largest error is 0.144%. Transistors: the tuning bench on the extracted qvco. Model: its curves
+on the model bench's tables of the same corner. Both from the clean-clone CI run of commit 3a31671
+(tuning and model benches, extracted qvco).

@@ -24,75 +24,72 @@ control is a static pin.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 55dd00d on 2026-12-24 (`signoff run
-signoff/intquadvco.toml`, its tables in build/signoff/intquadvco/spec/). qvco, both cores with their
-coupling devices, varactors, band banks and cross wiring, is simulated from its extracted layout:
-the project's extraction build/qvco_extracted.spice, which holds the schematic's devices finger by
-finger and every capacitor of Magic's extraction of build/qvco.gds, and which gives the same
-frequency as Magic's own netlist at all four corners (layout/README.md). The bias block, the
-buffers and the tank inductors are schematics, with estimated wire loads on the lines between
-them; signoff therefore prints each row as met on the schematic. Figures are at trim code 4. The
-corners are those of the locked limits: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 125 C),
-slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C).
+The figures below come from one run of `.ci/run` in a clean clone of commit 3a31671 on 2026-12-25
+(`signoff run signoff/intquadvco.toml`, its tables in build/signoff/intquadvco/spec/). qvco, both
+cores with their coupling devices, varactors, varactor dividers, band banks and cross wiring, is
+simulated from its extracted layout: the project's extraction build/qvco_extracted.spice, which
+holds the schematic's devices finger by finger and every capacitor of Magic's extraction of
+build/qvco.gds (layout/README.md). The bias block, the buffers and the tank inductors are
+schematics, with estimated wire loads on the lines between them; signoff therefore prints each row
+as met on the schematic. Figures are at trim code 4. The corners are those of the locked limits: tt
+(1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 125 C), slow_cold (the same at -40 C) and fast (ff,
+bcs passives, 1.32 V, -40 C).
 
 | Row | Figure | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|
-| function_tt | frequency, band 4, vtune 0.6 V (GHz) | 5.6 to 6.2 | 5.872 |  |  |  |
-| function | output swing, band 4, vtune 0.6 V (Vpp) | at least 0.4 | 0.581 | 0.445 | 0.485 | 0.681 |
-| supply_current | supply current (mA) | at most 30 | 18.0 |  |  |  |
-| coverage_low | lowest frequency, all bands and vtune (GHz) | at most 5.6 | 5.409 | 5.275 | 5.282 | 5.522 |
-| coverage_high | highest frequency, all bands and vtune (GHz) | at least 6.2 | 6.434 | 6.363 | 6.387 | 6.457 |
-| band_overlap | least overlap of adjacent bands (MHz) | at least 0 | 79 | 57 | 59 | 95 |
-| startup | enable to 90% of final swing, bands 0 and 7, vtune 0 and 1.2 V (ns) | at most 20 |  | 18.4 | 14.3 |  |
-| iq_phase | I/Q phase error, bands 0, 4 and 7, started in the wrong rotation (deg) | at most 5 | 0.012 | 0.046 | 0.054 | 0.097 |
-| iq_phase_mismatch | worst of 16 fixed mismatch seeds (deg) | at most 5 | 1.29 | 1.51 | 1.79 | 1.17 |
-| buffer_swing | buffer output at 6.2 GHz (Vpp) | at least 0.4 | 0.583 | 0.476 | 0.494 | 0.681 |
-| pushing | frequency shift, 1.08 to 1.32 V, bands 0, 4, 7 (MHz) | at most 120 | 11 | 11 | 12 | 23 |
-| model_agreement | model against transistors, worst of band codes 0 to 7 at vtune 0.6 V (%) | at most 1.5 | 0.098 | 0.032 | 0.056 | 0.090 |
-| gm_agreement | negative conductance, .op against .ac (%) | at most 25 | 4.1 | 5.4 | 5.0 | 3.1 |
+| function_tt | frequency, band 4, vtune 0.6 V (GHz) | 5.6 to 6.2 | 5.832 |  |  |  |
+| function | output swing, band 4, vtune 0.6 V (Vpp) | at least 0.4 | 0.582 | 0.446 | 0.485 | 0.682 |
+| supply_current | supply current (mA) | at most 30 | 17.8 |  |  |  |
+| coverage_low | lowest frequency, all bands and vtune (GHz) | at most 5.6 | 5.414 | 5.274 | 5.288 | 5.535 |
+| coverage_high | highest frequency, all bands and vtune (GHz) | at least 6.2 | 6.412 | 6.341 | 6.367 | 6.434 |
+| band_overlap | least overlap of adjacent bands (MHz) | at least 0 | 65 | 50 | 44 | 73 |
+| startup | enable to 90% of final swing, bands 0 and 7, vtune 0 and 1.2 V (ns) | at most 20 |  | 16.1 | 8.1 |  |
+| iq_phase | I/Q phase error, bands 0, 4 and 7, started in the wrong rotation (deg) | at most 5 | 0.025 | 0.046 | 0.069 | 0.098 |
+| iq_phase_mismatch | worst of 16 fixed mismatch seeds (deg) | at most 5 | 2.76 | 3.32 | 3.39 | 2.32 |
+| buffer_swing | buffer output at 6.2 GHz (Vpp) | at least 0.4 | 0.584 | 0.477 | 0.497 | 0.682 |
+| pushing | frequency shift, 1.08 to 1.32 V, bands 0, 4, 7 (MHz) | at most 120 | 11 | 18 | 20 | 16 |
+| model_agreement | model against transistors, worst of band codes 0 to 7 at vtune 0.6 V (%) | at most 1.5 | 0.099 | 0.035 | 0.074 | 0.112 |
+| gm_agreement | negative conductance, .op against .ac (%) | at most 25 | 4.1 | 5.4 | 5.0 | 3.2 |
 | bias_startup | core tail after a 1 us supply ramp (mA) | at least 2 | 5.21 | 4.22 | 3.87 | 6.36 |
 | bias_loop | beta-multiplier loop gain (dB) | at most -2 | -5.2 | -5.5 | -5.2 | -5.5 |
 | phase_noise | at 1 MHz, Leeson estimate (dBc/Hz), stretch | at most -105 | -113.3 |  |  |  |
-| tuning_monotonic | largest wrong-sign tuning slope, bands 0 and 7 (MHz/V), project row | at most 0 | -40 | -49 | -29 | -37 |
-| bank_monotonic | least bank step per code (fF), project row | at least 18.5 | 28.5 | 32.2 | 32.4 | 24.7 |
+| tuning_monotonic | largest wrong-sign tuning slope, bands 0 and 7 (MHz/V), project row | at most 0 | -34 | -41 | -25 | -29 |
+| bank_monotonic | least bank step per code (fF), project row | at least 18.5 | 28.3 | 32.0 | 32.1 | 24.5 |
+| vtune_port_current | largest current into the vtune pin, vtune 0 to 1.2 V, en high (uA), project row | at most 15 | 12.8 | 10.9 | 11.5 | 14.5 |
+| vtune_port_pole | least pole from vtune to the mean varactor gate (MHz), project row | at least 1.5 | 1.97 | 1.62 | 1.68 | 2.42 |
+| settling_error | frequency 30 ns after enable against 100 ns (%), project row | at most 0.1 | 0.011 | 0.008 |  |  |
+| vgs_loop_margin | phase margin of the bias block's Vgs/R loop (deg), project row | at least 60 | 80.2 | 85.0 | 84.6 | 74.3 |
+| vgs_loop_wrap_gain | Vgs/R loop gain where its phase wraps (dB), project row | at most -10 | -19.7 | -20.3 | -20.3 | -19.0 |
 | detune_sensitivity | I/Q phase per 0.1% tank mismatch (deg), stretch | at most 2.5 | 0.64 |  |  |  |
-| block_frequency | qvco alone, band 4, vtune 0.6 V (GHz), project row | 5.6 to 6.2 | 5.911 | 5.780 | 5.824 | 6.019 |
-| model_band_overlap | least overlap of adjacent bands of the model (MHz), project row | at least 0 | 76 | 59 | 59 | 89 |
-| phase_noise_total | at 1 MHz, Leeson with the gate and tail FM terms (dBc/Hz), project row, pending | at most -105 | -92.0 |  |  |  |
+| block_frequency | qvco alone, band 4, vtune 0.6 V (GHz), project row | 5.6 to 6.2 | 5.887 | 5.756 | 5.803 | 5.997 |
+| phase_noise_total | at 1 MHz, Leeson with the gate and tail FM terms, estimate (dBc/Hz), project row | at most -105 | -109.2 |  |  |  |
+| model_band_overlap | least overlap of adjacent bands of the model (MHz), project row | at least 0 | 63 | 52 | 45 | 69 |
 
 Tuning gain, from the tuning bench of the same run (bands 0 and 7, vtune 0 to 1.2 V, steps of 0.1 V
 below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune in bands 0 and 7 at
-every corner run, with a least gain of 29 MHz/V (slow_cold, band 7, vtune 0 to 0.1 V) and a largest
-gain of 357 MHz/V (slow_cold, band 0). At tt the gain runs from 40 to 307 MHz/V. Bands 1 to 6 were
-not run on transistors across vtune and are shown monotonic by the model only; the datasheet
-compares the model's curves with the tuning bench at bands 0 and 7.
+every corner, with a least gain of 25 MHz/V (slow_cold, band 7, vtune 0 to 0.1 V) and a largest
+gain of 337 MHz/V (slow_cold). At tt the gain runs from 34 to 298 MHz/V. Bands 1 to 6 were not
+run on transistors across vtune and are shown monotonic by the model only; the datasheet compares
+the model's curves with the tuning bench at bands 0 and 7.
 
-The Vgs/R loop of the bias block has its own stability rows, added after that run: vgs_loop_margin
-(at least 60 deg) and vgs_loop_wrap_gain (at most -10 dB). `signoff sim signoff/intquadvco.toml
-vgs_loop` on the schematic bias of commit afce815 read a phase margin of 79.9, 84.7, 84.3 and
-74.0 deg and a gain near the phase wrap of -19.7, -20.3, -20.3 and -18.9 dB at tt, slow, slow_cold
-and fast.
-
-Power-down: with en low the IP draws 40.5 uA at tt, 31.8 uA at slow, 29.0 uA at slow_cold and 55.8 uA
-at fast, nearly all of it in the vref generator, which stays up so that the varactor gates and the
-bank's off bits need not settle at enable (vtune_port bench, operating point). The vtune pin is
-the same resistive load with en high and low, 47.8 to 61.4 kohm to 0.68 to 0.71 V over the corners.
+The vtune pin is a resistive load, the same with en high and low: 47.8 to 61.4 kohm to 0.68 to
+0.71 V over the corners (vtune_port bench of the same run). The varactor dividers return to vref,
+a reference of the bias block that en never gates, so with en low the IP draws 40.5 uA at tt, 31.8
+uA at slow, 29.0 uA at slow_cold and 55.8 uA at fast, nearly all of it in the vref generator, and
+the varactor gates and the bank's off bits need not settle at enable.
 
 The crossings of the corners (sf, fs and ff at 125 C and 1.08 V, tt and ff at 125 C and 1.32 V with
 trim 7, and passives crossed against transistors) and the peak device voltages are in
-doc/crossings.rst. The startup row holds 8% margin at slow on the
-extracted block (18.4 ns against 20 ns), against 17% on the schematic; the design notes give the
-cause and the cost of more. The phase noise figure is an estimate, not a simulation of
-phase noise: ngspice has no periodic noise analysis, so the phase_noise bench takes the noise
-current across one tank from .noise at the operating point, the tank's loss with the core off,
-and the amplitude (2/pi) I Rp, and applies Leeson's formula. phase_noise_total adds to it in
-power the frequency noise of the varactor gates and of the core tails, each a .noise density at
-the operating point times a tuning gain from two kicked sweep runs. Its figure comes from
-`signoff sim signoff/intquadvco.toml phase_noise --corner tt` on commit 16e2344 (extracted qvco),
-not from the CI run above, and it misses the row because the bias reference's flicker noise
-reaches both the varactor gates and the tails (doc/datasheet.rst, Phase noise). Q lags I by 90 degrees at every
-corner. Open items stand in signoff/pending. doc/datasheet.rst is the reference manual, with the
-same figures, the design budgets and the main curves.
+doc/crossings.rst; they were run before the quiet reference and the tail gate filter, and only the
+varactor gate's peak was read again since (design notes). The phase noise figures are estimates,
+not simulations of phase noise: ngspice has no periodic noise analysis, so the phase_noise bench
+takes the noise current across one tank from .noise at the operating point, the tank's loss with
+the core off, and the amplitude (2/pi) I Rp, and applies Leeson's formula. phase_noise_total adds
+to it in power the frequency noise of the varactor gates and of the core tails, each a .noise
+density at the operating point times a tuning gain from two kicked sweep runs (doc/datasheet.rst,
+Phase noise, with bands 0 and 7 at vtune 0.2 and 1.0 V). Q lags I by 90 degrees at every corner.
+Open items stand in signoff/pending. doc/datasheet.rst is the reference manual, with the same
+figures, the design budgets and the main curves.
 
 ## Pins
 
@@ -112,11 +109,12 @@ because the PDK has no inductor model.
 
 ## Operation
 
-With en low the reference is cut and every tail gate is held at vss, so the IP draws only leakage.
-When en rises the core tails reach 98% of their final current within 7.8 ns at tt and 11.7 ns at
-slow (whole circuit from enable, band 4, vtune 0.6 V, extracted qvco with the schematic bias), and
-the cores start from their own noise. The band code selects one of eight overlapping bands and vtune tunes within a band. The trim code sets the core
-tail current from 16 to 23 units, about 4.1 to 5.9 mA at tt (5.12 mA at code 4, the nominal; operating
+With en low the beta multiplier is cut and every tail gate is held at vss, while vref, the
+reference of the varactor dividers and the bank's bit feeds, stays up. When en rises the bias starts
+and the cores start from their own noise. Each core tail gate runs through a low-pass filter of
+about 25 kHz, which a bypass shorts while the bias starts and releases 0.75 to 1.9 us after enable,
+so that the bias reference's noise does not reach the tails. The band code selects one of eight overlapping bands and vtune tunes within a band. The trim code sets the core
+tail current from 16 to 23 units, about 4.1 to 5.9 mA at tt (5.08 mA at code 4, the nominal; operating
 point of the bias block). The buffer tails do not follow trim, and
 their current is compensated so that the output swing holds over temperature.
 
@@ -147,7 +145,7 @@ vvp build/model_report.vvp +tables=build/signoff/intquadvco/spec/model/tt/tables
 
 ## Layout
 
-qvco is drawn by layout/qvco.py from the kit's PCells, 378 by 356 um, with the I and Q halves as
+qvco is drawn by layout/qvco.py from the kit's PCells, 384 by 356 um, with the I and Q halves as
 mirror-symmetric copies, the four cross lines equal in length, width and neighbours, and the tank
 ports on TopMetal2 at the outer edges. signoff/qvco.toml carries its DRC (zero errors), LVS
 (match), Magic's extraction and one row on the block alone. layout/README.md has the floorplan,

@@ -107,8 +107,11 @@ put it. The bank unit is unchanged. Results, each row from the run named:
 | Magic's extraction, cfix 7.4 um | `signoff run signoff/qvco.toml -j 2` | 5.911 | 5.780 | 5.824 | 6.019 |
 | project extraction, schematic device lines, cfix 7.4 um | `signoff sim` on a scratch configuration with `extracted = "build/qvco_extracted.spice"` | 5.947 | 5.825 | 5.861 | 6.041 |
 | project extraction, finger lines (now), cfix 7.4 um | `signoff sim ... qvco_block -j 2` on a scratch copy of signoff/qvco.toml with `extracted = "build/qvco_extracted.spice"` | 5.911 | 5.780 | 5.824 | 6.019 |
+| Magic's extraction, divider in 132 um units, varactor rows in common centroid | `.ci/run` of commit 3a31671, signoff/qvco.toml | 5.887 | 5.756 | 5.803 | 5.997 |
 
-All figures are in GHz. Magic's extraction sits 0.1% below the aim at tt, and 180 MHz inside both
+All figures are in GHz. The last line is the present drawing. Its longer divider units, its wider
+resistor bundle and the bench's vref at 0.69 V (against vmid at 0.6 V before) together put it 0.3
+to 0.4% below the drawing before them; no run separated the three. Magic's extraction of that drawing sat 0.1% below the aim at tt, and 180 MHz inside both
 ends of the 5.6 to 6.2 GHz row. Its spread over the corners, 240 MHz, is narrower than the
 schematic's 290 MHz: the wcs and bcs corners move only the MIM capacitors, by 10%, and less of the
 drawn tank is MIM. The two extractions hold the same wiring capacitors and differ only in their
