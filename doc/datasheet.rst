@@ -43,6 +43,8 @@ Pin                     Direction       Description
 vdd, vss                supply          1.08 to 1.32 V
 en                      input, static   high enables the bias, both cores and both buffers
 vtune                   input, analog   0 to 1.2 V from the loop filter, the frequency falls as vtune rises
+                                        (a DC load of 48 to 61 kohm to 0.68 to 0.71 V, en high or low, and at
+                                        least 1.6 MHz to the varactor gates; Band and tuning)
 band2, band1, band0     input, static   band code, 0 is the highest band
 trim2, trim1, trim0     input, static   core tail trim, code 4 is the nominal
 i_p, i_n                output          I, CML, differential

@@ -357,6 +357,11 @@ rows reads sweep runs from the operating point, which are the steady state. The 
 read the noise start, which still clears 5.6 to 6.2 GHz. A PLL must allow for this settling after
 enable. No change was made to the circuit.
 
+The varactor dividers and the bank's bit feeds now return to vref, which en never gates (the entry
+on the varactor reference below), so they no longer settle after enable. The settling bench reads
+the frequency 30 to 33 ns after enable within 0.011% of its value at 97 to 100 ns at tt and 0.008%
+at slow (settling_error, clean-clone CI run of commit 3a31671).
+
 Planted faults built side by side
 ---------------------------------
 
