@@ -62,7 +62,6 @@ foreach enable 1 0
     if $enable > 0
       let largest = $largest
       if abs(pin) > largest
-        set largest = "$&pin"
         let largest = abs(pin)
         set largest = "$&largest"
       end
