@@ -11,7 +11,7 @@ TUNING_CORNERS := tt slow_cold fast
 COVERAGE_CORNERS := tt slow slow_cold fast
 MODEL_LOG ?= command.log
 
-.PHONY: all deps sim test test-scripts test-model layout-rules signoff pending crossings phase-noise-record clean layout extracted layout-png plots curves tuning-table
+.PHONY: all deps sim test test-scripts test-model layout-rules layout-resistance signoff pending crossings phase-noise-record clean layout extracted layout-png plots curves tuning-table
 
 all: test
 
@@ -22,7 +22,7 @@ sim: deps extracted
 	signoff sim signoff/intquadvco.toml qvco --corner tt
 	$(PYTHON) scripts/plot_outputs.py $(SIM_DIR)/qvco.txt build/qvco_outputs.png
 
-test: deps test-scripts layout-rules signoff pending
+test: deps test-scripts layout-rules layout-resistance signoff pending
 
 test-scripts:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +33,9 @@ test-model:
 
 layout-rules: layout
 	$(PYTHON) scripts/layout_rules.py build/qvco.gds
+
+layout-resistance: layout
+	$(PYTHON) scripts/layout_resistance.py build/qvco.gds
 
 signoff: layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

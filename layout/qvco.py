@@ -94,6 +94,19 @@ def via(cell, x, y, bottom, top, cuts=1):
         box(cell, METALS[index], x - half_x, y - reach - half_y, x + half_x, y + reach + half_y)
 
 
+def cut_array(cell, cut, x1, y1, x2, y2, pitch_x=0.41, pitch_y=0.48):
+    # centres on the 5 nm grid keep every cut 0.19 um; 0.48 um rows give the 0.29 um array space
+    columns = int((x2 - x1 - 0.19) / pitch_x) + 1
+    rows = int((y2 - y1 - 0.19) / pitch_y) + 1
+    left = (x1 + x2 - (columns - 1) * pitch_x) / 2
+    bottom = (y1 + y2 - (rows - 1) * pitch_y) / 2
+    for column in range(columns):
+        for row in range(rows):
+            cx = round((left + column * pitch_x) * 200) / 200
+            cy = round((bottom + row * pitch_y) * 200) / 200
+            box(cell, cut, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+
+
 def top_via(cell, x, y, bottom, top):
     stack = pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=2, vn_rows=2,
                   vt1_columns=2, vt1_rows=2, vt2_columns=1, vt2_rows=1)
@@ -194,7 +207,8 @@ row_mcp = Row(osc, "nmos", mcp["l"], mcp["w"] / mcp["ng"], mcp_y, ["sp", "sn", "
 row_mcp_upper = Row(osc, "nmos", mcp["l"], mcp["w"] / mcp["ng"], mcp_upper_y, ["sp", "sn", "tail"], ["cpg", "cng"],
                     x1 - 2.0, x2)
 # the wide tail tracks stop short of the lag resistors, to keep vss away from the cp and cn leads
-row_tail = Row(osc, "nmos", tail["l"], tail["w"] / tail["ng"], tail_y, ["tail", "vss"], ["vbn"], x1 - 0.5, x2 + 2,
+# vss on the lower track, so that the tail columns stop above it and the return plates stay clear
+row_tail = Row(osc, "nmos", tail["l"], tail["w"] / tail["ng"], tail_y, ["vss", "tail"], ["vbn"], x1 - 0.5, x2 + 2,
                gate_x1=0.5)
 
 # common-centroid pairs, side p is A and side n is B, mcp in two rows
@@ -269,6 +283,17 @@ ptap_strip(osc, ring_x1, ring_y2 - 0.78, ring_x2 - ring_x1 + 0.78, vertical=Fals
 for rx in (ring_x1, ring_x2):
     box(osc, "Metal1", rx + 0.14, ring_y1 + 0.14, rx + 0.64, ring_y2 - 0.14)
 via(osc, ring_x2 + 0.39, row_tail.tracks["vss"], "Metal1", "Metal2", row_tail.cuts)
+
+# tail return, Metal3 and Metal4 plates under the core with the pin of each half
+vss_track = row_tail.tracks["vss"]
+return_x1, return_x2 = x1 - 0.5, x2 + 2
+return_y1, return_y2 = ring_y1 + 0.14, vss_track + row_tail.track_width / 2
+cut_array(osc, "Via2", return_x1, vss_track - 0.8, return_x2, vss_track + 0.8)
+for name in ("Metal3", "Metal4"):
+    box(osc, name, return_x1, return_y1, return_x2, return_y2)
+# the Via3 cuts start above the spine, whose via stack stands on the ring's bottom strip
+cut_array(osc, "Via3", return_x1, ring_y1 + 0.8, return_x2, return_y2)
+vss_pin = (core_x, (return_y1 + return_y2) / 2)
 
 # right side: tp column, bundle, tn column
 cc, cfix, cbank = SIZES["cc"], SIZES["cfix"], SIZES["cbank"]
@@ -537,7 +562,7 @@ labels = [("i_tp", "TopMetal2", gap + tp_centre, 20.0), ("i_tn", "TopMetal2", ga
           ("q_tp", "TopMetal2", -gap - tp_centre, 20.0), ("q_tn", "TopMetal2", -gap - tn_centre, 20.0),
           ("vbn_i", "Metal2", gap + 1.0, row_tail.gate_tracks["vbn"]),
           ("vbn_q", "Metal2", -gap - 1.0, row_tail.gate_tracks["vbn"]),
-          ("vss", "Metal1", gap + ring_x1 + 0.39, 12.0)]
+          ("vss", "Metal4", gap + vss_pin[0], vss_pin[1]), ("vss", "Metal4", -gap - vss_pin[0], vss_pin[1])]
 labels += [(net, "Metal4", 0.0, y) for net, y in top_bus_y.items()]
 for text, name, x, y in labels:
     number = LAYERS[name][0]

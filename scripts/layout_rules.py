@@ -46,7 +46,7 @@ def read_layer_numbers(path):
     return numbers
 
 
-def read_regions(path, numbers):
+def read_top(path):
     if not os.path.isfile(path):
         raise RuleError(f"no layout at {path}")
     layout = db.Layout()
@@ -57,10 +57,15 @@ def read_regions(path, numbers):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise RuleError(f"{path} has {len(tops)} top cells, one expected")
+    return layout, tops[0]
+
+
+def read_regions(path, numbers):
+    layout, top = read_top(path)
     regions = {}
     for name in NAMES:
         index = layout.find_layer(*numbers[name])
-        region = db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index))
+        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         regions[name] = region.merged()
     if all(region.is_empty() for region in regions.values()):
         raise RuleError(f"{path} holds nothing on the checked layers")
