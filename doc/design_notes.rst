@@ -633,3 +633,134 @@ The worst of the 16 mismatch seeds rose from 1.29 to 2.76 deg at tt and from 1.7
 slow_cold. The bias block gained devices ahead of qvco in the netlist, so each fixed seed now draws
 a different set of numbers for the cores; the new worst seeds were not traced to a device, and the
 rise was not separated from that change of draw by a run.
+
+Core Q's tail returned through core I's pin
+-------------------------------------------
+
+qvco had one vss label, on core I's guard ring, and each tail's vss track reached the ring through
+one via of three cuts. Core Q's tail current then crossed to core I through the ring's Metal1 and
+the 0.5 um Metal4 spine with its single-cut stacks. On the drawing of commit 0701f02
+scripts/layout_resistance.py reads 14.65 ohm from core I's tail source to that pin and 47.8 ohm
+from core Q's (the review's hand count of core Q's strap and vias alone gave 22 to 31 ohm). With
+22 ohm added by hand to core Q's return at tt, band 0 and vtune 0, Q's swing fell to 0.69 of I's
+and the I/Q error rose to 22 deg. The extraction that every row simulates holds capacitance only,
+so no row could see it.
+
+Each half now has a vss pin of its own, on a Metal4 return plate under its tail (layout/README.md).
+The vss track of the tail moved to the lower of its two Metal2 tracks, so that the tail columns no
+longer cross it, and Via2 and Via3 arrays join it to Metal3 and Metal4 plates of 57.5 by 4.41 um.
+The script reads 0.318 ohm for each tail with the typical values of the kit's Magic extraction deck
+and 0.615 ohm with its high-end values, against 1 ohm, and `make test` runs it on every build. The
+first Via3 array ran into the spine's via stack on the ring's bottom strip and failed V3.a, V3.b and
+M4.c1 in the kit's DRC, so the array now starts 0.8 um above the ring.
+
+`signoff run signoff/qvco.toml` then ended SIGNOFF PASS with DRC, LVS and the planted layout fault,
+and block_frequency read 5.8874, 5.75629, 5.80338 and 5.99683 GHz at tt, slow, slow_cold and fast on
+Magic's extraction, the figures of the drawing before to the digits that the README prints. In the
+project extraction only vss, vbn_i, vbn_q and the inner core nodes changed their wiring
+capacitance: vbn_i and vbn_q by +4.3 fF, the coupling gates by +0.12 fF and the tail by -0.33 fF.
+
+Current density on the ground returns
+-------------------------------------
+
+The kit's electromigration limits are those of the SG13G2 Process Specification, section 2.15
+(Maximum Current Densities, 11 years at 105 C). The largest tail current is about 6 mA (trim code
+7 at fast). At that current each part of a tail's return carries the following, with the current
+shared evenly by the fingers.
+
+=========================================== ======================= ==============================
+Part of the return                          Current at 6 mA         Kit limit
+=========================================== ======================= ==============================
+source contacts, 238                        25 uA a contact         0.3 mA a contact
+Metal1 source finger, 0.16 um               0.24 mA next to its via 0.36 mA (0.16 to 0.36 um wide)
+Via1, 3 a finger, 51                        0.125 mA a cut          0.4 mA a cut
+Metal2 vss track, 1.6 um                    0.24 mA/um              2 mA/um
+Via2, 222 under the tail                    27 uA a cut, about      0.4 mA a cut
+                                            60 uA beside a finger
+Metal3 and Metal4 plates, 4.41 um each      0.68 mA/um with the     2 mA/um
+                                            whole tail leaving at
+                                            one end of both plates
+Via3, 444 under the tail                    14 uA a cut             0.4 mA a cut
+=========================================== ======================= ==============================
+
+An inner source finger serves two channels, 0.375 mA, and two thirds of it reaches its Via1
+column through the finger's Metal1 from above. The plates are the limit only if the supply is
+joined at one end. Joined along the plate, the tail leaves through 28.5 um, 0.21 mA/um.
+
+The same count on the core's inner nets, which were not changed, finds single cuts and thin lines
+over the kit's limits at 6 mA. Each tank node reaches its two msw devices through two taps of one
+Via3, one Via4 and one TopVia1, so each tap carries about 1.5 mA of DC (0.4 mA for Via3 and Via4,
+1.4 mA for TopVia1), and each tap's Metal3 column (0.5 um, 3 mA/um) drops onto its drain track
+through one Via2 cut. The msw drain tracks are 0.2 um of Metal2 and carry about 0.75 mA on either
+side of their column (0.6 mA for that width). The sp and sn columns drop onto the msw and mcp
+tracks through one Via2 cut each, about 0.75 mA a cut, and the tail columns onto the mcp tracks
+through one cut each, about 0.6 mA, while the tail columns themselves carry about 1.2 mA in 0.5 um
+(2.4 mA/um). The limits are for 105 C, and at slow (125 C) trim code 7 gives about 5 mA. These
+counts assume an even share between parallel columns and were not simulated. They are not fixed
+yet (signoff/pending, core_current_density), and the fix is the same as for the wiring resistance
+below.
+
+Wiring resistance stops the bottom band at slow
+-----------------------------------------------
+
+The extraction that signoff simulates holds no resistance, so the series resistance of qvco's
+tracks was estimated from the drawing. klayout.pex solved each path on build/qvco.gds of commit
+2860e49 by square counting, with the typical values of the kit's Magic extraction deck (the
+values and method of scripts/layout_resistance.py) and the current spread evenly over the contacts
+or plates at each end. Both cores give the same figures.
+
+================================================== ================== ==================
+Path, each core                                    tp side (ohm)      tn side (ohm)
+================================================== ================== ==================
+tank port to the msw and mxc drains                12.13              12.83
+tank port to the coupling capacitor's top plate    1.11               1.11
+tank port to the bank plates, units 0 to 6         1.21 to 1.42       1.78 to 2.00
+bank switch to its plate (a on tp, b on tn)        31.75              32.70
+coupling capacitor to its varactor's gate contacts 28.13               30.78
+msw sources to mcp drains (sp, sn)                 5.01               5.00
+mcp and mxc sources to the mtail drains            2.07
+tail source to its vss pin                         0.318
+================================================== ================== ==================
+
+Most of it sits in single cuts. Each tank node reaches its msw devices through taps of one Via3,
+one Via4 and one TopVia1 (20.2 ohm) and then one Via2 onto each drain track. Each bank plate
+reaches its switch through a stack of one Via2, one Via3 and one Via4 (27 ohm) and 15 um of 0.7 um
+Metal2 track, and each varactor gate through one Via3 and one Via4 and single Via2 drops onto its
+gate tracks. Poly and contact resistance and the inductance of the tracks were left out.
+
+These resistances, raised by 34% for 125 C with the metals' temperature coefficient of the SG13G2
+Process Specification (3500 ppm/K, applied to the cuts as well), were added to a scratch copy of
+build/qvco_extracted.spice: between each tank port and its msw and mxc terminals, from each rail to
+every capacitor plate on it, between each bank plate and its switch on both sides, between each
+coupling capacitor and its varactor gates, between the msw sources and the mcp drains, between the
+mcp and mxc sources and the tail, and in each tail's source. Magic's wiring capacitors stayed on the
+nets where the extraction put them. The deck was the band 7, vtune 1.2 V case of benches/startup.sp
+at trim code 0, run at slow by hand with ngspice from signoff's run header, on the circuit of commit
+2860e49 (the cells of commit 0701f02, before any change of the trim range), and read with the
+startup bench's own measurement.
+
+========================================================= ========== ============ ==============
+Netlist, slow, band 7, vtune 1.2 V, trim code 0           t90 (ns)   final swing  tank, 31 to
+                                                                     (Vpp)        32 ns (mVpp)
+========================================================= ========== ============ ==============
+project extraction                                        25.38      0.337        606
+with the estimated resistance                             no start                0.25
+with the estimated resistance at the deck's 27 C values   no start                0.24
+tank, source, tail and return resistors only              no start                13
+every cut of the estimate counted four times              no start                0.32
+========================================================= ========== ============ ==============
+
+This is an estimate on the extracted layout with hand-added resistance, and it says that the drawn
+block would not start at slow in band 7 at trim code 0. The last three lines split the cause. With
+only the tank, source, tail and return resistors the tank still grew, with an e-folding time of 6.7
+ns against 2.4 ns on the extraction alone, so the bank's and the varactor's paths stop it.
+Replacing every single cut with a cut array is not enough either (the last line, pex rerun with a
+quarter of each cut's resistance), because the bank's Metal2 tracks and the varactor's gate tracks
+remain. On the extraction alone the tank's excess negative conductance during the growth is about
+0.8 mS (an e-folding time of 2.4 ns with about 0.92 pF across the tank), and each added ohm in a
+bank unit costs about 3 uS a unit in band 7, so the start-up margin of the bottom band is smaller
+than the wiring that the capacitance-only extraction leaves out. The fix is not drawn yet
+(signoff/pending, wiring_resistance): the bank plates need short straps on Metal5 or TopMetal1 to
+their switches with cut arrays, the varactor gates cut arrays and wider tracks, and the tank taps
+and column drops cut arrays, after which the estimate must be repeated. Trim codes above 0 and the
+other corners were not run.

@@ -286,9 +286,15 @@ it lands.
        single-cut via stacks, 22 to 31 ohm, which at tt, band 0, gives a Q swing 0.69 of I's and
        22 to 28 deg of I/Q error. The capacitance-only extraction cannot see it.
      - serious
-     - Pending. A vss pin on each half with wide multi-cut straps, at most 1 ohm from each tail to
-       its pin measured on the GDS, and vias sized for their current.
-     - pending: the project's layout script in make test, with a failing case
+     - Each half has a vss pin of its own on Metal3 and Metal4 return plates under its tail, fed
+       from the tail's vss track through Via2 and Via3 arrays: 0.318 ohm from each tail's source
+       contacts to its pin with the typical values of the kit's Magic deck, 0.615 ohm with its
+       high-end values. At 6 mA of tail no cut of the return carries more than 0.125 mA (design
+       notes, Core Q's tail returned through core I's pin, and Current density on the ground
+       returns).
+     - `make layout-resistance` in `make test` (scripts/layout_resistance.py on build/qvco.gds, at
+       most 1 ohm); tests/test_layout_resistance.py draws a strap on a cut array that passes, a
+       single cut that fails at its hand count, a pin on another net and missing labels
    * - T5
      - tt, en re-enabled: the frequency is 20 MHz high 30 ns later and still falls by 0.5 MHz/ns
        with vmid, while the function rows read 20 to 25 ns after enable.
@@ -324,10 +330,13 @@ it lands.
    * - T9
      - Track resistance and inductance are not extracted. The tn tank line is 131.5 um against
        74.5 um for tp, and the bank units hang up to 120 um along 143 um rails.
-     - minor
-     - Pending. The series resistance of the tank, source and tail tracks is estimated from the
-       drawing and added in one recorded run at slow, trim code 0.
-     - pending: design notes
+     - serious (minor before the run)
+     - The series resistance of the tank, bank, varactor, source and tail paths was estimated from
+       the drawing and added to a scratch copy of the extraction for one run at slow, band 7,
+       vtune 1.2 V, trim code 0. The block did not start, against 25.4 ns to 90% on the extraction
+       alone, and four times the cuts did not recover it. Pending: short bank and varactor straps
+       with cut arrays, cut arrays at the tank taps, then the estimate again.
+     - design notes, Wiring resistance stops the bottom band at slow; pending: wiring_resistance
    * - T10
      - The varactor rows are stacked gp, gp, gn, gn, with 7.2 um between the centroids of each
        pair, which unbalances tp against tn.

@@ -168,6 +168,7 @@ are not drawn yet.
 | scripts/tuning_table.py | the datasheet's table of the model against the tuning bench (`make tuning-table`, after a sign-off run) |
 | scripts/qvco_extracted.tcl | the project's extraction of qvco from Magic's netlist and the schematic (`make extracted`) |
 | scripts/layout_rules.py | the project's own layout rules (LU.b and the spacing beside wide metal) on build/qvco.gds |
+| scripts/layout_resistance.py | the DC resistance from each core's tail source to its nearest vss pin on build/qvco.gds, at most 1 ohm |
 | scripts/layout_png.py | draws doc/qvco_layout.png from build/qvco.gds (`make layout-png`) |
 | signoff/ | the sign-off configurations (intquadvco.toml for every row, qvco.toml for the drawn block's DRC, LVS and extraction), the locked limits and the pending list |
 | model/ | the real-number SystemVerilog model |
@@ -187,7 +188,7 @@ Two commands do all set-up on a fresh machine, each installing the Python packag
 | Command | Does |
 |---|---|
 | `make sim` | runs the whole circuit at typical and prints frequency, I/Q phase, output swing and supply current, and writes build/qvco_outputs.png |
-| `make test` | runs the script tests, draws and extracts qvco and checks the project's layout rules on it, then runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | runs the script tests, draws and extracts qvco and checks the project's layout rules and the tail return resistance on it, then runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 A single bench runs while designing with `signoff sim signoff/intquadvco.toml BENCH --corner tt`.
 `make plots` draws the datasheet's plots from the last `make signoff`, and `make tuning-table`

@@ -40,6 +40,17 @@ net, sp, sn and tail), so that no drain or source current runs far along a thin 
 tail tracks are 1.6 um wide. The tp and tn tracks never run side by side, because their coupling
 adds directly to the tank.
 
+Each tail returns to a vss pin of its own half. The tail's vss track is the lower of its two
+Metal2 tracks, so the tail columns stop above it. A Via2 array (3 rows, 0.41 um pitch) joins that
+track to a Metal3 plate, and a Via3 array joins the Metal3 plate to a Metal4 plate of the same size,
+57.5 by 4.41 um, which lies under the tail and its tracks out to the guard ring and carries the vss
+pin. The Metal4 plate meets the ring's Metal4 spine, so the two halves and the substrate ties stay
+joined, but no tail current has to cross to the other half. The DC resistance from the tail's
+source contacts to its pin is 0.318 ohm with the typical sheet and cut resistances of the kit's
+Magic extraction deck and 0.615 ohm with its high-end values (scripts/layout_resistance.py). The
+supply must be joined along the plate, for example by a Via4 array to a Metal5 strap, because one
+via at the label would carry the whole tail current.
+
 The cross lines are four Metal4 lines of equal length and width, 0.8 um apart, with a floating
 dummy line outside each end line. Each oscillator has four Metal3 pins (tp, tn, cp, cn) that cross
 all four lines, and the metal is mirror-symmetric. The swap of the pair into core Q sits only in
@@ -78,7 +89,7 @@ Labels sit on the metal's layer with datatype 25 in the top cell.
 | q_tp, q_tn | TopMetal2 | (-102.4, 20), (-172.9, 20) |
 | vbn_i, vbn_q | Metal2 | (7, 3), (-7, 3) |
 | vtune, vref, band0, band1, band2 | Metal4 | x = 0, y = 354.5 to 357.7 |
-| vss | Metal1 | (8.89, 12), on the guard ring of core I |
+| vss | Metal4 | (52, 3.845) and (-52, 3.845), on the return plate under each core's tail |
 
 ## Checks
 
@@ -89,6 +100,32 @@ kilo- to gigaohms on the tank, tail and vss nets, on which the block did not osc
 of an N+ area outside an n-well within 20 um of a substrate tie) and the space beside wide lines on
 build/qvco.gds, and `make test` runs it after `make layout`. Its tests draw a small passing and a
 small failing case of each rule.
+
+scripts/layout_resistance.py measures, on build/qvco.gds, the DC resistance from each core's tail
+source to the nearest vss pin, and `make test` runs it after `make layout`. It traces the nets from
+the labels with KLayout, takes the tail as every transistor gated by vbn_i or vbn_q, and solves the
+resistor network that klayout.pex builds by square counting over every metal and via of the vss
+net. The tail current is spread evenly over the Metal1 of the source contacts, so the contacts'
+own resistance is left out, and the figure is the highest source voltage per ampere with the pin at
+0 V and the other pin open. It fails above 1 ohm, and when a label, a net, a gate or the file is
+missing. The sheet and cut resistances are those of the kit's Magic extraction deck (ngspice
+style), typical by default and high-end with `--values worst`:
+
+| Layer | Typical | High-end |
+|---|---|---|
+| Metal1 | 110 mohm/sq | 135 mohm/sq |
+| Metal2 to Metal5 | 88 mohm/sq | 103 mohm/sq |
+| TopMetal1 | 18 mohm/sq | 21 mohm/sq |
+| TopMetal2 | 11 mohm/sq | 15 mohm/sq |
+| Via1 to Via4 | 9 ohm a cut | 20 ohm a cut |
+| TopVia1 | 2.2 ohm a cut | 4 ohm a cut |
+| TopVia2 | 1.1 ohm a cut | 2.2 ohm a cut |
+
+They are the target and maximum columns of the SG13G2 Process Specification (sections 2.13 and
+2.14, which give 14.5 mohm/sq for TopMetal2's maximum), where the metals also rise by 3500 ppm/K,
+about 34% at 125 C. Square counting reads high against a tessellated solution of the same net
+(0.272 ohm for each tail). The tests draw a tail with a wide strap on a cut array, one with a
+single cut, a label off its metal, a pin on another net, and layouts with missing labels or files.
 
 The row block_frequency runs benches/qvco_block.sp, which holds qvco alone with the two lumped tank
 inductors, a bench bias of 0.25 mA into a diode of the tail's unit for each core, vref at 0.69 V
