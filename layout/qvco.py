@@ -285,10 +285,10 @@ for rx in (ring_x1, ring_x2):
 via(osc, ring_x2 + 0.39, row_tail.tracks["vss"], "Metal1", "Metal2", row_tail.cuts)
 
 # tail return, Metal3 and Metal4 plates under the core with the pin of each half
-vss_track = row_tail.tracks["vss"]
-return_x1, return_x2 = x1 - 0.5, x2 + 2
-return_y1, return_y2 = ring_y1 + 0.14, vss_track + row_tail.track_width / 2
-cut_array(osc, "Via2", return_x1, vss_track - 0.8, return_x2, vss_track + 0.8)
+vss_track, vss_half = row_tail.tracks["vss"], row_tail.track_width / 2
+return_x1, return_x2 = row_tail.x1, row_tail.x2
+return_y1, return_y2 = ring_y1 + 0.14, vss_track + vss_half
+cut_array(osc, "Via2", return_x1, vss_track - vss_half + 0.05, return_x2, vss_track + vss_half - 0.05)
 for name in ("Metal3", "Metal4"):
     box(osc, name, return_x1, return_y1, return_x2, return_y2)
 # the Via3 cuts start above the spine, whose via stack stands on the ring's bottom strip
