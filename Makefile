@@ -11,7 +11,7 @@ TUNING_CORNERS := tt slow_cold fast
 COVERAGE_CORNERS := tt slow slow_cold fast
 MODEL_LOG ?= command.log
 
-.PHONY: all deps sim test test-scripts test-model layout-rules layout-resistance signoff pending crossings phase-noise-record clean layout extracted layout-png plots curves tuning-table
+.PHONY: all deps sim test test-scripts test-model layout-rules layout-resistance signoff pending crossings phase-noise-record clean layout extracted layout-png plots curves tuning-table wiring-estimate
 
 all: test
 
@@ -49,6 +49,20 @@ crossings: deps extracted
 phase-noise-record: deps extracted
 	signoff sim signoff/intquadvco.toml phase_noise --corner tt --at band=0,7 --at vtune=0.2,1.0 \
 		-j 1 --out build/signoff/phase_noise_record
+
+# the start-up case that the wiring resistance moves most, slow, band 7, vtune 1.2 V at trim codes
+# 0 and 4, on the project extraction and on its copy with the resistance estimated from the
+# drawing; never in CI
+wiring-estimate: deps build/qvco_wired.spice
+	for netlist in extracted wired; do \
+		signoff sim benches/wiring_estimate.toml wiring_startup --corner slow_trim0,slow_trim4 \
+			-D netlist=$$netlist -j 2 --out build/signoff/wiring_$$netlist || exit 1; \
+	done
+
+build/qvco_wired.spice: build/qvco.gds build/qvco_extracted.spice scripts/wiring_estimate.py scripts/layout_resistance.py
+	mkdir -p build/pcell_tmp
+	TMPDIR=$(abspath build/pcell_tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		$(KLAYOUT_PYTHON) scripts/wiring_estimate.py write build/qvco.gds build/qvco_extracted.spice $@
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

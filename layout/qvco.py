@@ -109,7 +109,7 @@ def cut_array(cell, cut, x1, y1, x2, y2, pitch_x=0.41, pitch_y=0.48):
 
 def top_via(cell, x, y, bottom, top):
     stack = pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=2, vn_rows=2,
-                  vt1_columns=2, vt1_rows=2, vt2_columns=1, vt2_rows=1)
+                  vt1_columns=2, vt1_rows=2, vt2_columns=2, vt2_rows=1)
     place(cell, stack, x, y)
 
 
@@ -117,15 +117,17 @@ def top_via(cell, x, y, bottom, top):
 
 class Row:
     def __init__(self, cell, kind, length, finger, y, tracks, gate_tracks, x1, x2, gate_pitch=0.55, gate_x1=None,
-                 starts=None):
+                 starts=None, cuts=None, gate_offset=1.0, gate_width=0.26, gate_step=None, gate_cuts=1, gate_x2=None):
         self.cell, self.kind, self.length, self.finger, self.y = cell, kind, length, finger, y
         self.pitch = 0.51 if length < 0.2 else length + 0.38
         self.tracks = {net: y + finger * (i + 0.5) / len(tracks) for i, net in enumerate(tracks)}
         self.track_width = min(1.6, max(0.26, int((finger / len(tracks) - 0.30) * 100) / 100))
-        self.cuts = max(1, int((self.track_width - 0.05) / 0.45))
-        self.gate_tracks = {net: y - 1.0 - gate_pitch * i for i, net in enumerate(gate_tracks)}
+        self.cuts = cuts or max(1, int((self.track_width - 0.05) / 0.45))
+        self.gate_tracks = {net: y - gate_offset - gate_pitch * i for i, net in enumerate(gate_tracks)}
         self.x1, self.x2 = x1, x2
         self.gate_x1 = x1 if gate_x1 is None else gate_x1
+        self.gate_x2 = x2 if gate_x2 is None else gate_x2
+        self.gate_width, self.gate_step, self.gate_cuts = gate_width, gate_step, gate_cuts
         self.starts = starts or {}
 
     def width(self, fingers):
@@ -151,17 +153,18 @@ class Row:
         box(cell, "GatPoly", first - 0.15, y - 0.72, last + 0.15, y - 0.30)
         box(cell, "Metal1", first - 0.13, y - 0.61, last + 0.13, y - 0.41)
         ty = self.gate_tracks[gate]
-        step = 8 if self.length < 0.2 else 4
+        step = self.gate_step or (8 if self.length < 0.2 else 4)
+        reach = 0.225 * (self.gate_cuts - 1)
         for finger in sorted(set(range(0, fingers, step)) | {fingers - 1}):
             gx = first + finger * self.pitch
-            vwire(cell, "Metal1", gx, ty - 0.145, y - 0.41, 0.21)
-            via(cell, gx, ty, "Metal1", "Metal2")
+            vwire(cell, "Metal1", gx, ty - reach - 0.145, y - 0.41, 0.21)
+            via(cell, gx, ty, "Metal1", "Metal2", self.gate_cuts)
 
     def finish(self):
         for net, ty in self.tracks.items():
             hwire(self.cell, "Metal2", self.starts.get(net, self.x1), self.x2, ty, self.track_width)
         for ty in self.gate_tracks.values():
-            hwire(self.cell, "Metal2", self.gate_x1, self.x2, ty)
+            hwire(self.cell, "Metal2", self.gate_x1, self.gate_x2, ty, self.gate_width)
 
 
 def ptap_strip(cell, x, y, length, vertical=True):
@@ -234,28 +237,52 @@ def on_tracks(net, rows):
 
 
 def tank_tap(x, tank):
-    via(osc, x, tank_y[tank], "Metal3", "Metal5")
-    place(osc, pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1,
-                     vt1_columns=1, vt1_rows=1), x, tank_y[tank])
+    place(osc, pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=4, vn_rows=4,
+                     vt1_columns=2, vt1_rows=2), x, tank_y[tank])
 
 
-# core columns over each msw and mcp pcell, 0.5 um wide, so that no drain or source current
-# runs far along a thin track
-core_column = 0.5
+def strap(cell, x, width, drops, y_top=None):
+    # a Metal3 column with a Via2 array on every Metal2 track it serves
+    ys = [y for y, _ in drops] + ([y_top] if y_top is not None else [])
+    low = min(y - track / 2 for y, track in drops)
+    high = max([y + track / 2 for y, track in drops] + ([y_top + 0.8] if y_top is not None else []))
+    box(cell, "Metal3", x - width / 2, low, x + width / 2, high)
+    for y, track in drops:
+        cut_array(cell, "Via2", x - width / 2 + 0.05, y - track / 2 + 0.035, x + width / 2 - 0.05, y + track / 2 - 0.035)
+
+
+def tracks_of(net, rows):
+    return [(row.tracks[net], row.track_width) for row in rows]
+
+
+# two sets of the four core columns over each msw and mcp pcell, so that no drain track carries
+# more than three stripes' current; a pcell right of the centre line takes the mirrored order
+core_column = 0.8
+column_pitch = 1.5
+tank_taps = {"tp": [], "tn": []}
 for centre, tank in zip(centres, ("tp", "tn", "tn", "tp")):
-    drops = on_tracks(tank, (row_msw,)) + [(row_msw.gate_tracks[tank], "Metal2")]
-    column(osc, centre - 1.8, drops, tank_y[tank], core_column)
-    tank_tap(centre - 1.8, tank)
-    for offset, source in ((-0.6, "sp"), (0.6, "sn")):
-        column(osc, centre + offset, on_tracks(source, (row_msw, row_mcp_upper, row_mcp)), width=core_column)
-    column(osc, centre + 1.8, on_tracks("tail", (row_tail, row_mcp, row_mcp_upper)), width=core_column)
+    sign = 1 if centre > core_x else -1
+    own, other = ("sp", "sn") if tank == "tp" else ("sn", "sp")
+    for index, net in enumerate(["tank", own, other, "tail"] * 2):
+        x = centre + sign * (0.35 - column_pitch * (index - 3.5))
+        if net == "tank":
+            strap(osc, x, core_column, tracks_of(tank, (row_msw,)) + [(row_msw.gate_tracks[tank], 0.26)],
+                  tank_y[tank])
+            tank_tap(x, tank)
+            tank_taps[tank].append(x)
+        elif net == "tail":
+            strap(osc, x, core_column, tracks_of("tail", (row_tail, row_mcp, row_mcp_upper)))
+        else:
+            strap(osc, x, core_column, tracks_of(net, (row_msw, row_mcp_upper, row_mcp)))
 
 # mxc columns
-for offset, tank in ((-1.2, "tp"), (1.2, "tn")):
-    drops = on_tracks(tank, (row_msw, row_mxc)) + [(row.gate_tracks[tank], "Metal2") for row in (row_msw, row_mxc)]
-    column(osc, core_x + offset, drops, tank_y[tank], core_column)
+mxc_column = 0.5
+for offset, tank in ((-0.75, "tp"), (0.75, "tn")):
+    drops = tracks_of(tank, (row_msw, row_mxc)) + [(row.gate_tracks[tank], 0.26) for row in (row_msw, row_mxc)]
+    strap(osc, core_x + offset, mxc_column, drops, tank_y[tank])
     tank_tap(core_x + offset, tank)
-column(osc, core_x, on_tracks("tail", (row_tail, row_mcp, row_mcp_upper, row_mxc)), width=core_column)
+    tank_taps[tank].append(core_x + offset)
+strap(osc, core_x, mxc_column, tracks_of("tail", (row_tail, row_mcp, row_mcp_upper, row_mxc)))
 for offset, gate in ((0.6, "cpg"), (1.2, "cng")):
     column(osc, x1 - offset, [(row.gate_tracks[gate], "Metal2") for row in (row_mcp, row_mcp_upper)])
 
@@ -344,13 +371,29 @@ var = SIZES["var"]
 var_fingers = var["ng"] // 2
 var_rows = []
 var_x = bundle_x + (bundle_end - bundle_x - (var_fingers * (var["l"] + 0.38) + 0.3)) / 2
-# the two gates' rows in common centroid, so tp and tn see the same varactor
+# the two gates' rows in common centroid, so tp and tn see the same varactor; each gate track is
+# 0.9 um wide with a via on every finger, and runs out to a riser beside its coupling capacitor
+riser = {"gp": (tp_x + cc["w"] + 0.7, bundle_x - 0.5), "gn": (bundle_end + 1.4, tn_x - 1.2)}
 for index, gate in enumerate(["gp", "gn", "gn", "gp"]):
     row = Row(osc, "pmos", var["l"], var["w"] / var["ng"], cc_y + 3.0 + 3.6 * index, ["vss"], [gate],
-              bundle_x - 1.0, bundle_end + 1.0)
+              bundle_x - 1.0, bundle_end + 1.0, gate_offset=1.6, gate_width=0.9, gate_step=1, gate_cuts=2,
+              gate_x1=min(bundle_x - 1.0, riser[gate][0]), gate_x2=max(bundle_end + 1.0, riser[gate][1]))
     row.add(var_x, var_fingers, "vss", "vss", gate)
     row.finish()
     var_rows.append(row)
+
+# risers from the gate tracks to the bottom plate of each coupling capacitor
+for gate, plate_edge in (("gp", tp_x + cc["w"] + 0.6), ("gn", tn_x - 0.6)):
+    rx1, rx2 = riser[gate]
+    tracks = [row.gate_tracks[gate] for row in var_rows if gate in row.gate_tracks]
+    ry1, ry2 = min(tracks) - 0.45, max(tracks) + 0.45
+    for ty in tracks:
+        cut_array(osc, "Via2", rx1 + 0.05, ty - 0.41, rx2 - 0.05, ty + 0.41)
+    for name in ("Metal3", "Metal4"):
+        box(osc, name, rx1, ry1, rx2, ry2)
+    cut_array(osc, "Via3", rx1 + 0.05, ry1 + 0.05, rx2 - 0.05, ry2 - 0.05)
+    cut_array(osc, "Via4", rx1 + 0.05, ry1 + 0.05, rx2 - 0.05, ry2 - 0.05)
+    box(osc, "Metal5", min(rx1, plate_edge), ry1, max(rx2, plate_edge), ry2)
 well_y1, well_y2 = cc_y + 3.0 - 0.31, var_rows[-1].y + 1.31
 box(osc, "NWell", bundle_x - 1.6, well_y1 - 1.7, bundle_end + 1.6, well_y2)
 for wx in (bundle_x - 1.4, bundle_end + 0.4):
@@ -369,12 +412,12 @@ fix_y = tank_y["tn"] + 3.0
 mim(osc, tp_centre - cfix["w"] / 2, fix_y, cfix)
 top_plate_up(osc, tp_centre, fix_y + cfix["l"] / 2)
 fix_tn_y = fix_y + cfix["l"] / 2
-box(osc, "Metal5", tp_centre + cfix["w"] / 2, fix_tn_y - 0.8, tn_centre + 1.0, fix_tn_y + 0.8)
+box(osc, "Metal5", tp_centre + cfix["w"] / 2, fix_tn_y - 1.6, tn_centre + 1.0, fix_tn_y + 1.6)
 to_top(osc, tn_centre, fix_tn_y, "Metal5")
 
 # tank lines from the core to the rails, on TopMetal1 for low resistance and capacitance
 for tank, centre in (("tp", tp_centre), ("tn", tn_centre)):
-    first = min(x for x, net in zip(centres, ("tp", "tn", "tn", "tp")) if net == tank) - 1.8
+    first = min(tank_taps[tank])
     hwire(osc, "Metal4", 0.0, first, tank_y[tank], 1.0)
     hwire(osc, "TopMetal1", first - 1.0, centre + 1.0, tank_y[tank], 2.0)
     top_plate_up(osc, centre, tank_y[tank])
@@ -386,6 +429,8 @@ bank_y = fix_y + cfix["l"] + 4.0
 switch_fingers = switch["ng"]
 switch_width = switch_fingers * 0.51 + 0.30
 switch_x = (bundle_x + bundle_end) / 2 - switch_width / 2
+bank_a_x = tp_centre + cbank["w"] / 2 + 4.1
+bank_b_x = bundle_end + 6.6
 unit_rows = []
 for unit, bit in enumerate(BANK_UNITS):
     y = bank_y + unit * unit_pitch
@@ -393,23 +438,31 @@ for unit, bit in enumerate(BANK_UNITS):
     top_plate_up(osc, tp_centre, y + cbank["l"] / 2)
     mim(osc, tn_centre - cbank["w"] / 2, y, cbank)
     row = Row(osc, "nmos", switch["l"], switch["w"] / switch["ng"], y + 4.0,
-              [f"a{unit}", f"b{unit}"], [f"band{bit}"], tp_x + cc["w"] + 1.0, tn_x - 1.5)
+              [f"a{unit}", f"b{unit}"], [f"band{bit}"], switch_x, switch_x + switch_width, cuts=2,
+              gate_x1=tp_x + cc["w"] + 1.0, gate_x2=tn_x - 1.5)
     row.add(switch_x, switch_fingers, f"a{unit}", f"b{unit}", f"band{bit}")
     row.finish()
     unit_rows.append(row)
 
-    # bottom plate of ca to the drain track
-    a_y = row.tracks[f"a{unit}"]
-    box(osc, "Metal5", tp_centre + cbank["w"] / 2, a_y - 0.4, tp_x + cc["w"] + 1.3, a_y + 0.4)
-    via(osc, tp_x + cc["w"] + 1.1, a_y, "Metal2", "Metal5")
+    # a leaves the switch to the left and b to the right, each on a wide Metal2 strap to a cut
+    # array stack, since the plates' single cuts and thin tracks cost 32 ohm; the resistor heads
+    # reach their tracks on thin extensions
+    a_y, b_y = row.tracks[f"a{unit}"], row.tracks[f"b{unit}"]
+    strap_y1, strap_y2 = row.y - 0.6, row.y + 3.0
+    hwire(osc, "Metal2", switch_x - 0.5, switch_x, a_y, row.track_width)
+    box(osc, "Metal2", bank_a_x - 1.345, strap_y1, switch_x - 0.3, strap_y2)
+    if lane[f"ra{unit}"] > switch_x + switch_width:
+        hwire(osc, "Metal2", switch_x + switch_width, lane[f"ra{unit}"] + 0.2, a_y)
+    place(osc, pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=6, vn_rows=6),
+          bank_a_x, (strap_y1 + strap_y2) / 2)
+    box(osc, "Metal5", tp_centre + cbank["w"] / 2, strap_y1, bank_a_x + 1.345, strap_y2)
 
-    # top plate of cb to the source track
-    b_y = row.tracks[f"b{unit}"]
-    bx = tn_x - 2.2
-    box(osc, "TopMetal1", bx - 0.9, b_y - 0.9, tn_centre, b_y + 0.9)
-    via(osc, bx, b_y, "Metal2", "Metal5")
-    place(osc, pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1,
-                     vt1_columns=1, vt1_rows=1), bx, b_y)
+    b_x1, b_y1, b_y2 = switch_x + switch_width + 0.3, row.y + 0.9, row.y + 3.5
+    hwire(osc, "Metal2", switch_x + switch_width, b_x1 + 0.2, b_y, row.track_width)
+    box(osc, "Metal2", b_x1, b_y1, bank_b_x + 1.345, b_y2)
+    place(osc, pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=6, vn_rows=6,
+                     vt1_columns=3, vt1_rows=3), bank_b_x, (b_y1 + b_y2) / 2)
+    box(osc, "TopMetal1", bank_b_x - 1.47, (b_y1 + b_y2) / 2 - 1.47, tn_centre, (b_y1 + b_y2) / 2 + 1.47)
 
     # bottom plate of cb to the tn rail, between units
     top = y + cbank["l"]

@@ -131,17 +131,9 @@ def technology(values):
     return tech, ids
 
 
-def solve(network):
-    """Highest source voltage per ampere, with the current shared evenly by the sources and the pin at 0 V."""
-    index, sources, pin = {}, [], None
-    for node in network.each_node():
-        index[node.object_id()] = len(index)
-        if node.type() == pex.RNode.PolygonPort:
-            sources.append(index[node.object_id()])
-        elif node.type() == pex.RNode.VertexPort:
-            pin = index[node.object_id()]
-    if pin is None or not sources:
-        raise ResistanceError("the resistor network lost its pin or its sources")
+def nodal(network):
+    """Merged node of every network node by object id, and the dense conductance matrix."""
+    index = {node.object_id(): number for number, node in enumerate(network.each_node())}
 
     # square counting joins ports on one conductor segment with 0 ohm, so such nodes are merged
     parent = list(range(len(index)))
@@ -166,15 +158,30 @@ def solve(network):
     first = numpy.array([merged[root(a)] for a, _, _ in elements], dtype=int)
     second = numpy.array([merged[root(b)] for _, b, _ in elements], dtype=int)
     conductance = numpy.array([g for _, _, g in elements])
-    pin = merged[root(pin)]
-    sources = numpy.array([merged[root(node)] for node in sources])
 
-    # nodal equations with the pin grounded, dense because the networks stay a few thousand nodes
+    # dense, because the networks stay a few thousand nodes
     matrix = numpy.zeros((size, size))
     numpy.add.at(matrix, (first, first), conductance)
     numpy.add.at(matrix, (second, second), conductance)
     numpy.add.at(matrix, (first, second), -conductance)
     numpy.add.at(matrix, (second, first), -conductance)
+    return {identity: merged[root(number)] for identity, number in index.items()}, matrix
+
+
+def solve(network):
+    """Highest source voltage per ampere, with the current shared evenly by the sources and the pin at 0 V."""
+    node_of, matrix = nodal(network)
+    sources, pin = [], None
+    for node in network.each_node():
+        if node.type() == pex.RNode.PolygonPort:
+            sources.append(node_of[node.object_id()])
+        elif node.type() == pex.RNode.VertexPort:
+            pin = node_of[node.object_id()]
+    if pin is None or not sources:
+        raise ResistanceError("the resistor network lost its pin or its sources")
+
+    size = matrix.shape[0]
+    sources = numpy.array(sources, dtype=int)
     current = numpy.zeros(size)
     numpy.add.at(current, sources, 1.0 / len(sources))
     keep = numpy.array([node for node in range(size) if node != pin], dtype=int)
