@@ -696,9 +696,9 @@ side of their column (0.6 mA for that width). The sp and sn columns drop onto th
 tracks through one Via2 cut each, about 0.75 mA a cut, and the tail columns onto the mcp tracks
 through one cut each, about 0.6 mA, while the tail columns themselves carry about 1.2 mA in 0.5 um
 (2.4 mA/um). The limits are for 105 C, and at slow (125 C) trim code 7 gives about 5 mA. These
-counts assume an even share between parallel columns and were not simulated. They are not fixed
-yet (signoff/pending, core_current_density), and the fix is the same as for the wiring resistance
-below.
+counts assume an even share between parallel columns and were not simulated. They were the drawing
+of commit 2860e49, and the redraw in the section Wiring redrawn with cut arrays and straps brings
+each of them within the limits.
 
 Wiring resistance stops the bottom band at slow
 -----------------------------------------------
@@ -759,8 +759,96 @@ quarter of each cut's resistance), because the bank's Metal2 tracks and the vara
 remain. On the extraction alone the tank's excess negative conductance during the growth is about
 0.8 mS (an e-folding time of 2.4 ns with about 0.92 pF across the tank), and each added ohm in a
 bank unit costs about 3 uS a unit in band 7, so the start-up margin of the bottom band is smaller
-than the wiring that the capacitance-only extraction leaves out. The fix is not drawn yet
-(signoff/pending, wiring_resistance): the bank plates need short straps on Metal5 or TopMetal1 to
-their switches with cut arrays, the varactor gates cut arrays and wider tracks, and the tank taps
-and column drops cut arrays, after which the estimate must be repeated. Trim codes above 0 and the
-other corners were not run.
+than the wiring that the capacitance-only extraction leaves out. This was the drawing of commit 2860e49; the redraw
+below replaced it. Trim codes above 0 and the other corners were not run.
+
+Wiring redrawn with cut arrays and straps
+-----------------------------------------
+
+qvco was redrawn along its RF and DC current paths, with the device sizes and the floorplan kept.
+
+- Each tank tap is a Metal3 to TopMetal1 stack of 16 Via3, 16 Via4 and 4 TopVia1 cuts, and each
+  TopMetal1 line and capacitor top plate joins its TopMetal2 rail through two TopVia2 cuts.
+- Over every msw and mcp PCell stand two sets of the four core columns (tank, own source, other
+  source, tail), 0.8 um wide at a 1.5 um pitch, mirrored about the core's centre line, so that a
+  drain track carries at most three stripes' current. Every column drops onto every track it
+  serves through a Via2 array (two cuts on a 0.26 um track, six on the 1.6 um tail track).
+- Each bank switch's drain track leaves to the left and its source track to the right, each on a
+  Metal2 strap 3.6 or 2.6 um wide to a stack of 6 by 6 cuts beside the bundle. a rises to a Metal5
+  strap onto the bottom plate of ca, b to a TopMetal1 strap 2.9 um wide onto the top plate of cb.
+  The switch's stripes have two Via1 cuts each.
+- The varactor gate tracks are 0.9 um wide with two Via1 cuts on every finger, and run out to a
+  riser beside their coupling capacitor (Via2, Via3 and Via4 arrays, 1.8 by 11.7 um for gp),
+  where a Metal5 extension of the capacitor's bottom plate meets them.
+- The Metal5 strap from the fixed capacitor's bottom plate to the tn rail is 3.2 um wide.
+
+scripts/wiring_estimate.py now makes the estimate of the section above repeatable. It measures
+each path on build/qvco.gds with klayout.pex and the typical values of the kit's Magic extraction
+deck, and writes build/qvco_wired.spice, a copy of the project extraction with one resistor per
+path, raised by 1.343 for 125 C. `make wiring-estimate` then runs benches/wiring_startup.sp (band
+7, vtune 1.2 V, from enable) at slow with trim codes 0 and 4 on both netlists, through
+benches/wiring_estimate.toml, which CI does not read. Path resistances, each core, at 27 C:
+
+================================================== ================= =================
+Path, each core                                    commit 2860e49    this drawing
+================================================== ================= =================
+tank port to the msw and mxc drains, tp            12.13             2.85
+tank port to the msw and mxc drains, tn            12.83             3.62
+tank port to the coupling capacitor's top plate    1.11              0.56
+tank port to the bank plates, tp                   1.21 to 1.42      0.66 to 0.87
+tank port to the bank plates, tn                   1.78 to 2.00      1.24 to 1.45
+tank port to the fixed capacitor, tn               not measured      3.12
+bank switch to its plate, a and b                  31.75 and 32.70   2.40 and 2.59
+coupling capacitor to its varactor's gates, gp, gn 28.13 and 30.78   1.63 and 1.58
+msw sources to mcp drains, sp and sn               5.01 and 5.00     1.92 and 1.98
+mcp and mxc sources to the mtail drains            2.07              0.87
+tail source to its vss pin                         0.318             0.318
+================================================== ================= =================
+
+The tn figures stay higher than tp because the tn TopMetal1 line is about 140 um long against 80
+um, at 2 um wide, and the TopMetal1 spacing of 1.64 um to the tp line leaves no room to widen it.
+The I and Q figures are equal.
+
+With 6 mA of tail and an even share, the counts against the limits of the SG13G2 Process
+Specification, section 2.15, are as follows. They were not simulated.
+
+=============================================== ======================= ======================
+Part                                            Current at 6 mA         Kit limit
+=============================================== ======================= ======================
+msw drain track, 0.26 um, next to a column      0.36 mA                 0.52 mA (2 mA/um)
+tank column, 0.8 um Metal3                      0.73 mA, 0.91 mA/um     2 mA/um
+tank column drop, 2 Via2 cuts                   0.36 mA a cut           0.4 mA a cut
+tank tap, 16 Via3, 16 Via4, 4 TopVia1           46, 46 and 180 uA a cut 0.4, 0.4 and 1.4 mA
+source column drop on the msw track, 2 cuts     0.36 mA a cut           0.4 mA a cut
+tail column, 0.8 um, 9 a core                   0.67 mA, 0.83 mA/um     2 mA/um
+tail column drop on the mcp tracks, 2 cuts      0.18 mA a cut           0.4 mA a cut
+=============================================== ======================= ======================
+
+The redraw added wiring capacitance on the core's nets (Magic's extraction against commit
+2860e49): 7.9 fF on tp, 9.5 fF on tn, 10.3 and 11.9 fF on sn and sp, 7.4 fF on the tail and 8.4
+to 9.1 fF on the varactor gates. A first version with 1.2 um columns and 1.7 um gate tracks added
+28 fF on sp and 19 fF on gn and was narrowed for that reason. Start-up at slow, band 7, vtune
+1.2 V, trim code 0, each a run of `signoff sim benches/wiring_estimate.toml wiring_startup
+--corner slow_trim0` on the drawing of commit 669c790 with the narrowed columns:
+
+=================================================== =================== ==========================
+Netlist                                             t90                 tank at 30 to 31 ns (mVpp)
+=================================================== =================== ==========================
+project extraction, commit 2860e49 (section above)  25.38 ns            605
+project extraction, this drawing                    not steady at 32 ns 600
+with the estimated resistance, commit 2860e49       no start            0.25
+with the estimated resistance, this drawing         no start            6.8
+only the tank, source, tail and return resistors    not steady at 32 ns 296
+only the bank, varactor and plate resistors         not steady at 32 ns 71
+=================================================== =================== ==========================
+
+"Not steady" means the startup bench's measurement refused the last 4 ns (the swing still rose 7.3%
+on the extraction alone). The last two lines were run by hand with ngspice from the run folder of
+the fourth, with the other group's resistors set to 1 mohm. The redraw brought the estimated
+resistance down by 4 to 19 times, and the tank now grows with it (an e-folding time of about 5.8
+ns against 2.4 ns without it), but the block still does not reach its swing within 32 ns, so the
+aim of the estimate within 10% of the extraction alone is not met. The bank's paths cost more than
+the core's. What remains is in the bank's floorplan and the core's capacitance: the switch sits in
+the middle of the resistor bundle, 13 to 22 um of Metal2 from its stacks, and the core columns that
+lower the resistance add capacitance on sp, sn and the tanks. Trim code 4, the other corners and the
+rows of signoff/intquadvco.toml were not run on this drawing.

@@ -331,12 +331,15 @@ it lands.
      - Track resistance and inductance are not extracted. The tn tank line is 131.5 um against
        74.5 um for tp, and the bank units hang up to 120 um along 143 um rails.
      - serious (minor before the run)
-     - The series resistance of the tank, bank, varactor, source and tail paths was estimated from
-       the drawing and added to a scratch copy of the extraction for one run at slow, band 7,
-       vtune 1.2 V, trim code 0. The block did not start, against 25.4 ns to 90% on the extraction
-       alone, and four times the cuts did not recover it. Pending: short bank and varactor straps
-       with cut arrays, cut arrays at the tank taps, then the estimate again.
-     - design notes, Wiring resistance stops the bottom band at slow; pending: wiring_resistance
+     - The series resistance of the tank, bank, varactor, source and tail paths is estimated from
+       the drawing by scripts/wiring_estimate.py and added to a copy of the extraction. The first
+       drawing did not start at slow, band 7, vtune 1.2 V, trim code 0 (25.4 ns to 90% without
+       it). The redraw with cut arrays, bank straps and wide gate tracks cut the paths 4 to 19
+       times (bank plates 32 to 2.5 ohm, varactor gates 28 to 1.6 ohm, tank taps 12 to 2.9 ohm),
+       and the tank now grows with them, but it still does not reach its swing within 32 ns.
+       Pending: the bank's floorplan and the core's added capacitance.
+     - design notes, Wiring redrawn with cut arrays and straps; make wiring-estimate; pending:
+       wiring_resistance
    * - T10
      - The varactor rows are stacked gp, gp, gn, gn, with 7.2 um between the centroids of each
        pair, which unbalances tp against tn.

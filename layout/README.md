@@ -29,15 +29,26 @@ Metal3 lane of its riser, and each bias node goes up to its bus on a lane of its
 and band0 to band2 cross the block on Metal4 buses along its top edge.
 
 The varactor PMOS stand in four rows, gp, gn, gn, gp from the bottom, so that the two gates of a
-core share a centroid and tp and tn see the same varactor.
+core share a centroid and tp and tn see the same varactor. Each gate track is 0.9 um of Metal2 with two Via1 cuts on
+every finger, and runs out beside its coupling capacitor to a riser of Via2, Via3 and Via4 arrays
+under a Metal5 extension of the capacitor's bottom plate.
+
+Each bank switch's drain track (a) leaves to the left and its source track (b) to the right, on
+Metal2 straps 3.6 and 2.6 um wide, to stacks of 6 by 6 cuts between the bundle and the columns: a
+rises to a Metal5 strap onto the bottom plate of ca, and b to a TopMetal1 strap onto the top plate
+of cb. The resistor heads reach their tracks on thin extensions. The TopMetal1 lines and the
+capacitor top plates join the rails through two TopVia2 cuts each.
 
 The core is built in rows of PCells. From the bottom they are the tail on the core's centre line,
 two mcp rows (ABBA and BAAB, so the two mcp devices share a common centroid in both directions), the
 mxc row (ABBA) and the msw row (ABBA), where A is side p and B is side n. Each row carries its source
 and drain nets on Metal2 tracks over the fingers and its gate nets on Metal2 tracks below the
-contacted poly bar. Over every msw and mcp PCell stand four Metal3 columns 0.5 um wide (the tank
-net, sp, sn and tail), so that no drain or source current runs far along a thin track, and the
-tail tracks are 1.6 um wide. The tp and tn tracks never run side by side, because their coupling
+contacted poly bar. Over every msw and mcp PCell stand two sets of four
+Metal3 columns 0.8 um wide at a 1.5 um pitch (the tank net, the PCell's own source, the other
+source and tail), mirrored about the core's centre line, so that no drain track carries more than
+three stripes' current. Every column meets every track it serves through a Via2 array, and each
+tank column rises to its TopMetal1 line through a stack of 16 Via3, 16 Via4 and 4 TopVia1 cuts.
+The tail tracks are 1.6 um wide. The tp and tn tracks never run side by side, because their coupling
 adds directly to the tank.
 
 Each tail returns to a vss pin of its own half. The tail's vss track is the lower of its two
@@ -126,6 +137,14 @@ They are the target and maximum columns of the SG13G2 Process Specification (sec
 about 34% at 125 C. Square counting reads high against a tessellated solution of the same net
 (0.272 ohm for each tail). The tests draw a tail with a wide strap on a cut array, one with a
 single cut, a label off its metal, a pin on another net, and layouts with missing labels or files.
+
+scripts/wiring_estimate.py measures the series resistance of each RF and DC path (tank port to
+the core's drains and to every capacitor plate, bank switch to plate, coupling capacitor to
+varactor gates, msw sources to mcp drains, tail, return) on build/qvco.gds with the same method,
+and writes build/qvco_wired.spice, the project extraction with those resistors raised by 1.343 for
+125 C. `make wiring-estimate` runs the slow, band 7, vtune 1.2 V start-up at trim codes 0 and 4 on
+both netlists; CI does not run it. Its figures and the path table are in the design notes,
+section Wiring redrawn with cut arrays and straps.
 
 The row block_frequency runs benches/qvco_block.sp, which holds qvco alone with the two lumped tank
 inductors, a bench bias of 0.25 mA into a diode of the tail's unit for each core, vref at 0.69 V
