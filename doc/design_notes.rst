@@ -850,5 +850,9 @@ ns against 2.4 ns without it), but the block still does not reach its swing with
 aim of the estimate within 10% of the extraction alone is not met. The bank's paths cost more than
 the core's. What remains is in the bank's floorplan and the core's capacitance: the switch sits in
 the middle of the resistor bundle, 13 to 22 um of Metal2 from its stacks, and the core columns that
-lower the resistance add capacitance on sp, sn and the tanks. Trim code 4, the other corners and the
-rows of signoff/intquadvco.toml were not run on this drawing.
+lower the resistance add capacitance on sp, sn and the tanks.
+
+`signoff run signoff/qvco.toml -j 2` on commit 669c790 ended SIGNOFF PASS (DRC, LVS, the planted
+layout fault), and block_frequency read 5.864, 5.735, 5.782 and 5.972 GHz at tt, slow, slow_cold
+and fast on Magic's extraction, 0.4% below the drawing before. Trim code 4, the other corners and
+the rows of signoff/intquadvco.toml were not run on this drawing.
