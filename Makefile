@@ -11,7 +11,7 @@ TUNING_CORNERS := tt slow_cold fast
 COVERAGE_CORNERS := tt slow slow_cold fast
 MODEL_LOG ?= command.log
 
-.PHONY: all deps sim test test-scripts test-model layout-rules signoff pending crossings phase-noise-record clean layout extracted layout-png plots curves tuning-table
+.PHONY: all deps sim test test-scripts test-model layout-rules signoff pending crossings phase-noise-record bias-spread clean layout extracted layout-png plots curves tuning-table
 
 all: test
 
@@ -46,6 +46,12 @@ crossings: deps extracted
 phase-noise-record: deps extracted
 	signoff sim signoff/intquadvco.toml phase_noise --corner tt --at band=0,7 --at vtune=0.2,1.0 \
 		-j 1 --out build/signoff/phase_noise_record
+
+# one-sigma spread of the core tail over 16 mismatch seeds, a design figure, never in CI; each
+# corner runs one ngspice at a time
+bias-spread: deps extracted
+	signoff sim signoff/intquadvco.toml bias_spread --corner tt,slow,slow_cold,fast -j 2 \
+		--out build/signoff/bias_spread
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -14,8 +14,8 @@ rtrim2 trim2 vdd 1k
 xbias en trim0 trim1 trim2 vbn_i vbn_q vbn_buf vref vdd 0 bias
 
 * core and buffer tails
-xtail_i tail_i vbn_i 0 0 sg13_lv_nmos w=160u l=0.5u ng=32
-xtail_q tail_q vbn_q 0 0 sg13_lv_nmos w=160u l=0.5u ng=32
+xtail_i tail_i vbn_i 0 0 sg13_lv_nmos w=320u l=0.4u ng=64
+xtail_q tail_q vbn_q 0 0 sg13_lv_nmos w=320u l=0.4u ng=64
 xtail_buf tail_buf vbn_buf 0 0 sg13_lv_nmos w=120u l=0.5u ng=24
 vtail_i tail_i 0 0.4
 vtail_q tail_q 0 0.4

@@ -40,12 +40,8 @@ proc gates {instance} {
     return $nets
 }
 
-cd $run_dir
-file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] .spiceinit
-set init [open .spiceinit a]
-puts $init "set num_threads=1"
-close $init
-set env(PDK) ihp-sg13g2
+source [file join $root benches ngspice.tcl]
+ngspice_folder $run_dir
 
 proc deck {name title lines} {
     global env
@@ -109,13 +105,7 @@ if {[catch {exec xargs -P 2 -I NAME sh -c {ngspice -b NAME.sp > NAME.log 2>&1} <
     exit 1
 }
 foreach name $decks {
-    set handle [open $name.log]
-    set text [read $handle]
-    close $handle
-    if {[regexp -nocase -line {^.*(\yerror\y|timestep too small|aborted).*$} $text line]} {
-        puts stderr "$name: $line"
-        exit 1
-    }
+    set text [ngspice_log $name]
     if {$name eq "leeson"} {
         set leeson $text
     }

@@ -147,11 +147,18 @@ START_STOP = 32e-9
 
 def start_time_ns(name):
     """Enable to 90% of the final buffer swing, the later of I and Q."""
-    t, signals = load(name, START_STOP)
-    times = [measure.t90(t, signals[output], START_ENABLE, last(START_STOP, 4e-9),
-                         floor=OUTPUT_FLOOR)
+    return start_up(name, START_ENABLE, START_STOP)[0]
+
+
+def start_up(name, enable, stop):
+    """Start-up time in ns and final buffer swing in Vpp, the later and smaller of I and Q."""
+    t, signals = load(name, stop)
+    final = last(stop, 4e-9)
+    times = [measure.t90(t, signals[output], enable, final, floor=OUTPUT_FLOOR)
              for output in ("out_i", "out_q")]
-    return max(times) * 1e9
+    swings = [2 * measure.amplitude(t, signals[output], final, floor=OUTPUT_FLOOR)
+              for output in ("out_i", "out_q")]
+    return max(times) * 1e9, min(swings)
 
 
 def startup():
@@ -162,6 +169,25 @@ def startup():
                           start_time_ns(f"startup{code}v{control}.txt")))
     _, worst = measure.worst_case(cases)
     return [("t90_ns", worst)] + cases
+
+
+# trim code 0 in the two slowest cases of the startup bench; en steps at 0.2 ns, and the run
+# stops 26 ns later, so that a start at the 20 ns limit still leaves a steady final window
+TRIM0_ENABLE = 0.2e-9
+TRIM0_STOP = 26e-9
+
+
+def startup_trim0():
+    times = []
+    swings = []
+    for code, control in ((7, "1.2"), (0, "0")):
+        case = f"band{code}_v{label(control)}"
+        time, swing = start_up(f"startup_trim0_{code}v{control}.txt", TRIM0_ENABLE, TRIM0_STOP)
+        times.append((f"t90_{case}_ns", time))
+        swings.append((f"swing_{case}_v", swing))
+    _, worst = measure.worst_case(times)
+    least = min(value for _, value in swings)
+    return [("t90_ns", worst), ("swing_v", least)] + times + swings
 
 
 def iq():
@@ -297,17 +323,77 @@ def headroom():
     window = last(SWEEP_STOP)
     nodes = [node for _, group in HEADROOM for node in group]
     figures = []
-    for code in (0, 4, 7):
-        name = f"headroom{code}.txt"
-        t, signals = load(name, SWEEP_STOP, sweep=True)
-        figures.append((f"swing_band{code}_v", tank_amplitude(t, signals, window)))
-        t, columns = measure.read_waveform(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name),
-                                           nodes, until=window[1])
-        inside = (t >= window[0]) & (t <= window[1])
-        lowest = {node: float(column[inside].min()) for node, column in zip(nodes, columns)}
-        for group, members in HEADROOM:
-            figures.append((f"{group}_low_band{code}_v", min(lowest[node] for node in members)))
+    for trim in (4, 7):
+        for code in (0, 4, 7):
+            case = f"trim{trim}_band{code}"
+            name = f"headroom_{case}.txt"
+            t, signals = load(name, SWEEP_STOP, sweep=True)
+            figures.append((f"swing_{case}_v", tank_amplitude(t, signals, window)))
+            path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+            t, columns = measure.read_waveform(path, nodes, until=window[1])
+            inside = (t >= window[0]) & (t <= window[1])
+            lowest = {node: float(column[inside].min()) for node, column in zip(nodes, columns)}
+            for group, members in HEADROOM:
+                figures.append((f"{group}_low_{case}_v", min(lowest[node] for node in members)))
     return figures
+
+
+def tail_table(name):
+    """Columns of a table of tail currents in A that bias_spread.tcl writes, one row a run."""
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().split("\n")
+    except (OSError, UnicodeDecodeError) as error:
+        raise measure.MeasurementError(f"cannot read {path}: {error}") from None
+    header = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if header[:1] != ["seed"] or not rows or any(len(row) != len(header) for row in rows):
+        raise measure.MeasurementError(f"{path}: not a table of seeds and tail currents")
+    try:
+        columns = {name: [float(row[k]) for row in rows] for k, name in enumerate(header)}
+    except ValueError:
+        raise measure.MeasurementError(f"{path}: non-numeric value") from None
+    for name, values in columns.items():
+        if name != "seed" and min(values) < TAIL_FLOOR:
+            raise measure.MeasurementError(
+                f"{path}: {name} below {TAIL_FLOOR * 1e3:g} mA, an operating point failed")
+    return path, columns
+
+
+def tail_column(path, columns, core, trim):
+    name = f"tail_{core}_trim{trim}"
+    if name not in columns:
+        raise measure.MeasurementError(f"{path}: no column {name}")
+    return columns[name]
+
+
+def bias_spread():
+    """Mean core tail and its one-sigma spread over the seeds of bias_spread.tcl, and the
+    nominal tail of codes 0, 4 and 7."""
+    path, columns = tail_table("tails.txt")
+    figures = {}
+    for trim in (4, 0):
+        means = []
+        spreads = []
+        for core in ("i", "q"):
+            mean, sigma = measure.spread(tail_column(path, columns, core, trim))
+            means.append(mean)
+            spreads.append(100 * sigma / mean)
+        figures[trim] = (sum(means) / 2, max(spreads))
+
+    ratio = figures[0][0] / figures[4][0]
+    nominal_path, nominal = tail_table("nominal.txt")
+    return [
+        ("tail_ma", figures[4][0] * 1e3),
+        ("spread_pct", figures[4][1]),
+        ("trim0_tail_ma", figures[0][0] * 1e3),
+        ("trim0_spread_pct", figures[0][1]),
+        ("trim0_ratio_pct", 100 * ratio),
+        ("trim0_sigmas", 100 * (1 - ratio) / figures[4][1]),
+        ("seeds", len(columns["seed"])),
+    ] + [(f"nominal_trim{trim}_ma", 1e3 * tail_column(nominal_path, nominal, "i", trim)[0])
+         for trim in (0, 4, 7)]
 
 
 BENCHES = {
@@ -315,12 +401,14 @@ BENCHES = {
     "coverage": coverage,
     "pushing": pushing,
     "startup": startup,
+    "startup_trim0": startup_trim0,
     "iq": iq,
     "tuning": tuning,
     "crossings": crossings,
     "detune": detune,
     "headroom": headroom,
     "settling": settling,
+    "bias_spread": bias_spread,
 }
 
 

@@ -13,9 +13,9 @@ rband2 vdd band2 1k
 
 * tail bias, one 0.25 mA unit into a diode of the bias block's unit size, 16 units a tail
 ibias_i vdd vbn_i 250u
-xdiode_i vbn_i vbn_i 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xdiode_i vbn_i vbn_i 0 0 sg13_lv_nmos w=20u l=0.4u ng=4
 ibias_q vdd vbn_q 250u
-xdiode_q vbn_q vbn_q 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xdiode_q vbn_q vbn_q 0 0 sg13_lv_nmos w=20u l=0.4u ng=4
 
 xdut i_tp i_tn q_tp q_tn vbn_i vbn_q vtune vref band0 band1 band2 0 qvco
 xinductor_i i_tp i_tn vdd tank_inductor

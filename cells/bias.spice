@@ -12,16 +12,18 @@ xtrim1_inv_n trim1_n trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtrim2_inv_p trim2_n trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xtrim2_inv_n trim2_n trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* beta multiplier, 1:4, short L to keep the loop fast after enable
-xref_1x ngate ngate vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-xref_4x pdiode ngate source_4x vss sg13_lv_nmos w=4u l=0.5u ng=2
-xref_rs source_4x vss vss rppd w=1u l=18.7u
-xref_pdiode pdiode pdiode vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1
-xref_pmirror ngate pmirror vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1
+* beta multiplier, 1:4, short L to keep the loop fast after enable.
+* the pair's vt mismatch sets most of the tails' spread, so the pair is four times wider at four
+* times the current (about 130 ua a leg), which halves it at the same L and speed
+xref_1x ngate ngate vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+xref_4x pdiode ngate source_4x vss sg13_lv_nmos w=16u l=0.5u ng=8
+xref_rs source_4x vss vss rppd w=4u l=17u
+xref_pdiode pdiode pdiode vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
+xref_pmirror ngate pmirror vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
 * keeps the diode's noise bandwidth off the mirror gate
 xref_rgate pdiode pmirror vss rppd w=1u l=19u
 
-* copy at 4x onto the gate line of every slice, so the line settles outside the loop
+* copy of one leg onto the gate line of every slice, so the line settles outside the loop
 xcopy_n pgate ngate vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 xcopy_diode pgate pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8
 
@@ -30,8 +32,9 @@ xcopy_diode pgate pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8
 * en_b rises after en_n has released xoff_kick, so a slow edge on the pin does not shrink the step
 xcouple_kick en_b kick cap_cmim w=6.5u l=6.5u
 xstart_pull kick en_n vdd vdd sg13_lv_pmos w=0.5u l=2u
-xstart_sense kick ngate vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-xstart_inject pdiode kick ngate vss sg13_lv_nmos w=4u l=0.5u
+* ends the kick; 1 um let the tails overshoot by 35% at fast, 2 um delayed them by 3 ns at slow_cold
+xstart_sense kick ngate vss vss sg13_lv_nmos w=1.4u l=0.5u ng=1
+xstart_inject pdiode kick ngate vss sg13_lv_nmos w=16u l=0.5u ng=4
 * also drags the slice gate line down while the loop starts, kept weak because a stronger drag
 * overshoots the tails at slow_cold
 xstart_line pgate kick vss vss sg13_lv_nmos w=0.6u l=0.5u
@@ -62,15 +65,17 @@ xslice2_pass_n pgate trim2 slice2 vss sg13_lv_nmos w=4u l=0.13u
 xslice2_pass_p pgate trim2_n slice2 vdd sg13_lv_pmos w=2u l=0.13u
 xslice2_off slice2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* core line i, 16 fixed units and slices of 1, 2, 4
-* the fixed part is 8 constant-gm units and 8 units' worth of vgs/r; the vgs/r part holds the
-* tail up at slow_cold, and the constant-gm part at 125 C, where band 7 was slowest to start
-xi_fixed line_i pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8
+* core line i, 22 fixed units and slices of 1.25, 2.5 and 5
+* the fixed part is 14 constant-gm units and 8 units' worth of vgs/r; the vgs/r part holds the
+* tail up at slow_cold, and the constant-gm part at 125 C, where band 7 is slowest to start.
+* the slices keep code 0 near 82% of code 4, so the trim spans three sigma of the bias spread
+xi_fixed line_i pgate vdd vdd sg13_lv_pmos w=28u l=0.25u ng=14
 xi_vgs line_i vgs_mirror vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6
-xi_slice0 line_i slice0 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
-xi_slice1 line_i slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
-xi_slice2 line_i slice2 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
-xi_diode line_i line_i vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xi_slice0 line_i slice0 vdd vdd sg13_lv_pmos w=2.5u l=0.25u ng=1
+xi_slice1 line_i slice1 vdd vdd sg13_lv_pmos w=5u l=0.25u ng=2
+xi_slice2 line_i slice2 vdd vdd sg13_lv_pmos w=10u l=0.25u ng=4
+* a sixteenth of the core tail
+xi_diode line_i line_i vss vss sg13_lv_nmos w=20u l=0.4u ng=4
 
 * tail gate low-pass, about 30 khz at tt
 * the resistor is a channel at zero current, about 4 mohm at tt; the tail gate's 0.4 na of leakage
@@ -84,12 +89,12 @@ xi_bypass_n line_i bypass_n vbn_i vss sg13_lv_nmos w=20u l=0.13u ng=4
 xi_bypass_p line_i bypass_p vbn_i line_i sg13_lv_pmos w=30u l=0.13u ng=6
 
 * core line q
-xq_fixed line_q pgate vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8
+xq_fixed line_q pgate vdd vdd sg13_lv_pmos w=28u l=0.25u ng=14
 xq_vgs line_q vgs_mirror vdd vdd sg13_lv_pmos w=36u l=0.25u ng=6
-xq_slice0 line_q slice0 vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1
-xq_slice1 line_q slice1 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
-xq_slice2 line_q slice2 vdd vdd sg13_lv_pmos w=8u l=0.25u ng=4
-xq_diode line_q line_q vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xq_slice0 line_q slice0 vdd vdd sg13_lv_pmos w=2.5u l=0.25u ng=1
+xq_slice1 line_q slice1 vdd vdd sg13_lv_pmos w=5u l=0.25u ng=2
+xq_slice2 line_q slice2 vdd vdd sg13_lv_pmos w=10u l=0.25u ng=4
+xq_diode line_q line_q vss vss sg13_lv_nmos w=20u l=0.4u ng=4
 xq_filter vbn_q vss line_q vdd sg13_lv_pmos w=0.15u l=12u
 xq_hold vbn_q vss cap_cmim w=16u l=16u
 xq_lift vbn_q lift cap_cmim w=16u l=16u

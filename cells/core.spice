@@ -18,7 +18,7 @@ xmxc_n tn tp tail vss sg13_lv_nmos w=4u l=0.13u ng=2
 xrcp_p cp cpg vss rppd w=6u l=0.5u
 xrcp_n cn cng vss rppd w=6u l=0.5u
 
-* tail, 16 units of the bias unit
-xmtail tail vbn vss vss sg13_lv_nmos w=160u l=0.5u ng=32
+* tail, sixteen times the bias line's diode; sized for saturation at 125 c and 1.08 v at trim 7
+xmtail tail vbn vss vss sg13_lv_nmos w=320u l=0.4u ng=64
 
 .ends core

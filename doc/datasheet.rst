@@ -65,8 +65,9 @@ With en low the beta multiplier is cut and every tail gate is held at vss. vref,
 the varactor dividers and the bank's bit feeds, is never gated, so the varactor gates and the
 bank's off bits stay biased while the IP is off. With en low the IP draws 29 to 56 uA over the
 corners, nearly all of it in the vref generator (vtune_port bench). After en rises the core tails
-reach 90% of their final current within 6.6 ns at tt and 8.4 ns at slow, and 98% within 7.8 and
-11.7 ns (run E), and the cores start from their own noise (start-up under Electrical
+reach 90% of their final current within 4.9 ns at tt and 7.8 ns at slow, and 98% within 6.9 and
+10.3 ns (the bias block alone with its tails held at 0.4 V, trim code 0, design notes), and the
+cores start from their own noise (start-up under Electrical
 characteristics). Each core tail gate then runs through a low-pass filter of about 25 kHz, which
 a bypass holds shorted until 0.75 to 2.6 us after the bias is up, so the filter slows neither
 start-up nor the settling of the frequency.
@@ -114,9 +115,23 @@ single-bench runs), and it must be written again whenever the tank or its bias c
 Trim
 ~~~~
 
-The trim code sets each core tail from 16 to 23 units, about 4.1 to 5.9 mA at tt, 5.12 mA at code
-4. The buffer tails do not follow trim. Their current is compensated so that the output swing holds
-over temperature.
+The trim code sets each core tail from 22 to 30.75 units in steps of 1.25 units. Of the 22 fixed
+units 14 follow the constant-gm reference and 8 the Vgs/R branch, and the trim slices are
+constant-gm. Code 0 is 82 to 83% of code 4 at tt, slow and fast and 87% at slow_cold, so the trim
+spans more than three sigma of the bias spread at every corner (Bias spread under Design budgets).
+The tail at the operating point (run B), in mA:
+
+==== ===== ===== ========= =====
+Code tt    slow  slow_cold fast
+==== ===== ===== ========= =====
+0    5.73  4.80  3.94      7.01
+4    6.90  5.82  4.54      8.42
+7    7.76  6.56  4.98      9.46
+==== ===== ===== ========= =====
+
+Code 0 is the design case for start-up and swing, and the rows startup_trim0_t90 and
+startup_trim0_swing hold it at slow and slow_cold. The buffer tails do not follow trim. Their
+current is compensated so that the output swing holds over temperature.
 
 Outputs
 ~~~~~~~
@@ -156,6 +171,11 @@ S     `signoff sim signoff/intquadvco.toml BENCH --corner C`, one bench at one c
       sources of commit 184d65d. qvco from its extraction, bias, buffers and inductors schematic.
 X     The crossings (doc/crossings.rst), `make crossings` at commit 2a54b68, qvco from its
       extraction.
+T     `signoff sim signoff/intquadvco.toml BENCH --corner C`, one bench at one corner, on the
+      sources of the commit that set the trim range to 22 to 30.75 units (design notes, Trim code 0
+      too slow to start at 125 C). qvco from its extraction, bias, buffers and inductors schematic.
+B     `make bias-spread` on the same sources: 16 mismatch seeds and the nominal models at the
+      operating point of the whole circuit, tt, slow, slow_cold and fast.
 E     Whole circuit from en (100 ps edge through 1 kohm, band 4, vtune 0.6 V), 60 ns transients
       on the sources of commit afce815, qvco from its extraction, bias, buffers and inductors
       schematic. The core tail is the sum of the inductor currents of core I, averaged over 1 ns.
@@ -169,8 +189,32 @@ PN    `make phase-noise-record` (bands 0 and 7 at vtune 0.2 and 1.0 V, phase_noi
 
 Typical is tt (1.2 V, 27 C). Minimum and maximum are taken over the four corners tt, slow (ss, wcs
 passives, 1.08 V, 125 C), slow_cold (the same at -40 C) and fast (ff, bcs passives, 1.32 V, -40 C),
-and each names the corner where it falls. Figures are at trim code 4. A row with a single corner
-was run there alone, because the specification states it there.
+and each names the corner where it falls. Figures are at trim code 4 unless a row says otherwise. A
+row with a single corner was run there alone, because the specification states it there.
+
+Run CI predates the present trim range and bias reference, which raised the core tail by about
+36% at tt (design notes). The rows of the main table come from run CI, except those marked T or
+B. The rows of run CI that were run again on run T read as follows, and the rest were not rerun:
+
+============================== ======================================== ===================
+Row                            Run T                                    Run CI
+============================== ======================================== ===================
+function_tt, function          5.832 GHz, 0.610 Vpp (tt)                5.832 GHz, 0.582 Vpp
+supply_current                 22.5 mA                                  17.8 mA
+startup                        11.8 ns (slow), 9.3 ns (slow_cold)       16.1, 8.1 ns
+coverage_low, coverage_high    5.435, 6.390 GHz (tt)                    5.414, 6.412 GHz
+band_overlap                   58 MHz (tt)                              65 MHz
+iq_phase                       0.112 deg (tt)                           0.025 deg
+buffer_swing                   0.517 Vpp (slow), 0.500 Vpp (slow_cold)  0.477, 0.497 Vpp
+pushing                        28 MHz (tt)                              11 MHz
+gm_agreement                   3.0% (tt)                                4.1%
+bias_loop                      -5.04, -5.31, -4.86, -5.31 dB            -5.2 to -5.5 dB
+vgs_loop_margin                80.1, 84.9, 85.0, 74.0 deg               80.2 to 85.0 deg
+vtune_port_current, pole       12.8 uA, 1.97 MHz (tt)                   12.8 uA, 1.97 MHz
+block_frequency                5.889 GHz (tt)                           5.887 GHz
+============================== ======================================== ===================
+
+The bias_loop and vgs_loop figures are at tt, slow, slow_cold and fast.
 
 .. csv-table::
    :header: "Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Unit", "Run"
@@ -183,6 +227,8 @@ was run there alone, because the specification states it there.
    "Highest frequency (coverage_high)", "all bands, vtune 0 to 1.2 V", "6.341 (slow)", "6.412", "6.434 (fast)", ">= 6.2", "GHz", "CI"
    "Band overlap (band_overlap)", "least of adjacent bands", "44 (slow_cold)", "65", "73 (fast)", ">= 0", "MHz", "CI"
    "Start-up (startup)", "en to 90% of final buffer swing, bands 0 and 7, vtune 0 and 1.2 V", "8.1 (slow_cold)", "not run", "16.1 (slow)", "<= 20", "ns", "CI"
+   "Start-up at trim 0 (startup_trim0_t90)", "en to 90% of final buffer swing, trim code 0, band 7 at vtune 1.2 V and band 0 at vtune 0", "9.6 (slow_cold)", "not run", "13.9 (slow)", "<= 20", "ns", "T"
+   "Swing at trim 0 (startup_trim0_swing)", "final buffer swing of the same runs, differential", "0.467 (slow)", "not run", "0.470 (slow_cold)", ">= 0.4", "Vpp", "T"
    "I/Q phase error (iq_phase)", "bands 0, 4 and 7, started in the wrong rotation", "0.025 (tt)", "0.025", "0.098 (fast)", "<= 5", "deg", "CI"
    "I/Q phase error, mismatch (iq_phase_mismatch)", "worst of 16 fixed seeds", "2.32 (fast)", "2.76", "3.39 (slow_cold)", "<= 5", "deg", "CI"
    "Buffer output (buffer_swing)", "6.2 GHz, differential", "0.477 (slow)", "0.584", "0.682 (fast)", ">= 0.4", "Vpp", "CI"
@@ -205,7 +251,8 @@ was run there alone, because the specification states it there.
    "Model band overlap (model_band_overlap)", "least of adjacent bands, model", "44.9 (slow_cold)", "62.8", "69.4 (fast)", ">= 0", "MHz", "CI, M"
    "Core tail settling, 90%", "from en, band 4, vtune 0.6 V, before the tail gate filter; slow_cold and fast not run", "", "6.6", "8.4 (slow)", "", "ns", "E"
    "Core tail settling, 98%", "from en, band 4, vtune 0.6 V, before the tail gate filter; slow_cold and fast not run", "", "7.8", "11.7 (slow)", "", "ns", "E"
-   "Core tail current", "operating point, with the tail gate filter", "3.86 (slow_cold)", "5.08", "6.15 (fast)", "", "mA", "OP"
+   "Core tail current", "operating point", "4.54 (slow_cold)", "6.90", "8.42 (fast)", "", "mA", "B"
+   "Core tail spread", "one sigma of 16 mismatch seeds, percent of the mean", "2.68 (slow)", "3.24", "3.89 (slow_cold)", "", "%", "B"
    "Power-down supply current", "en low, nearly all in the vref generator", "29.0 (slow_cold)", "40.5", "55.8 (fast)", "", "uA", "CI"
    "vtune pin current (vtune_port_current)", "largest magnitude, vtune 0, 0.6 and 1.2 V, en high", "10.9 (slow)", "12.8", "14.5 (fast)", "<= 15", "uA", "CI"
    "vtune pin pole (vtune_port_pole)", "least of vtune 0, 0.6 and 1.2 V, pin to the mean varactor gate", "1.62 (slow)", "1.97", "2.42 (fast)", ">= 1.5", "MHz", "CI"
@@ -218,20 +265,22 @@ The tuning gain is the least and the largest slope between adjacent points of th
 the frequency falls at every step, at a slope of at least its magnitude. The phase noise figure is
 an estimate (What was run and what was not).
 
-Peak device voltages were read at the crossings, where the swing is largest (run X). Each is the
-largest magnitude in core I and buffer I over the seven crossings.
+Peak device voltages were read at the crossings at 1.32 V and 125 C with trim 7 (tt_hot_high and
+ff_hot_high), where the swing is largest and the core tail reaches 10.2 mA, on the sources of run
+T (`signoff sim benches/crossings.toml crossings --corner C`). Each is the largest magnitude in core
+I and buffer I over the two crossings, and each falls at tt_hot_high.
 
-================================================= ======= ===========================
-Across                                            Peak    Where
-================================================= ======= ===========================
-tank node to vss (msw and mxc drain to bulk)      1.74 V  tt_hot_high, trim 7
-varactor gate to its n-well                       1.46 V  tt_hot_high, trim 7
-bank switch drain or source to gate               1.37 V  tt_hot_high, trim 7
-mxc drain to source                               1.07 V  tt_hot_high, trim 7
-buffer input gate to source                       1.09 V  tt_hot_high, trim 7
-msw drain to source                               0.91 V  tt_hot_high, trim 7
-msw drain to gate (differential tank voltage)     0.93 V  tt_hot_high, trim 7
-================================================= ======= ===========================
+================================================= =======
+Across                                            Peak
+================================================= =======
+tank node to vss (msw and mxc drain to bulk)      1.90 V
+varactor gate to its n-well                       1.51 V
+bank switch drain or source to gate               1.38 V
+mxc drain to source                               1.34 V
+msw drain to gate (differential tank voltage)     1.22 V
+buffer input gate to source                       1.18 V
+msw drain to source                               1.15 V
+================================================= =======
 
 .. figure:: startup_slow.png
 
@@ -242,9 +291,9 @@ msw drain to gate (differential tank voltage)     0.93 V  tt_hot_high, trim 7
 Design budgets
 --------------
 
-The first three budgets below were measured on the extracted qvco with the schematic bias (run
-S). The run folders are build/signoff/intquadvco.sim.BENCH/ at tt and the folder given with ``--out`` at
-the other corners.
+The budgets below were measured on the extracted qvco with the schematic bias, the tank loss and
+the tuning range on run S and the rest on runs T and B. The run folders are
+build/signoff/intquadvco.sim.BENCH/ at tt and the folder given with ``--out`` at the other corners.
 
 Tank loss against negative conductance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -273,7 +322,9 @@ Band f0 (GHz) tt           slow         slow_cold    fast
 ==== ======== ============ ============ ============ ============
 
 G_neg hardly moves with the band. It is 7.23 to 7.30 mS at tt, 5.63 to 5.71 mS at slow, 6.68 to
-6.76 mS at slow_cold and 8.85 to 8.92 mS at fast. The ratio G_neg / G_tank is the small-signal loop
+6.76 mS at slow_cold and 8.85 to 8.92 mS at fast. These figures and the two tables predate the
+present trim range. On run T, at tt alone, G_neg is 8.87 to 8.94 mS over the bands, G_tank is
+unchanged, and the ratio runs from 1.63 at band 0 to 1.47 at band 7. The ratio G_neg / G_tank is the small-signal loop
 gain of one core without the other core's coupling:
 
 ==== ===== ===== ========= =====
@@ -343,37 +394,88 @@ Swing and headroom at 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The headroom bench (benches/headroom.sp) runs the whole circuit at 1.08 V as a kicked 10 ns sweep at
-bands 0, 4 and 7, vtune 0.6 V, and reads the last 3 ns. The swing is the smaller of the I and Q
-differential tank amplitudes (peak). The lowest voltages are those of the tank nodes, of the msw
-sources (sp and sn) and of the tail node of core I. The tail device's saturation voltage comes from
-a replica beside the circuit, written as the extraction writes the tail (w=5u l=0.5u, 32 fingers),
-with its gate at the mean tail gate voltage of the run and its drain at the lowest tail voltage.
-The replica's operating point gives the PSP model's vdss. The extracted devices are renumbered
-and cannot be probed by name, so the replica stands in for them. The replica carries 4.21 to 4.27 mA at
-slow and 3.87 to 3.92 mA at slow_cold, the tail current of the operating point, which confirms the
-bias it was given.
+bands 0, 4 and 7, vtune 0.6 V, at trim codes 4 and 7, and reads the last 3 ns. The swing is the
+smaller of the I and Q differential tank amplitudes (peak). The lowest voltages are those of the
+tank nodes, of the msw sources (sp and sn) and of the tail node of core I. The tail device's
+saturation voltage comes from a replica beside the circuit, written as the extraction writes the
+tail (w=5u l=0.4u, 64 fingers), with its gate at the mean tail gate voltage of the run and its drain
+at the lowest tail voltage. The replica's operating point gives the PSP model's vdss. The extracted
+devices are renumbered and cannot be probed by name, so the replica stands in for them. The
+replica's current, in the last line, lies 2 to 10% above the tail at the operating point (run B),
+because the mean tail gate sits 4 to 7 mV higher while the tank swings. Figures in V, run T:
 
 ============================== ===== ===== ===== ===== ===== =====
-Figure (V)                     slow                          slow_cold
+slow (125 C)                   trim 4            trim 7
 ------------------------------ ----------------- -----------------
 Band                           0     4     7     0     4     7
 ============================== ===== ===== ===== ===== ===== =====
-tank swing (differential peak) 0.578 0.467 0.410 0.536 0.443 0.396
-lowest tank node               0.748 0.808 0.840 0.769 0.818 0.843
-lowest msw source              0.437 0.418 0.409 0.387 0.367 0.358
-lowest tail node               0.400 0.380 0.372 0.357 0.336 0.327
-tail gate, mean                0.629 0.629 0.629 0.606 0.606 0.606
-tail saturation voltage        0.337 0.337 0.337 0.215 0.215 0.215
-tail margin                    0.063 0.043 0.035 0.142 0.122 0.112
+tank swing (differential peak) 0.832 0.691 0.609 0.914 0.774 0.689
+lowest tank node               0.606 0.673 0.716 0.563 0.625 0.668
+lowest msw source              0.402 0.385 0.374 0.381 0.367 0.358
+lowest tail node               0.366 0.346 0.334 0.344 0.328 0.317
+tail gate, mean                0.551 0.549 0.548 0.571 0.570 0.569
+tail saturation voltage        0.277 0.276 0.275 0.289 0.289 0.288
+tail margin                    0.089 0.070 0.059 0.055 0.039 0.029
+replica current (mA)           6.14  6.02  5.94  6.90  6.79  6.70
 ============================== ===== ===== ===== ===== ===== =====
 
-The tail stays in saturation at both 1.08 V corners, but at slow it comes within 35 mV of its
-saturation voltage at the bottom of its ripple (band 7), because its saturation voltage is 0.34 V
-at 125 C against 0.21 V at -40 C. A larger tail current would
-therefore push the tail into triode first at 125 C and 1.08 V. The tank nodes stay at 0.75 V or above.
+============================== ===== ===== ===== ===== ===== =====
+slow_cold (-40 C)              trim 4            trim 7
+------------------------------ ----------------- -----------------
+Band                           0     4     7     0     4     7
+============================== ===== ===== ===== ===== ===== =====
+tank swing (differential peak) 0.712 0.573 0.502 0.783 0.638 0.558
+lowest tank node               0.664 0.737 0.776 0.624 0.698 0.741
+lowest msw source              0.382 0.359 0.347 0.375 0.352 0.339
+lowest tail node               0.353 0.328 0.316 0.346 0.321 0.308
+tail gate, mean                0.554 0.551 0.550 0.564 0.561 0.560
+tail saturation voltage        0.173 0.172 0.171 0.179 0.178 0.177
+tail margin                    0.180 0.156 0.145 0.167 0.143 0.131
+replica current (mA)           5.00  4.82  4.73  5.51  5.33  5.22
+============================== ===== ===== ===== ===== ===== =====
+
+The tail stays in saturation at both 1.08 V corners and every code run. Its least margin is 29 mV
+at slow, trim 7 and band 7, at the bottom of its ripple, and 59 mV at trim 4 there, because its
+saturation voltage is 0.28 to 0.29 V at 125 C against 0.17 to 0.18 V at -40 C. The tail device
+(320 um by 0.4 um) was sized for that case. The tank nodes stay at 0.56 V or above.
 
 Runs: build/signoff/headroom_slow and headroom_slow_cold (``signoff sim signoff/intquadvco.toml
 headroom --corner C --out ...``). The bench has no row, and tt and fast were not run.
+
+Supply current
+~~~~~~~~~~~~~~
+
+At tt, trim code 4 and the operating point of the whole circuit, the IP draws 21.6 mA: 13.8 mA in
+the two core tails (6.90 mA each, run B) and 7.8 mA in the two buffers, the bias block and vref. The
+qvco bench's transient reads 22.5 mA at band 4 and vtune 0.6 V (run T), against 30 mA in the
+specification.
+
+Bias spread
+~~~~~~~~~~~
+
+The bias_spread bench (benches/bias_spread.tcl, `make bias-spread`, never in CI) runs the whole
+circuit's operating point at trim codes 4 and 0 on the corner's models with the kit's mismatch
+sections, once for each of the 16 fixed seeds that signoff's mismatch samples 1 to 16 use. It prints
+the mean core tail, its one-sigma spread as a percent of the mean (the larger of cores I and Q),
+the ratio of code 0 to code 4 and the number of sigma by which code 0 lies below code 4. The I and
+Q tails move together from seed to seed, because the spread comes mostly from the shared reference.
+Run B:
+
+=================================== ===== ===== ========= =====
+Figure                              tt    slow  slow_cold fast
+=================================== ===== ===== ========= =====
+mean tail, trim 4 (mA)              6.97  5.86  4.59      8.52
+spread, trim 4 (%)                  3.24  2.68  3.89      3.41
+spread, trim 0 (%)                  3.17  2.70  3.73      3.31
+code 0 against code 4 (%)           82.9  82.4  86.6      83.1
+code 0 below code 4 (sigma)         5.3   6.6   3.5       4.9
+=================================== ===== ===== ========= =====
+
+For code 0 to lie three sigma below code 4 the spread must be at most 5.7, 5.9 and 4.5% at tt,
+slow and slow_cold. Sixteen seeds estimate sigma only to about 18%, so these are design figures,
+and start-up and swing at code 0 are the rows. At slow, a tail three sigma low at code 0 (4.41 mA)
+still lies above code 4 of the design before the present trim range (4.19 mA), which started in
+16.1 ns there.
 
 Phase noise
 ~~~~~~~~~~~
@@ -455,11 +557,20 @@ the buffers are not drawn.
 What was run and what was not
 -----------------------------
 
-Every row of signoff/intquadvco.toml was run at the four sign-off corners, except function_tt,
-supply_current, phase_noise, phase_noise_total and detune_sensitivity (tt alone), startup and
-settling_error (slow and slow_cold, and tt and slow, alone). iq_phase_mismatch draws 16 fixed mismatch seeds at each of the four corners. The crossings
-(sf, fs and ff at 1.08 V and 125 C, tt and ff at 1.32 V and 125 C with trim 7, and passives
-crossed against transistors) ran once outside CI, with the results in doc/crossings.rst.
+In run CI every row of signoff/intquadvco.toml was run at the four sign-off corners, except
+function_tt, supply_current, phase_noise, phase_noise_total and detune_sensitivity (tt alone),
+startup and settling_error (slow and slow_cold, and tt and slow, alone). iq_phase_mismatch draws 16
+fixed mismatch seeds at each of the four corners. The crossings (sf, fs and ff at 1.08 V and 125 C,
+tt and ff at 1.32 V and 125 C with trim 7, and passives crossed against transistors) ran once
+outside CI, with the results in doc/crossings.rst.
+
+The present trim range and bias reference came after run CI. On their sources the rows
+startup_trim0_t90 and startup_trim0_swing ran at slow and slow_cold, and the rows in the table of
+run T at the corners named there (Electrical characteristics). Not rerun since: coverage, iq_phase,
+pushing and function at slow, slow_cold and fast, iq_phase_mismatch, buffer_swing at tt and fast,
+model_agreement, model_band_overlap, tuning_monotonic, bank_monotonic away from tt, bias_startup,
+settling_error, detune_sensitivity, gm_agreement and block_frequency away from tt, and the crossings
+other than tt_hot_high and ff_hot_high.
 
 The following were not run or are not checked:
 
@@ -474,13 +585,14 @@ The following were not run or are not checked:
 - The bias block, the buffers and the inductors are schematics with estimated wire loads. signoff
   therefore prints each row as met on the schematic.
 - signoff checks neither antennas nor the voltages across devices. The peak device voltages above
-  were read once at the crossings. The tank node to vss reaches 1.74 V at tt_hot_high with trim 7,
+  were read once at the crossings. The tank node to vss reaches 1.90 V at tt_hot_high with trim 7,
   above 1.6 V, as a reverse bias of the drain to bulk junction and not across oxide or channel.
-- The crossings and the peak device voltages above are from run X, before the quiet reference
-  and the tail gate filter. Since then the varactor gate's peak was read again at tt_hot_high and
-  ff_hot_high only (1.39 and 1.37 V, design notes), and the bootstrapped gates of the tail filter
-  bypass reach 1.57 to 1.58 V at 1.32 V (design notes); the other crossings were not rerun. The
-  core tail settling (run E) predates the tail gate filter and was not rerun.
+- The peak device voltages above come from tt_hot_high and ff_hot_high on the sources of run T.
+  The other five crossings (doc/crossings.rst, run X) predate the quiet reference, the tail gate
+  filter and the present trim range, and were not rerun. The bootstrapped gates of the tail filter
+  bypass reached 1.57 to 1.58 V at 1.32 V before the present trim range (design notes) and were
+  not read again. The core tail settling (run E) predates the tail gate filter and the present
+  bias reference, and was not rerun.
 - The headroom bench ran at slow and slow_cold only, and
   the band edges of the coverage bench at tt only.
 - The model rows (model_agreement and model_band_overlap) and the model curves of the tuning figure

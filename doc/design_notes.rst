@@ -633,3 +633,88 @@ The worst of the 16 mismatch seeds rose from 1.29 to 2.76 deg at tt and from 1.7
 slow_cold. The bias block gained devices ahead of qvco in the netlist, so each fixed seed now draws
 a different set of numbers for the cores; the new worst seeds were not traced to a device, and the
 rise was not separated from that change of draw by a run.
+
+Trim code 0 too slow to start at 125 C
+--------------------------------------
+
+At trim code 0 each core line held 16 units, and the startup_trim0 bench (the whole circuit from en
+with the fixture's seeded tank noise, extracted qvco) read 25.4 ns to 90% of a final buffer swing
+of 0.338 Vpp at slow, band 7 and vtune 1.2 V, against the 20 ns and 0.4 V of its rows. Band 0 at
+vtune 0 read 11.2 ns and 0.426 Vpp there, and slow_cold read 8.6 ns and 0.433 Vpp. The tail was 3.39
+mA at the operating point. The same bench at codes 4 and 7 read 16.1 ns and 0.422 Vpp, and 13.6 ns
+and 0.459 Vpp, at slow. The bottom band's loop gain without the coupling is 0.89 at slow (gm bench
+at code 4), and the swing is limited by the tail current, so both figures follow the tail.
+
+Each core line now holds 14 constant-gm units beside the same 8 units' worth of Vgs/R current, and
+the trim slices are 1.25, 2.5 and 5 units. The added current is constant-gm because that part rises
+at 125 C, where start-up is slowest. The slices grew with the fixed part, so code 0 stays near 82%
+of code 4 at tt and slow and 87% at slow_cold, and the trim still spans more than three sigma of
+the bias spread (next entry). The tail at the operating point, in mA:
+
+==== ===== ===== ========= =====
+Code tt    slow  slow_cold fast
+==== ===== ===== ========= =====
+0    5.73  4.80  3.94      7.01
+4    6.90  5.82  4.54      8.42
+7    7.76  6.56  4.98      9.46
+==== ===== ===== ========= =====
+
+Against 4.14, 3.39, 3.32 and 5.04 mA at code 0 and 5.07, 4.19, 3.85 and 6.14 mA at code 4 before.
+With the tail device of 240 um by 0.4 um tried first, the lowest tail voltage at trim 7, band 7 and
+slow came within 1 mV of the tail's saturation voltage (headroom bench). The tail is now 320 um by
+0.4 um in 64 fingers of 5 um, and the line diode 20 um by 0.4 um in 4 fingers, which keeps the
+mirror ratio of 16. The headroom bench at slow then leaves 29 mV at trim 7 and 59 mV at trim 4,
+both in band 7, against 35 mV at trim 4 with the old tail of 160 um by 0.5 um.
+
+============================================== ================== ========================
+Figure                                         Before             After
+============================================== ================== ========================
+startup_trim0_t90, slow / slow_cold (ns)       25.4 / 8.6         13.9 / 9.6
+startup_trim0_swing, slow / slow_cold (Vpp)    0.338 / 0.433      0.467 / 0.470
+start-up at trim 7, slow (ns, Vpp)             13.6, 0.459        10.8, 0.517
+startup, slow / slow_cold (ns)                 16.1 / 8.1         11.8 / 9.3
+qvco at tt: GHz, Vpp, mA                       5.832, 0.582, 17.8 5.832, 0.610, 22.5
+coverage at tt: low, high (GHz), overlap (MHz) 5.414, 6.412, 65   5.435, 6.390, 58
+pushing, tt (MHz)                              11                 28
+iq_phase, tt (deg)                             0.025              0.112
+buffer_swing, slow / slow_cold (Vpp)           0.477 / 0.497      0.517 / 0.500
+gm_agreement, tt (%)                           4.1                3.0
+block_frequency, tt (GHz)                      5.887              5.889
+bias_loop, worst (dB)                          -5.2               -4.86 (slow_cold)
+tail margin at 1.08 V, 125 C, band 7 (mV)      35 (trim 4)        59 (trim 4), 29 (trim 7)
+============================================== ================== ========================
+
+The figures after come from `signoff sim signoff/intquadvco.toml BENCH --corner C` on the sources
+of the commit that made this change (extracted qvco, bias, buffers and inductors schematic), and
+the start-up at trim 7 from the startup_trim0 deck with trim=7 on a scratch configuration. Those
+before come from the CI run in the README, except the trim 0 and trim 7 start-up, which are the same
+bench at 32 ns with en stepped at 2 ns on the sources before the change. The supply current rises
+by 4.7 mA at tt, within the 30 mA of the specification. The peak device voltages at 1.32 V and
+125 C with trim 7 rose with the tail, which reaches 10.2 mA at tt_hot_high (`signoff sim
+benches/crossings.toml crossings --corner tt_hot_high` and ff_hot_high): the tank node reaches 1.90 V
+to vss as a drain-to-bulk reverse bias, against 1.74 V before, and across oxide or channel the
+largest are 1.51 V from varactor gate to well, 1.38 V from bank switch drain to gate, 1.34 V across
+mxc and 1.22 V from msw drain to gate, all under 1.6 V. The other crossings were not rerun.
+
+Bias spread grew with the constant-gm share
+-------------------------------------------
+
+With 14 constant-gm units a line, the one-sigma spread of the core tail over 16 mismatch seeds
+(bias_spread bench, trim 4) rose from 4.4, 3.4 and 4.5% to 5.6, 4.4 and 6.1% at tt, slow and
+slow_cold. For code 0 to lie three sigma below code 4 it must stay under 5.7, 5.9 and 4.5% there.
+The I and Q tails moved together from seed to seed, so the spread sat in the shared reference, and
+there the beta multiplier's pair sets it. Its Vt mismatch, about 6 mV one sigma for devices of 1 um
+and 4 um at L = 0.5 um, is divided by IR - Vov/4, about 73 mV at tt, so the constant-gm current
+spread by about 8.5%.
+
+The pair and the PMOS mirror above it are now four times wider at four times the current (about
+130 uA a leg) with a quarter of the resistance, which halves that spread at the same L and the same
+loop speed. The copy onto the slice gate line mirrors one leg, so the line current is unchanged. The
+stronger loop held the start-up kick on for longer, and the tails overshot by 35% at fast after
+enable, so the kick's sense device is 1.4 um wide. At 2 um the kick ended too early and the tail
+took 3 ns longer at slow_cold. The spread is now 3.24, 2.68, 3.89 and 3.41% at tt, slow, slow_cold
+and fast (`make bias-spread`), and code 0 lies 5.3, 6.6, 3.5 and 4.9 sigma below code 4. The core
+I tail reaches 90% of its final current 4.9, 7.8, 5.2 and 2.5 ns after en with at most 6% overshoot
+(bias block alone with its tails at 0.4 V, trim 0, scratch transients), against 3.0, 7.3, 3.9 and
+1.7 ns with 2, 0, 26 and 27% overshoot before. The bias_loop row reads -5.04, -5.31, -4.86 and
+-5.31 dB and vgs_loop_margin 80.1, 84.9, 85.0 and 74.0 deg at the four corners.

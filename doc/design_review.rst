@@ -278,9 +278,13 @@ it lands.
        of only 0.339 Vpp. The bias spread of 8.1% one sigma is worth about 1.9 ns of start-up,
        against 1.6 ns of margin at code 4.
      - serious
-     - Pending. Every trim code is to meet start-up and swing at slow and slow_cold, with code 0
-       as the design case (bottom band tank loss, constant-gm share of the tail, trim span).
-     - pending: rows on start-up and swing at trim code 0; bias spread reported per corner
+     - Each core line now holds 14 constant-gm units beside 8 units' worth of Vgs/R current, with
+       trim slices of 1.25, 2.5 and 5 units, so code 0 gives 4.80 mA at slow and stays near 82% of
+       code 4. The tail is 320 um by 0.4 um to stay in saturation at trim 7. Code 0 now starts in
+       13.9 ns with 0.467 Vpp at slow and in 9.6 ns with 0.470 Vpp at slow_cold, and code 7 in 10.8
+       ns at slow (design notes, Trim code 0 too slow to start at 125 C).
+     - project rows startup_trim0_t90 and startup_trim0_swing (startup_trim0 bench, two cases of
+       26 ns from enable), slow and slow_cold; run with `signoff sim`, not yet in a CI run
    * - T4
      - One vss label, on core I's ring. Core Q's tail returns through a 0.5 um Metal4 strap and
        single-cut via stacks, 22 to 31 ohm, which at tt, band 0, gives a Q swing 0.69 of I's and
@@ -377,8 +381,12 @@ it lands.
      - Trim code 0 is 82, 81 and 86% of code 4 at tt, slow and slow_cold, so 6.5% one sigma is
        2.8, 2.9 and 2.15 sigma, and 16 seeds estimate sigma only to about 18%.
      - minor
-     - Pending. The spread is a design figure per corner, and start-up at code 0 is the row.
-     - pending: bias spread bench; start-up at trim code 0
+     - The spread is a design figure per corner, and start-up at code 0 is the row. Moving the tail
+       towards constant-gm current raised the spread to 6.1% at slow_cold, so the beta multiplier
+       now runs at four times the current with four times wider devices. The spread is 3.24, 2.68
+       and 3.89% at tt, slow and slow_cold, and code 0 lies 5.3, 6.6 and 3.5 sigma below code 4.
+     - bias_spread bench (`make bias-spread`, 16 fixed seeds, tt, slow, slow_cold and fast),
+       figures in the datasheet; rows startup_trim0_t90 and startup_trim0_swing
    * - P7
      - The run time was budgeted rather than measured. The clean-clone CI took 52 minutes before
        any addition, and qvco on Magic's netlist costs 10 to 12 s of CPU per simulated ns.
@@ -391,6 +399,7 @@ it lands.
        voltage at most 0.2 V against 0.337 V at slow, where trim code 7 would use most of the 35 mV
        margin.
      - minor
-     - Pending. The budget rows follow the built circuit, and trim code 7 at slow joins the
-       headroom run.
-     - pending: headroom bench
+     - The datasheet's budgets follow the built circuit: the cores at 13.8 mA of 21.6 mA at tt, and
+       a tail saturation voltage of 0.28 V at trim 4 and 0.29 V at trim 7 at slow with the wider
+       tail, leaving 59 and 29 mV in band 7.
+     - headroom bench at trim codes 4 and 7, run at slow and slow_cold with `signoff sim`, no row

@@ -13,7 +13,7 @@ SIZES = {
     "msw": dict(w=96, l=0.13, ng=48),
     "mcp": dict(w=192, l=0.13, ng=96),
     "mxc": dict(w=4, l=0.13, ng=2),
-    "mtail": dict(w=160, l=0.5, ng=32),
+    "mtail": dict(w=320, l=0.4, ng=64),
     "var": dict(w=48, l=0.5, ng=48),
     "mpd": dict(w=1, l=0.13, ng=1),
     "mfeed": dict(w=0.5, l=0.13, ng=1),

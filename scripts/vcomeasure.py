@@ -327,6 +327,16 @@ def bias_current(current, floor):
     return first
 
 
+def spread(values):
+    """Mean and one-sigma spread (sample standard deviation) of a set of positive values."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size < 2:
+        raise MeasurementError(f"{values.size} values, a spread needs at least two")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("a spread needs finite values above zero")
+    return float(values.mean()), float(values.std(ddof=1))
+
+
 def pushing_shift(pairs):
     """Largest |f(vdd high) - f(vdd low)| in MHz over (f_low_vdd, f_high_vdd) pairs in Hz."""
     pairs = list(pairs)

@@ -12,7 +12,7 @@ X8 i_tp i_tn xosc_i_xcore_tail vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.
 X9 i_tn i_tp xosc_i_xcore_sn vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=48 pre_layout=0
 X10 xosc_i_xcore_sn xosc_i_xcore_cng xosc_i_xcore_tail vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=96 pre_layout=0
 X11 i_tn i_tp xosc_i_xcore_tail vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=2 pre_layout=0
-X12 xosc_i_xcore_tail vbn_i vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.5u m=32 pre_layout=0
+X12 xosc_i_xcore_tail vbn_i vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.4u m=64 pre_layout=0
 X13 vss xosc_i_xvaractor_gp vss vss sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u m=48 pre_layout=0
 X14 vss xosc_i_xvaractor_gn vss vss sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u m=48 pre_layout=0
 X15 xosc_i_xbank_bias0 band0 vref vref sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0
@@ -33,7 +33,7 @@ X29 q_tp q_tn xosc_q_xcore_tail vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2
 X30 q_tn q_tp xosc_q_xcore_sn vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=48 pre_layout=0
 X31 xosc_q_xcore_sn xosc_q_xcore_cng xosc_q_xcore_tail vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=96 pre_layout=0
 X32 q_tn q_tp xosc_q_xcore_tail vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u m=2 pre_layout=0
-X33 xosc_q_xcore_tail vbn_q vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.5u m=32 pre_layout=0
+X33 xosc_q_xcore_tail vbn_q vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.4u m=64 pre_layout=0
 X34 vss xosc_q_xvaractor_gp vss vss sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u m=48 pre_layout=0
 X35 vss xosc_q_xvaractor_gn vss vss sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u m=48 pre_layout=0
 X36 xosc_q_xbank_bias0 band0 vref vref sg13_lv_pmos ad=0.095p pd=0.88u as=0.095p ps=0.88u w=0.5u l=0.13u m=1 pre_layout=0

@@ -65,6 +65,13 @@ bcs passives, 1.32 V, -40 C).
 | phase_noise_total | at 1 MHz, Leeson with the gate and tail FM terms, estimate (dBc/Hz), project row | at most -105 | -109.2 |  |  |  |
 | model_band_overlap | least overlap of adjacent bands of the model (MHz), project row | at least 0 | 63 | 52 | 45 | 69 |
 
+The trim range and the bias reference changed after that run, and the core tail rose by about 36%
+at tt (doc/design_notes.rst, Trim code 0 too slow to start at 125 C). The rows added with it,
+startup_trim0_t90 and startup_trim0_swing, hold trim code 0 to the start-up and swing limits at
+slow and slow_cold, and read 13.9 ns and 0.467 Vpp at slow and 9.6 ns and 0.470 Vpp at slow_cold
+(`signoff sim signoff/intquadvco.toml startup_trim0`, extracted qvco). doc/datasheet.rst lists the
+rows rerun on those sources. The table above predates them.
+
 Tuning gain, from the tuning bench of the same run (bands 0 and 7, vtune 0 to 1.2 V, steps of 0.1 V
 below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune in bands 0 and 7 at
 every corner, with a least gain of 25 MHz/V (slow_cold, band 7, vtune 0 to 0.1 V) and a largest
@@ -99,7 +106,7 @@ figures, the design budgets and the main curves.
 | en | input, static | high enables bias, cores and buffers |
 | vtune | input, analog | 0 to 1.2 V from the loop filter, frequency falls as vtune rises |
 | band2, band1, band0 | input, static | band code, 0 is the highest band |
-| trim2, trim1, trim0 | input, static | core tail trim, about 0.26 mA a step at tt, code 4 gives 5.1 mA |
+| trim2, trim1, trim0 | input, static | core tail trim, about 0.29 mA a step at tt, code 4 gives 6.9 mA |
 | i_p, i_n, q_p, q_n | output | CML outputs, Q lags I by 90 degrees |
 
 The subcircuit is `intquadvco en vtune band0 band1 band2 trim0 trim1 trim2 i_p i_n q_p q_n vdd vss`
@@ -113,10 +120,12 @@ With en low the beta multiplier is cut and every tail gate is held at vss, while
 reference of the varactor dividers and the bank's bit feeds, stays up. When en rises the bias starts
 and the cores start from their own noise. Each core tail gate runs through a low-pass filter of
 about 25 kHz, which a bypass shorts while the bias starts and releases 0.75 to 1.9 us after enable,
-so that the bias reference's noise does not reach the tails. The band code selects one of eight overlapping bands and vtune tunes within a band. The trim code sets the core
-tail current from 16 to 23 units, about 4.1 to 5.9 mA at tt (5.08 mA at code 4, the nominal; operating
-point of the bias block). The buffer tails do not follow trim, and
-their current is compensated so that the output swing holds over temperature.
+so that the bias reference's noise does not reach the tails. The band code selects one of eight
+overlapping bands and vtune tunes within a band. The trim code sets the core tail current from 22 to
+30.75 units in steps of 1.25, 5.73 to 7.76 mA at tt (6.90 mA at code 4, the nominal; operating point
+of the whole circuit, `make bias-spread`). Code 0 is the design case for start-up and swing. The
+buffer tails do not follow trim, and their current is compensated so that the output swing holds
+over temperature.
 
 ## Model
 
@@ -190,6 +199,8 @@ Two commands do all set-up on a fresh machine, each installing the Python packag
 | `make test` | runs the script tests, draws and extracts qvco and checks the project's layout rules on it, then runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 A single bench runs while designing with `signoff sim signoff/intquadvco.toml BENCH --corner tt`.
+`make bias-spread`, outside CI, prints the one-sigma spread of the core tail over the 16 fixed
+mismatch seeds at tt, slow, slow_cold and fast, about a minute of wall time on two cores.
 `make plots` draws the datasheet's plots from the last `make signoff`, and `make tuning-table`
 writes its table of the model's curves against the tuning bench. `make phase-noise-record`, outside
 CI, runs the phase_noise bench at bands 0 and 7 and vtune 0.2 and 1.0 V for the datasheet's table,

@@ -56,7 +56,7 @@ is several PCells in parallel, which LVS merges.
 | msw | 4 PCells ABBA, 2 a side | 96 um | 0.13 um | 48 |
 | mcp | 8 PCells in two rows, 4 a side | 192 um | 0.13 um | 96 |
 | mxc | 4 PCells ABBA | 4 um | 0.13 um | 2 |
-| mtail | 1 PCell | 160 um | 0.5 um | 32 |
+| mtail | 1 PCell | 320 um | 0.4 um | 64 |
 | varactor PMOS | 2 PCells a side, rows gp gn gn gp, one n-well at vss | 48 um | 0.5 um | 48 |
 | bank switch | 1 PCell a unit | 32 um | 0.13 um | 16 |
 | bit pull-down | 1 PCell a bit | 1 um | 0.13 um | 1 |
