@@ -11,7 +11,7 @@ TUNING_CORNERS := tt slow_cold fast
 COVERAGE_CORNERS := tt slow slow_cold fast
 MODEL_LOG ?= command.log
 
-.PHONY: all deps sim test test-scripts test-model layout-rules layout-resistance signoff pending crossings phase-noise-record clean layout extracted layout-png plots curves tuning-table wiring-estimate
+.PHONY: all deps sim test test-scripts test-model layout-rules layout-resistance signoff pending crossings phase-noise-record clean layout extracted layout-png plots curves tuning-table wiring-estimate bias-spread
 
 all: test
 
@@ -63,6 +63,12 @@ build/qvco_wired.spice: build/qvco.gds build/qvco_extracted.spice scripts/wiring
 	mkdir -p build/pcell_tmp
 	TMPDIR=$(abspath build/pcell_tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 		$(KLAYOUT_PYTHON) scripts/wiring_estimate.py write build/qvco.gds build/qvco_extracted.spice $@
+
+# one-sigma spread of the core tail over 16 mismatch seeds, a design figure, never in CI; each
+# corner runs one ngspice at a time
+bias-spread: deps extracted
+	signoff sim signoff/intquadvco.toml bias_spread --corner tt,slow,slow_cold,fast -j 2 \
+		--out build/signoff/bias_spread
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
