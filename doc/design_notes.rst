@@ -668,7 +668,7 @@ The kit's electromigration limits are those of the SG13G2 Process Specification,
 7 at fast). At that current each part of a tail's return carries the following, with the current
 shared evenly by the fingers.
 
-=========================================== ======================= =======================
+=========================================== ======================= ==============================
 Part of the return                          Current at 6 mA         Kit limit
 =========================================== ======================= ==============================
 source contacts, 238                        25 uA a contact         0.3 mA a contact
@@ -856,7 +856,7 @@ lower the resistance add capacitance on sp, sn and the tanks.
 layout fault), and block_frequency read 5.864, 5.735, 5.782 and 5.972 GHz at tt, slow, slow_cold
 and fast on Magic's extraction, 0.4% below the drawing before. Trim code 4, the other corners and
 the rows of signoff/intquadvco.toml were not run on this drawing.
-=======
+
 Trim code 0 too slow to start at 125 C
 --------------------------------------
 
@@ -941,3 +941,32 @@ I tail reaches 90% of its final current 4.9, 7.8, 5.2 and 2.5 ns after en with a
 (bias block alone with its tails at 0.4 V, trim 0, scratch transients), against 3.0, 7.3, 3.9 and
 1.7 ns with 2, 0, 26 and 27% overshoot before. The bias_loop row reads -5.04, -5.31, -4.86 and
 -5.31 dB and vgs_loop_margin 80.1, 84.9, 85.0 and 74.0 deg at the four corners.
+
+Start-up with the estimated wiring resistance
+---------------------------------------------
+
+The wiring estimate was repeated on the merged sources, the wiring redraw with the trim range of
+14 constant-gm units a line and the 320 um tail (`make wiring-estimate`, slow, band 7, vtune
+1.2 V, extracted qvco, bias, buffers and inductors from the schematic, the resistance raised by
+34% for 125 C).
+
+============================= ============== ================== ================== ==============
+Trim code                     Netlist        t90 (ns)           final swing (Vpp)  tank (Vpp)
+============================= ============== ================== ================== ==============
+0                             extraction     14.10              0.466              0.985
+0                             with estimate  16.02              0.440              0.880
+4                             extraction     11.92              0.502              1.212
+4                             with estimate  13.01              0.486              1.090
+============================= ============== ================== ================== ==============
+
+The estimated wiring costs 1.9 ns and 6% of swing at trim code 0, and the figures stay inside the
+20 ns and 0.4 Vpp of the startup_trim0 rows. The extra tail current of the trim change, not the
+redraw alone, gave the margin back. Poly and contact resistance and the inductance of the tracks
+are still left out, and slow_cold and band 0 were not run with the estimate.
+
+The wider trim range raised the tail current above the 6 mA at which the current density of the
+core's wiring was counted. At trim code 7 the tail reaches 7.8 mA at tt, 9.5 mA at fast and 10.2
+mA at 1.32 V and 125 C (crossings, tt_hot_high), so the tank and source column drops, two Via2 cuts
+each, carry up to about 0.6 mA a cut against the kit's 0.4 mA, and the 0.26 um msw drain tracks
+about 0.6 mA against 0.52 mA. These are counts with an even share, not simulations, and the fix
+(more cuts on each drop, wider drain tracks) is not drawn yet.

@@ -339,11 +339,11 @@ it lands.
        the drawing by scripts/wiring_estimate.py and added to a copy of the extraction. The first
        drawing did not start at slow, band 7, vtune 1.2 V, trim code 0 (25.4 ns to 90% without
        it). The redraw with cut arrays, bank straps and wide gate tracks cut the paths 4 to 19
-       times (bank plates 32 to 2.5 ohm, varactor gates 28 to 1.6 ohm, tank taps 12 to 2.9 ohm),
-       and the tank now grows with them, but it still does not reach its swing within 32 ns.
-       Pending: the bank's floorplan and the core's added capacitance.
-     - design notes, Wiring redrawn with cut arrays and straps; make wiring-estimate; pending:
-       wiring_resistance
+       times (bank plates 32 to 2.5 ohm, varactor gates 28 to 1.6 ohm, tank taps 12 to 2.9 ohm).
+       With the redraw and the trim range of T3 (14 constant-gm units a line) the estimate at
+       slow, band 7, vtune 1.2 V reads 16.0 ns and 0.440 Vpp at trim code 0 against 14.1 ns and
+       0.466 Vpp without it, inside the startup_trim0 rows.
+     - design notes, Start-up with the estimated wiring resistance; make wiring-estimate
    * - T10
      - The varactor rows are stacked gp, gp, gn, gn, with 7.2 um between the centroids of each
        pair, which unbalances tp against tn.
