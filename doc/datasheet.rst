@@ -196,25 +196,30 @@ Run CI predates the present trim range and bias reference, which raised the core
 36% at tt (design notes). The rows of the main table come from run CI, except those marked T or
 B. The rows of run CI that were run again on run T read as follows, and the rest were not rerun:
 
-============================== ======================================== ===================
-Row                            Run T                                    Run CI
-============================== ======================================== ===================
-function_tt, function          5.832 GHz, 0.610 Vpp (tt)                5.832 GHz, 0.582 Vpp
-supply_current                 22.5 mA                                  17.8 mA
-startup                        11.8 ns (slow), 9.3 ns (slow_cold)       16.1, 8.1 ns
-coverage_low, coverage_high    5.435, 6.390 GHz (tt)                    5.414, 6.412 GHz
-band_overlap                   58 MHz (tt)                              65 MHz
-iq_phase                       0.112 deg (tt)                           0.025 deg
-buffer_swing                   0.517 Vpp (slow), 0.500 Vpp (slow_cold)  0.477, 0.497 Vpp
-pushing                        28 MHz (tt)                              11 MHz
-gm_agreement                   3.0% (tt)                                4.1%
-bias_loop                      -5.04, -5.31, -4.86, -5.31 dB            -5.2 to -5.5 dB
-vgs_loop_margin                80.1, 84.9, 85.0, 74.0 deg               80.2 to 85.0 deg
-vtune_port_current, pole       12.8 uA, 1.97 MHz (tt)                   12.8 uA, 1.97 MHz
-block_frequency                5.889 GHz (tt)                           5.887 GHz
-============================== ======================================== ===================
+============================== ======================================= =========================
+Row                            Run T                                   Run CI
+============================== ======================================= =========================
+function_tt, function          5.832 GHz, 0.610 Vpp (tt)               5.832 GHz, 0.582 Vpp
+supply_current                 22.5 mA                                 17.8 mA
+startup                        11.8 ns (slow), 9.3 ns (slow_cold)      16.1, 8.1 ns
+coverage_low                   5.435 GHz (tt), 5.312 GHz (slow_cold)   5.414, 5.288 GHz
+coverage_high                  6.390 GHz (tt), 6.389 GHz (slow_cold)   6.412, 6.367 GHz
+band_overlap                   58 MHz (tt), 41 MHz (slow_cold)         65, 44 MHz
+iq_phase                       0.112 deg (tt)                          0.025 deg
+buffer_swing                   0.517 Vpp (slow), 0.500 Vpp (slow_cold) 0.477, 0.497 Vpp
+pushing                        28 MHz (tt)                             11 MHz
+gm_agreement                   3.0% (tt)                               4.1%
+bias_startup                   7.25, 6.05, 4.71, 8.90 mA               5.21, 4.22, 3.87, 6.36 mA
+bias_loop                      -5.04, -5.31, -4.86, -5.31 dB           -5.2 to -5.5 dB
+vgs_loop_margin                80.1, 84.9, 85.0, 74.0 deg              80.2 to 85.0 deg
+vtune_port_current, pole       12.8 uA, 1.97 MHz (tt)                  12.8 uA, 1.97 MHz
+bank_monotonic                 28.3 fF (tt)                            28.3 fF
+settling_error                 0.013% (slow)                           0.008%
+block_frequency                5.889 GHz (tt)                          5.887 GHz
+phase_noise, phase_noise_total -115.4, -110.6 dBc/Hz (tt)              -113.3, -109.2 dBc/Hz
+============================== ======================================= =========================
 
-The bias_loop and vgs_loop figures are at tt, slow, slow_cold and fast.
+The bias_startup, bias_loop and vgs_loop figures are at tt, slow, slow_cold and fast.
 
 .. csv-table::
    :header: "Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Unit", "Run"
@@ -515,6 +520,10 @@ Band vtune f     Leeson   Gate noise K_gate  Gate     K_tail   Tail     Total
 7    1.0   5.454 -113.7   12.5       -314    -111.1   19.5     -111.5   -107.2
 ==== ===== ===== ======== ========== ======= ======== ======== ======== ========
 
+These points predate the present trim range. On run T, at band 4 and tt alone, the mean tail is
+6.90 mA and the terms read -115.4 (Leeson), -113.1 (gate), -120.4 (tail, at -7.1 MHz/mA) and
+-110.6 dBc/Hz in total. Bands 0 and 7 were not rerun.
+
 The total meets -105 dBc/Hz at every point recorded, with the least margin (1.9 dB) in band 0 at
 vtune 1.0 V, where the gate gain is largest. The gate noise is now mostly the thermal noise of the
 divider resistors (the vref generator's share is 3.2 nV/rtHz at tt, vtune_port bench), and the tail
@@ -566,11 +575,11 @@ outside CI, with the results in doc/crossings.rst.
 
 The present trim range and bias reference came after run CI. On their sources the rows
 startup_trim0_t90 and startup_trim0_swing ran at slow and slow_cold, and the rows in the table of
-run T at the corners named there (Electrical characteristics). Not rerun since: coverage, iq_phase,
-pushing and function at slow, slow_cold and fast, iq_phase_mismatch, buffer_swing at tt and fast,
-model_agreement, model_band_overlap, tuning_monotonic, bank_monotonic away from tt, bias_startup,
-settling_error, detune_sensitivity, gm_agreement and block_frequency away from tt, and the crossings
-other than tt_hot_high and ff_hot_high.
+run T at the corners named there (Electrical characteristics). Not rerun since: coverage at slow
+and fast, iq_phase, pushing and function at slow, slow_cold and fast, iq_phase_mismatch away from
+slow_cold, buffer_swing at tt and fast, model_agreement, model_band_overlap, tuning_monotonic,
+bank_monotonic away from tt, settling_error at tt, detune_sensitivity, gm_agreement and
+block_frequency away from tt, and the crossings other than tt_hot_high and ff_hot_high.
 
 The following were not run or are not checked:
 

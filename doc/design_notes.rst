@@ -680,9 +680,18 @@ iq_phase, tt (deg)                             0.025              0.112
 buffer_swing, slow / slow_cold (Vpp)           0.477 / 0.497      0.517 / 0.500
 gm_agreement, tt (%)                           4.1                3.0
 block_frequency, tt (GHz)                      5.887              5.889
+band_overlap, slow_cold (MHz)                  44                 41
+bias_startup, tt / slow (mA)                   5.21 / 4.22        7.25 / 6.05
+bias_startup, slow_cold / fast (mA)            3.87 / 6.36        4.71 / 8.90
+settling_error, slow (%)                       0.008              0.013
 bias_loop, worst (dB)                          -5.2               -4.86 (slow_cold)
+phase_noise, phase_noise_total, tt (dBc/Hz)    -113.3, -109.2     -115.4, -110.6
 tail margin at 1.08 V, 125 C, band 7 (mV)      35 (trim 4)        59 (trim 4), 29 (trim 7)
 ============================================== ================== ========================
+
+The startup_trim0 bench runs its two cases from en at 0.2 ns to 26 ns, which leaves a steady
+final window of 4 ns after a start at the 20 ns limit, and took 132 s of CPU at slow and 141 s at
+slow_cold (user time of `signoff sim` at one corner).
 
 The figures after come from `signoff sim signoff/intquadvco.toml BENCH --corner C` on the sources
 of the commit that made this change (extracted qvco, bias, buffers and inductors schematic), and
