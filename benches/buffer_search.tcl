@@ -5,7 +5,7 @@ set root [pwd]
 set run_dir $env(SIGNOFF_DIR)
 set target 6.2e9
 set tolerance 30e6
-set stop 10e-9
+set stop 6e-9
 set window [list [expr {$stop - 3e-9}] $stop]
 set most_runs 8
 

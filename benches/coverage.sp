@@ -1,6 +1,6 @@
 coverage over band codes and vtune
 .include fixture.spice
-.param sweep=1
+.param sweep=1 t_sweep=6n
 
 .tran 2p {t_sweep} 0 2p
 

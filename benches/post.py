@@ -17,9 +17,11 @@ CORE_Q = ["l.xdut.xinductor_q.lp#branch", "l.xdut.xinductor_q.ln#branch"]
 TANK_FLOOR = 0.2
 OUTPUT_FLOOR = 0.1
 
-# run length of a sweep run, t_sweep in fixture.spice and iq.sp
-SWEEP_STOP = 10e-9
-IQ_STOP = 14e-9
+# run length of a sweep run, t_sweep in coverage.sp, pushing.sp, tuning.sp and iq.sp; headroom.sp
+# and crossings.sp keep the 10 ns of fixture.spice
+SWEEP_STOP = 6e-9
+IQ_STOP = 10e-9
+FIXTURE_STOP = 10e-9
 
 # each core tail must be on at the first sample of a sweep run
 TAIL_FLOOR = 2e-3
@@ -243,8 +245,8 @@ def crossings():
     errors = []
     for case in ("0v0", "0v1.2", "7v0", "7v1.2"):
         name = f"crossings{case}.txt"
-        window = last(SWEEP_STOP)
-        t, signals = load(name, SWEEP_STOP, sweep=True)
+        window = last(FIXTURE_STOP)
+        t, signals = load(name, FIXTURE_STOP, sweep=True)
         band = label(case.replace("v", "_v"))
         figures.append((f"freq_band{band}_ghz", tank_frequency(t, signals, window) / 1e9))
         swing = min(2 * measure.amplitude(t, signals[output], window, floor=OUTPUT_FLOOR)
@@ -294,12 +296,12 @@ HEADROOM = [
 
 
 def headroom():
-    window = last(SWEEP_STOP)
+    window = last(FIXTURE_STOP)
     nodes = [node for _, group in HEADROOM for node in group]
     figures = []
     for code in (0, 4, 7):
         name = f"headroom{code}.txt"
-        t, signals = load(name, SWEEP_STOP, sweep=True)
+        t, signals = load(name, FIXTURE_STOP, sweep=True)
         figures.append((f"swing_band{code}_v", tank_amplitude(t, signals, window)))
         t, columns = measure.read_waveform(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name),
                                            nodes, until=window[1])
