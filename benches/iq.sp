@@ -1,9 +1,13 @@
 iq phase at three bands, each kicked into the wrong rotation
 .include fixture.spice
 
-* the wrong rotation collapses before the right one grows, which took 10 ns at slow in band 7,
-* so this run is 4 ns longer than the other sweeps
-.param sweep=1 rotation=-1 t_sweep=14n
+* the wrong rotation collapses before the right one regrows, which at slow in band 7 reaches its
+* full swing only about 7 ns after the kick, so this run is 4 ns longer than the other sweeps
+.param sweep=1 rotation=-1 t_sweep=10n
+
+* the kick decides the start, so the tank noise is left out: its source breaks the time step at
+* every 10 ps sample, a third more steps for nothing that the phase error reads
+.param noise_sigma=0 noise_step=1
 
 .tran 2p {t_sweep} 0 2p
 
