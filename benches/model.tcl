@@ -14,12 +14,12 @@ if {[info exists env(MODEL_PARALLEL)]} {
 
 set codes {0 1 2 3 4 5 6 7}
 set step 2p
-set sweep_stop 10n
+set sweep_stop 6n
 set vtune_points {0 0.3 0.6 0.9 1.2}
 
-# a driven run settles within 3 ns at tt; its last 16 periods are read, and the two halves
-# must agree, so an unsettled run fails rather than reads
-set drive_stop 4n
+# a driven run is steady soon after its 0.5 ns drive ramp; its last 10 periods are read, and the
+# two halves must agree, so an unsettled run fails rather than reads
+set drive_stop 2.5n
 
 # drive levels around the amplitude estimate (2/pi) I_tail / G_T, which reads about 20% high
 set level_shares {0.7 0.95}

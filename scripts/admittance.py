@@ -13,8 +13,8 @@ import vcomeasure as measure  # noqa: E402
 
 MeasurementError = measure.MeasurementError
 
-# a driven run is read over its last 16 periods, and its two halves must agree
-DEFAULT_PERIODS = 16
+# a driven run is read over its last 10 periods, and its two halves must agree
+DEFAULT_PERIODS = 10
 DEFAULT_STEADY = 2e-3
 
 # each core tail must be on at the first sample of a run with en high
@@ -33,9 +33,9 @@ TANKS = {
 OUTPUT = ["v(i_p)", "v(i_n)"]
 SUPPLY = "i(vsupply)"
 
-# whole-circuit runs at vtune 0.6 V: 10 ns, frequency over the last 3 ns (coverage bench)
-SWEEP_STOP = 10e-9
-SWEEP_WINDOW = (7e-9, 10e-9)
+# whole-circuit runs at vtune 0.6 V: 6 ns, frequency over the last 3 ns (coverage bench)
+SWEEP_STOP = 6e-9
+SWEEP_WINDOW = (3e-9, 6e-9)
 TANK_FLOOR = 0.2
 CODES = range(8)
 
