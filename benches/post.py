@@ -17,9 +17,11 @@ CORE_Q = ["l.xdut.xinductor_q.lp#branch", "l.xdut.xinductor_q.ln#branch"]
 TANK_FLOOR = 0.2
 OUTPUT_FLOOR = 0.1
 
-# run length of a sweep run, t_sweep in fixture.spice and iq.sp
-SWEEP_STOP = 10e-9
-IQ_STOP = 14e-9
+# run length of a sweep run, t_sweep in coverage.sp, pushing.sp, tuning.sp and iq.sp; headroom.sp
+# and crossings.sp keep the 10 ns of fixture.spice
+SWEEP_STOP = 6e-9
+IQ_STOP = 10e-9
+FIXTURE_STOP = 10e-9
 
 # each core tail must be on at the first sample of a sweep run
 TAIL_FLOOR = 2e-3
@@ -269,8 +271,8 @@ def crossings():
     errors = []
     for case in ("0v0", "0v1.2", "7v0", "7v1.2"):
         name = f"crossings{case}.txt"
-        window = last(SWEEP_STOP)
-        t, signals = load(name, SWEEP_STOP, sweep=True)
+        window = last(FIXTURE_STOP)
+        t, signals = load(name, FIXTURE_STOP, sweep=True)
         band = label(case.replace("v", "_v"))
         figures.append((f"freq_band{band}_ghz", tank_frequency(t, signals, window) / 1e9))
         swing = min(2 * measure.amplitude(t, signals[output], window, floor=OUTPUT_FLOOR)
@@ -320,14 +322,14 @@ HEADROOM = [
 
 
 def headroom():
-    window = last(SWEEP_STOP)
+    window = last(FIXTURE_STOP)
     nodes = [node for _, group in HEADROOM for node in group]
     figures = []
     for trim in (4, 7):
         for code in (0, 4, 7):
             case = f"trim{trim}_band{code}"
             name = f"headroom_{case}.txt"
-            t, signals = load(name, SWEEP_STOP, sweep=True)
+            t, signals = load(name, FIXTURE_STOP, sweep=True)
             figures.append((f"swing_{case}_v", tank_amplitude(t, signals, window)))
             path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
             t, columns = measure.read_waveform(path, nodes, until=window[1])
