@@ -196,30 +196,33 @@ Run CI predates the present trim range and bias reference, which raised the core
 36% at tt (design notes). The rows of the main table come from run CI, except those marked T or
 B. The rows of run CI that were run again on run T read as follows, and the rest were not rerun:
 
-============================== ======================================= =========================
-Row                            Run T                                   Run CI
-============================== ======================================= =========================
-function_tt, function          5.832 GHz, 0.610 Vpp (tt)               5.832 GHz, 0.582 Vpp
-supply_current                 22.5 mA                                 17.8 mA
-startup                        11.8 ns (slow), 9.3 ns (slow_cold)      16.1, 8.1 ns
-coverage_low                   5.435 GHz (tt), 5.312 GHz (slow_cold)   5.414, 5.288 GHz
-coverage_high                  6.390 GHz (tt), 6.389 GHz (slow_cold)   6.412, 6.367 GHz
-band_overlap                   58 MHz (tt), 41 MHz (slow_cold)         65, 44 MHz
-iq_phase                       0.112 deg (tt)                          0.025 deg
-buffer_swing                   0.517 Vpp (slow), 0.500 Vpp (slow_cold) 0.477, 0.497 Vpp
-pushing                        28 MHz (tt)                             11 MHz
-gm_agreement                   3.0% (tt)                               4.1%
-bias_startup                   7.25, 6.05, 4.71, 8.90 mA               5.21, 4.22, 3.87, 6.36 mA
-bias_loop                      -5.04, -5.31, -4.86, -5.31 dB           -5.2 to -5.5 dB
-vgs_loop_margin                80.1, 84.9, 85.0, 74.0 deg              80.2 to 85.0 deg
-vtune_port_current, pole       12.8 uA, 1.97 MHz (tt)                  12.8 uA, 1.97 MHz
-bank_monotonic                 28.3 fF (tt)                            28.3 fF
-settling_error                 0.013% (slow)                           0.008%
-block_frequency                5.889 GHz (tt)                          5.887 GHz
-phase_noise, phase_noise_total -115.4, -110.6 dBc/Hz (tt)              -113.3, -109.2 dBc/Hz
-============================== ======================================= =========================
+============================== ===================================== ==============================
+Row                            Run T                                 Run CI
+============================== ===================================== ==============================
+function_tt                    5.832 GHz                             5.832 GHz
+function                       0.610, 0.508, 0.495, 0.711 Vpp        0.582, 0.446, 0.485, 0.682 Vpp
+supply_current                 22.5 mA                               17.8 mA
+startup                        11.8 ns (slow), 9.3 ns (slow_cold)    16.1, 8.1 ns
+coverage_low                   5.435 GHz (tt), 5.312 GHz (slow_cold) 5.414, 5.288 GHz
+coverage_high                  6.390 GHz (tt), 6.389 GHz (slow_cold) 6.412, 6.367 GHz
+band_overlap                   58 MHz (tt), 41 MHz (slow_cold)       65, 44 MHz
+iq_phase                       0.112 deg (tt), 0.020 deg (slow_cold) 0.025, 0.069 deg
+iq_phase_mismatch              2.81 deg (slow_cold)                  3.39 deg
+buffer_swing                   0.611, 0.517, 0.500, 0.710 Vpp        0.584, 0.477, 0.497, 0.682 Vpp
+pushing                        28, 19, 14, 34 MHz                    11, 18, 20, 16 MHz
+gm_agreement                   3.0% (tt)                             4.1%
+bias_startup                   7.25, 6.05, 4.71, 8.90 mA             5.21, 4.22, 3.87, 6.36 mA
+bias_loop                      -5.04, -5.31, -4.86, -5.31 dB         -5.2 to -5.5 dB
+vgs_loop_margin                80.1, 84.9, 85.0, 74.0 deg            80.2 to 85.0 deg
+vtune_port_current, pole       12.8 uA, 1.97 MHz (tt)                12.8 uA, 1.97 MHz
+bank_monotonic                 28.3 fF (tt)                          28.3 fF
+settling_error                 0.013% (slow)                         0.008%
+block_frequency                5.889 GHz (tt)                        5.887 GHz
+phase_noise, phase_noise_total -115.4, -110.6 dBc/Hz (tt)            -113.3, -109.2 dBc/Hz
+============================== ===================================== ==============================
 
-The bias_startup, bias_loop and vgs_loop figures are at tt, slow, slow_cold and fast.
+Four figures in a line are at tt, slow, slow_cold and fast, and the same corners hold for run CI
+where it gives a range. iq_phase_mismatch draws the 16 fixed seeds of the row.
 
 .. csv-table::
    :header: "Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Unit", "Run"
@@ -576,10 +579,10 @@ outside CI, with the results in doc/crossings.rst.
 The present trim range and bias reference came after run CI. On their sources the rows
 startup_trim0_t90 and startup_trim0_swing ran at slow and slow_cold, and the rows in the table of
 run T at the corners named there (Electrical characteristics). Not rerun since: coverage at slow
-and fast, iq_phase, pushing and function at slow, slow_cold and fast, iq_phase_mismatch away from
-slow_cold, buffer_swing at tt and fast, model_agreement, model_band_overlap, tuning_monotonic,
-bank_monotonic away from tt, settling_error at tt, detune_sensitivity, gm_agreement and
-block_frequency away from tt, and the crossings other than tt_hot_high and ff_hot_high.
+and fast, iq_phase at slow and fast, iq_phase_mismatch at tt, slow and fast, model_agreement,
+model_band_overlap, tuning_monotonic, bank_monotonic away from tt, settling_error at tt,
+detune_sensitivity, gm_agreement and block_frequency away from tt, and the crossings other than
+tt_hot_high and ff_hot_high.
 
 The following were not run or are not checked:
 

@@ -675,8 +675,10 @@ start-up at trim 7, slow (ns, Vpp)             13.6, 0.459        10.8, 0.517
 startup, slow / slow_cold (ns)                 16.1 / 8.1         11.8 / 9.3
 qvco at tt: GHz, Vpp, mA                       5.832, 0.582, 17.8 5.832, 0.610, 22.5
 coverage at tt: low, high (GHz), overlap (MHz) 5.414, 6.412, 65   5.435, 6.390, 58
-pushing, tt (MHz)                              11                 28
+pushing, worst of four corners (MHz)           20 (slow_cold)     34 (fast)
 iq_phase, tt (deg)                             0.025              0.112
+iq_phase_mismatch, slow_cold (deg)             3.39               2.81
+function, slow / slow_cold (Vpp)               0.446 / 0.485      0.508 / 0.495
 buffer_swing, slow / slow_cold (Vpp)           0.477 / 0.497      0.517 / 0.500
 gm_agreement, tt (%)                           4.1                3.0
 block_frequency, tt (GHz)                      5.887              5.889
