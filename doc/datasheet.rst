@@ -172,8 +172,8 @@ S     `signoff sim signoff/intquadvco.toml BENCH --corner C`, one bench at one c
 X     The crossings (doc/crossings.rst), `make crossings` at commit 2a54b68, qvco from its
       extraction.
 T     `signoff sim signoff/intquadvco.toml BENCH --corner C`, one bench at one corner, on the
-      sources of the commit that set the trim range to 22 to 30.75 units (design notes, Trim code 0
-      too slow to start at 125 C). qvco from its extraction, bias, buffers and inductors schematic.
+      sources of commit eb55b1f, which set the trim range to 22 to 30.75 units (design notes, Trim
+      code 0 too slow to start at 125 C). qvco from its extraction, bias, buffers and inductors schematic.
 B     `make bias-spread` on the same sources: 16 mismatch seeds and the nominal models at the
       operating point of the whole circuit, tt, slow, slow_cold and fast.
 E     Whole circuit from en (100 ps edge through 1 kohm, band 4, vtune 0.6 V), 60 ns transients

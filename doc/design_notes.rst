@@ -696,7 +696,7 @@ final window of 4 ns after a start at the 20 ns limit, and took 132 s of CPU at 
 slow_cold (user time of `signoff sim` at one corner).
 
 The figures after come from `signoff sim signoff/intquadvco.toml BENCH --corner C` on the sources
-of the commit that made this change (extracted qvco, bias, buffers and inductors schematic), and
+of commit eb55b1f, which made this change (extracted qvco, bias, buffers and inductors schematic), and
 the start-up at trim 7 from the startup_trim0 deck with trim=7 on a scratch configuration. Those
 before come from the CI run in the README, except the trim 0 and trim 7 start-up, which are the same
 bench at 32 ns with en stepped at 2 ns on the sources before the change. The supply current rises
