@@ -37,8 +37,13 @@ layout-rules: layout
 layout-resistance: layout
 	$(PYTHON) scripts/layout_resistance.py build/qvco.gds
 
+# the configurations run side by side, each into its own log, printed in turn when all are done
 signoff: layout extracted
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=; for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 # run once on the drawn block before the corners close, never in CI
 crossings: deps extracted
