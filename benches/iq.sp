@@ -2,8 +2,8 @@ iq phase at three bands, each kicked into the wrong rotation
 .include fixture.spice
 
 * the wrong rotation collapses before the right one regrows, which at slow in band 7 reaches its
-* full swing only about 7 ns after the kick, so this run is 4 ns longer than the other sweeps
-.param sweep=1 rotation=-1 t_sweep=10n
+* full swing only 7 to 8 ns after the kick, so this run is 5 ns longer than the other sweeps
+.param sweep=1 rotation=-1 t_sweep=11n
 
 * the kick decides the start, so the tank noise is left out: its source breaks the time step at
 * every 10 ps sample, a third more steps for nothing that the phase error reads

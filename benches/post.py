@@ -20,7 +20,7 @@ OUTPUT_FLOOR = 0.1
 # run length of a sweep run, t_sweep in coverage.sp, pushing.sp, tuning.sp and iq.sp; headroom.sp
 # and crossings.sp keep the 10 ns of fixture.spice
 SWEEP_STOP = 6e-9
-IQ_STOP = 10e-9
+IQ_STOP = 11e-9
 FIXTURE_STOP = 10e-9
 
 # each core tail must be on at the first sample of a sweep run
