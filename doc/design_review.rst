@@ -158,8 +158,8 @@ whether they come from the schematic or the extracted block.
      - serious
      - qvco is simulated from the project's extraction (scripts/qvco_extracted.tcl: the
        schematic's devices, flattened with signoff's net names, with every capacitor of Magic's
-       netlist). Sweeps start kicked from the operating point and run 10 ns; the iq bench runs
-       three kicked runs.
+       netlist). Sweeps start kicked from the operating point and run 6 ns; the iq bench runs
+       three kicked runs of 10 ns.
      - block_frequency in signoff/qvco.toml (Magic's netlist) and in signoff/intquadvco.toml (the
        project's), equal to six figures at all four corners (layout/README.md); .ci/run took 2072 s
        in a clean clone (design notes, sign-off run time)
@@ -231,7 +231,9 @@ whether they come from the schematic or the extracted block.
    * - R14
      - An 8 ns sweep could be read before the extracted bottom band settles.
      - minor
-     - The sweeps run 10 ns and read the last 3 ns; the scripts refuse an unsteady window.
+     - The sweeps read the last 3 ns of each run, and the scripts refuse an unsteady window. At
+       6 ns the bottom band at slow spreads 0.5% in that window against the 5% refusal (design
+       notes, sign-off run time).
      - coverage and tuning at slow on the extracted block
 
 Third round

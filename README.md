@@ -200,5 +200,5 @@ The planted faults are patches that signoff applies to a copy, each rebuilding t
 | Fault | Patch | Must fail |
 |---|---|---|
 | coupling_swap | core Q takes its coupling from i_tp and i_tn instead of i_tn and i_tp | iq_phase |
-| bank_bit, bank_bit_model | the band bank's 4x bit built from two units, in the schematic and the drawing | band_overlap, and the model's model_band_overlap |
+| bank_bit, bank_bit_model | the band bank's 4x bit built from two units, in the schematic and the drawing | bank_monotonic, and the model's model_band_overlap |
 | layout_pair_crossed (signoff/qvco.toml) | one common-centroid pair with a crossed drain connection | lvs |
