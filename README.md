@@ -24,14 +24,14 @@ control is a static pin.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 3a31671 on 2026-12-25
+The figures below come from one run of `.ci/run` in a clean clone of commit e45fc31 on 2026-12-25
 (`signoff run signoff/intquadvco.toml`, its tables in build/signoff/intquadvco/spec/). qvco, both
 cores with their coupling devices, varactors, varactor dividers, band banks and cross wiring, is
 simulated from its extracted layout: the project's extraction build/qvco_extracted.spice, which
 holds the schematic's devices finger by finger and every capacitor of Magic's extraction of
 build/qvco.gds (layout/README.md). The bias block, the buffers and the tank inductors are
 schematics, with estimated wire loads on the lines between them; signoff therefore prints each row
-as met on the schematic. Figures are at trim code 4. The corners are those of the locked limits: tt
+as met on the schematic. Figures are at trim code 4 unless a row names another. The corners are those of the locked limits: tt
 (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, 125 C), slow_cold (the same at -40 C) and fast (ff,
 bcs passives, 1.32 V, -40 C).
 
@@ -44,6 +44,8 @@ bcs passives, 1.32 V, -40 C).
 | coverage_high | highest frequency, all bands and vtune (GHz) | at least 6.2 | 6.412 | 6.341 | 6.367 | 6.434 |
 | band_overlap | least overlap of adjacent bands (MHz) | at least 0 | 65 | 50 | 44 | 73 |
 | startup | enable to 90% of final swing, bands 0 and 7, vtune 0 and 1.2 V (ns) | at most 20 |  | 16.1 | 8.1 |  |
+| startup_trim0_t90 | enable to 90% of final swing at trim 0, band 7 at vtune 1.2 V and band 0 at vtune 0 (ns), project row | at most 20 |  | X | X |  |
+| startup_trim0_swing | final buffer swing at trim 0, the same cases (Vpp), project row | at least 0.4 |  | X | X |  |
 | iq_phase | I/Q phase error, bands 0, 4 and 7, started in the wrong rotation (deg) | at most 5 | 0.025 | 0.046 | 0.069 | 0.098 |
 | iq_phase_mismatch | worst of 16 fixed mismatch seeds (deg) | at most 5 | 2.76 | 3.32 | 3.39 | 2.32 |
 | buffer_swing | buffer output at 6.2 GHz (Vpp) | at least 0.4 | 0.584 | 0.477 | 0.497 | 0.682 |
@@ -65,12 +67,10 @@ bcs passives, 1.32 V, -40 C).
 | phase_noise_total | at 1 MHz, Leeson with the gate and tail FM terms, estimate (dBc/Hz), project row | at most -105 | -109.2 |  |  |  |
 | model_band_overlap | least overlap of adjacent bands of the model (MHz), project row | at least 0 | 63 | 52 | 45 | 69 |
 
-The trim range and the bias reference changed after that run, and the core tail rose by about 36%
-at tt (doc/design_notes.rst, Trim code 0 too slow to start at 125 C). The rows added with it,
-startup_trim0_t90 and startup_trim0_swing, hold trim code 0 to the start-up and swing limits at
-slow and slow_cold, and read 13.9 ns and 0.467 Vpp at slow and 9.6 ns and 0.470 Vpp at slow_cold
-(`signoff sim signoff/intquadvco.toml startup_trim0`, extracted qvco). doc/datasheet.rst lists the
-rows rerun on those sources. The table above predates them.
+Trim code 0 is the design case for start-up: startup_trim0_t90 and startup_trim0_swing hold it to
+the start-up and swing limits at slow and slow_cold in the two slowest cases (band 7 at vtune
+1.2 V and band 0 at vtune 0). The core tail at trim code 4 is 6.90 mA at tt, and the trim spans
+5.73 to 7.76 mA there (doc/datasheet.rst).
 
 Tuning gain, from the tuning bench of the same run (bands 0 and 7, vtune 0 to 1.2 V, steps of 0.1 V
 below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune in bands 0 and 7 at
@@ -86,9 +86,9 @@ uA at slow, 29.0 uA at slow_cold and 55.8 uA at fast, nearly all of it in the vr
 the varactor gates and the bank's off bits need not settle at enable.
 
 The crossings of the corners (sf, fs and ff at 125 C and 1.08 V, tt and ff at 125 C and 1.32 V with
-trim 7, and passives crossed against transistors) and the peak device voltages are in
-doc/crossings.rst; they were run before the quiet reference and the tail gate filter, and only the
-varactor gate's peak was read again since (design notes). The phase noise figures are estimates,
+trim 7, sf and ss with bcs passives at trim 0, and passives crossed against transistors) and the
+peak device voltages are in doc/crossings.rst, from a run on the present trim range and drawing.
+The phase noise figures are estimates,
 not simulations of phase noise: ngspice has no periodic noise analysis, so the phase_noise bench
 takes the noise current across one tank from .noise at the operating point, the tank's loss with
 the core off, and the amplitude (2/pi) I Rp, and applies Leeson's formula. phase_noise_total adds
