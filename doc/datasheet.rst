@@ -192,7 +192,8 @@ passives, 1.08 V, 125 C), slow_cold (the same at -40 C) and fast (ff, bcs passiv
 and each names the corner where it falls. Figures are at trim code 4 unless a row says otherwise. A
 row with a single corner was run there alone, because the specification states it there.
 
-Run CI predates the present trim range and bias reference, which raised the core tail by about
+A clean-clone `.ci/run` of commit 99a7757, on the present trim range, wiring and run lengths,
+met every row at every corner; its figures are in the README. Run CI predates the present trim range and bias reference, which raised the core tail by about
 36% at tt (design notes). The rows of the main table come from run CI, except those marked T or
 B. The rows of run CI that were run again on run T read as follows, and the rest were not rerun:
 

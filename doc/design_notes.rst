@@ -981,3 +981,105 @@ mA at 1.32 V and 125 C (crossings, tt_hot_high), so the tank and source column d
 each, carry up to about 0.6 mA a cut against the kit's 0.4 mA, and the 0.26 um msw drain tracks
 about 0.6 mA against 0.52 mA. These are counts with an even share, not simulations, and the fix
 (more cuts on each drop, wider drain tracks) is not drawn yet.
+
+CI ran 62 to 74 minutes
+-----------------------
+
+The clean-clone `.ci/run` took 3710 to 4440 s against 40 minutes, and startup_trim0 and
+bias_spread were still to come. In the run of 3a31671 the rows of signoff/intquadvco.toml took
+3056 s on 8 cores for 23,450 s of deck time, so the wall time follows the summed CPU time, and the
+planted faults took 1222 s, most of it bank_bit's coverage sweeps and the model bench at four
+corners. The iq bench (68 runs of three 14 ns transients) was 41% of the rows.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+One coverage run (band 7, vtune 1.2 V, 10 ns) was run by hand from signoff's run.sp with
+`rusage all`:
+
+====================================  ===============  ===============
+Figure                                tt               slow
+====================================  ===============  ===============
+accepted / rejected steps             8005 / 0         8005 / 0
+Newton iterations                     24,072           23,838
+analysis CPU time (s)                 24.5             23.4
+device load, of that                  63%              62%
+factorisation, of that                29%              30%
+====================================  ===============  ===============
+
+That is 800 steps a simulated ns against the 500 of the 2 ps maximum. No step is cut by the
+truncation error below 2 ps. The 3000 extra steps are restarts: the fixture's trrandom noise
+source puts a breakpoint every 10 ps, and after each one ngspice takes a tenth of the step at first
+order and doubles it back (0.2, 0.4, 0.8 and 1.6 ps). The run writes 13 vectors, and all but 1 s of
+its 25 s is the analysis. KLU in place of the default solver cut the factorisation from 7.3 to 1.8
+s but raised the load time as much. Without the noise source the run takes 5023 steps and 37% less
+CPU time, but the frequency reads 0.055% low at slow and 0.06% low at tt (5.2739 against 5.2711 GHz
+and 5.4143 against 5.4110 GHz) and the swing 0.3% high, because the restarts shorten the mean step
+to 1.25 ps. The benches whose figure is a frequency therefore keep the noise.
+
+bias_startup (1.2 us, 50 ps maximum step) takes 85,200 steps at tt and 108,400 at fast. Until the
+cores start, every 100 ps noise sample costs five steps (5, 10, 20, 40 and 25 ps), 47,000 steps at
+tt. Once they oscillate, the steps fall to 6 to 7 ps on the truncation error, from about 925 ns at
+tt and 700 ns at fast to the end. At slow and slow_cold the cores never start within the run (the
+tank stays below 1 mV), so there the figure is the tail current of idle cores, before and after the
+change below.
+
+What was cut
+~~~~~~~~~~~~
+
+- coverage, pushing, tuning, the buffer search and the model bench's transistor runs: 6 ns in
+  place of 10, still read over the last 3 ns.
+- iq: 11 ns in place of 14, without the tank noise. The kick starts every iq run, and the figure is
+  a phase between the cores, on which the restarts act alike. At slow in band 7 the right rotation
+  reaches full swing 7 ns after the kick, and 8 ns for some mismatch seeds.
+- model bench: driven runs of 2.5 ns in place of 4, read over their last 10 periods in place of 16.
+- bias_startup: the tank noise starts at 1 us, when the ramp ends, as a delayed trrandom voltage
+  into a voltage-controlled current source, because trrandom ignores its delay on a current source.
+  The ramp, en tied high, the 50 ps maximum step and the 1.15 to 1.2 us read are unchanged.
+- bank_bit fails bank_monotonic instead of band_overlap.
+
+The lengths are the shortest at which the worst read window, over every run, corner and mismatch
+seed that was run, has an envelope spread of at most a tenth of the scripts' 5% refusal. At 6 ns
+the worst sweep window spreads 0.50% (slow, band 7, vtune 1.2 V), at 5.5 ns 1.72% and at 5 ns it is
+refused. The iq bench at 10 ns spread 3.4% at slow (seed 1, band 7), and at 11 ns 0.43%.
+
+Tried and dropped: a 200 ps maximum step in bias_startup (the cores did not start at tt and the
+figure read 1.6% low), a bank characterised per bit rather than per code (model_band_overlap 60.9
+against 62.8 MHz at tt, and 50.6 against 52.1 MHz at slow with codes 0, 1, 2, 4 and 7 driven), and
+driven runs without the noise source's breakpoints (model_agreement 0.136 against 0.099% at tt).
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before is the bench as it was, after the bench as it is, each by `signoff sim` at one corner on the
+project's extraction of qvco (bias, buffers and inductors schematic). The sweep figures after were
+also read from the 10 ns runs cut at 6 ns, which gives the same numbers because a run's first 6 ns
+do not depend on its stop time.
+The corner-by-corner table of those runs was not written up; the rows of the clean-clone run in the
+next entry read every figure after the cuts at every corner.
+
+Sign-off run of the trim range and the wiring redraw
+----------------------------------------------------
+
+The `.ci/run` of commit 99a7757 (the trim range, the wiring redraw, the ground returns and the
+shorter sweeps, iq runs of 10 ns) in a clean clone with a copy of shared/ beside it and an empty
+HOME took 2709 s (45 minutes) on the 8-core design machine on 2026-12-25, and ended '205 passed, 0
+failed' with both configurations at SIGNOFF PASS. The rows of signoff/intquadvco.toml took 2178 s,
+its three planted faults 393 s (coupling_swap about 95 s, bank_bit 6 s and bank_bit_model about
+200 s, each fault's corners side by side and the faults in turn), and signoff/qvco.toml 105 s. Two
+further ngspice processes of unrelated bench runs shared the machine for most of it, so the figure
+is an upper bound for an idle machine, not a measurement of one. Against the 4440 s of commit
+3a31671 the rows took 71% of the time and the faults 32%.
+
+The run summed 16,490 s of deck time over the rows: iq 5777 s, model 1851 s, tuning 1685 s, coverage
+1496 s, bias_startup 1444 s, pushing 1291 s, startup 933 s, settling 587 s and startup_trim0 399
+s. signoff queues the benches in the order of the rows, the locked rows first, so tuning and
+settling started after 1550 s and 1850 s and the last 130 s ran on two to four cores. The project
+rows are now ordered with settling, tuning and the trim code 0 start-up first, and `make signoff`
+runs the two configurations side by side. The iq runs then grew to 11 ns. A second clean-clone run
+of commit 00e931e was started with these changes and had not ended when this entry was written.
+
+The run time is still over the 40 minutes aimed at (signoff/pending, review_P7). The rows alone are
+about 2100 s of an idle machine's 8 cores, and the iq bench (68 runs of three transients) is more
+than a third of them, so the next cut must come from the iq runs or from the whole circuit's cost
+per simulated ns rather than from scheduling.

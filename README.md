@@ -24,7 +24,7 @@ control is a static pin.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit e45fc31 on 2026-12-25
+The figures below come from one run of `.ci/run` in a clean clone of commit 99a7757 on 2026-12-25
 (`signoff run signoff/intquadvco.toml`, its tables in build/signoff/intquadvco/spec/). qvco, both
 cores with their coupling devices, varactors, varactor dividers, band banks and cross wiring, is
 simulated from its extracted layout: the project's extraction build/qvco_extracted.spice, which
@@ -37,51 +37,53 @@ bcs passives, 1.32 V, -40 C).
 
 | Row | Figure | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|
-| function_tt | frequency, band 4, vtune 0.6 V (GHz) | 5.6 to 6.2 | 5.832 |  |  |  |
-| function | output swing, band 4, vtune 0.6 V (Vpp) | at least 0.4 | 0.582 | 0.446 | 0.485 | 0.682 |
-| supply_current | supply current (mA) | at most 30 | 17.8 |  |  |  |
-| coverage_low | lowest frequency, all bands and vtune (GHz) | at most 5.6 | 5.414 | 5.274 | 5.288 | 5.535 |
-| coverage_high | highest frequency, all bands and vtune (GHz) | at least 6.2 | 6.412 | 6.341 | 6.367 | 6.434 |
-| band_overlap | least overlap of adjacent bands (MHz) | at least 0 | 65 | 50 | 44 | 73 |
-| startup | enable to 90% of final swing, bands 0 and 7, vtune 0 and 1.2 V (ns) | at most 20 |  | 16.1 | 8.1 |  |
-| startup_trim0_t90 | enable to 90% of final swing at trim 0, band 7 at vtune 1.2 V and band 0 at vtune 0 (ns), project row | at most 20 |  | X | X |  |
-| startup_trim0_swing | final buffer swing at trim 0, the same cases (Vpp), project row | at least 0.4 |  | X | X |  |
-| iq_phase | I/Q phase error, bands 0, 4 and 7, started in the wrong rotation (deg) | at most 5 | 0.025 | 0.046 | 0.069 | 0.098 |
-| iq_phase_mismatch | worst of 16 fixed mismatch seeds (deg) | at most 5 | 2.76 | 3.32 | 3.39 | 2.32 |
-| buffer_swing | buffer output at 6.2 GHz (Vpp) | at least 0.4 | 0.584 | 0.477 | 0.497 | 0.682 |
-| pushing | frequency shift, 1.08 to 1.32 V, bands 0, 4, 7 (MHz) | at most 120 | 11 | 18 | 20 | 16 |
-| model_agreement | model against transistors, worst of band codes 0 to 7 at vtune 0.6 V (%) | at most 1.5 | 0.099 | 0.035 | 0.074 | 0.112 |
-| gm_agreement | negative conductance, .op against .ac (%) | at most 25 | 4.1 | 5.4 | 5.0 | 3.2 |
-| bias_startup | core tail after a 1 us supply ramp (mA) | at least 2 | 5.21 | 4.22 | 3.87 | 6.36 |
-| bias_loop | beta-multiplier loop gain (dB) | at most -2 | -5.2 | -5.5 | -5.2 | -5.5 |
-| phase_noise | at 1 MHz, Leeson estimate (dBc/Hz), stretch | at most -105 | -113.3 |  |  |  |
-| tuning_monotonic | largest wrong-sign tuning slope, bands 0 and 7 (MHz/V), project row | at most 0 | -34 | -41 | -25 | -29 |
-| bank_monotonic | least bank step per code (fF), project row | at least 18.5 | 28.3 | 32.0 | 32.1 | 24.5 |
+| function_tt | frequency, band 4, vtune 0.6 V (GHz) | 5.6 to 6.2 | 5.809 |  |  |  |
+| function | output swing, band 4, vtune 0.6 V (Vpp) | at least 0.4 | 0.609 | 0.508 | 0.495 | 0.710 |
+| supply_current | supply current (mA) | at most 30 | 22.5 |  |  |  |
+| coverage_low | lowest frequency, all bands and vtune (GHz) | at most 5.6 | 5.407 | 5.285 | 5.285 | 5.501 |
+| coverage_high | highest frequency, all bands and vtune (GHz) | at least 6.2 | 6.376 | 6.334 | 6.377 | 6.378 |
+| band_overlap | least overlap of adjacent bands (MHz) | at least 0 | 58 | 48 | 41 | 63 |
+| startup | enable to 90% of final swing, bands 0 and 7, vtune 0 and 1.2 V (ns) | at most 20 |  | 11.9 | 9.4 |  |
+| startup_trim0_t90 | enable to 90% of final swing at trim 0, band 7 at vtune 1.2 V and band 0 at vtune 0 (ns), project row | at most 20 |  | 13.9 | 9.7 |  |
+| startup_trim0_swing | final buffer swing at trim 0, the same cases (Vpp), project row | at least 0.4 |  | 0.466 | 0.470 |  |
+| iq_phase | I/Q phase error, bands 0, 4 and 7, started in the wrong rotation (deg) | at most 5 | 0.093 | 0.036 | 0.043 | 0.100 |
+| iq_phase_mismatch | worst of 16 fixed mismatch seeds (deg) | at most 5 | 2.10 | 2.52 | 2.82 | 1.67 |
+| buffer_swing | buffer output at 6.2 GHz (Vpp) | at least 0.4 | 0.611 | 0.518 | 0.500 | 0.710 |
+| pushing | frequency shift, 1.08 to 1.32 V, bands 0, 4, 7 (MHz) | at most 120 | 29 | 19 | 15 | 34 |
+| model_agreement | model against transistors, worst of band codes 0 to 7 at vtune 0.6 V (%) | at most 1.5 | 0.102 | 0.174 | 0.152 | 0.283 |
+| gm_agreement | negative conductance, .op against .ac (%) | at most 25 | 3.2 | 4.0 | 4.5 | 2.5 |
+| bias_startup | core tail after a 1 us supply ramp (mA) | at least 2 | 7.25 | 6.05 | 4.71 | 8.90 |
+| bias_loop | beta-multiplier loop gain (dB) | at most -2 | -5.0 | -5.3 | -4.9 | -5.3 |
+| phase_noise | at 1 MHz, Leeson estimate (dBc/Hz), stretch | at most -105 | -115.4 |  |  |  |
+| tuning_monotonic | largest wrong-sign tuning slope, bands 0 and 7 (MHz/V), project row | at most 0 | -35 | -42 | -25 | -30 |
+| bank_monotonic | least bank step per code (fF), project row | at least 18.5 | 29.5 | 33.2 | 33.4 | 25.6 |
 | vtune_port_current | largest current into the vtune pin, vtune 0 to 1.2 V, en high (uA), project row | at most 15 | 12.8 | 10.9 | 11.5 | 14.5 |
-| vtune_port_pole | least pole from vtune to the mean varactor gate (MHz), project row | at least 1.5 | 1.97 | 1.62 | 1.68 | 2.42 |
-| settling_error | frequency 30 ns after enable against 100 ns (%), project row | at most 0.1 | 0.011 | 0.008 |  |  |
-| vgs_loop_margin | phase margin of the bias block's Vgs/R loop (deg), project row | at least 60 | 80.2 | 85.0 | 84.6 | 74.3 |
-| vgs_loop_wrap_gain | Vgs/R loop gain where its phase wraps (dB), project row | at most -10 | -19.7 | -20.3 | -20.3 | -19.0 |
-| detune_sensitivity | I/Q phase per 0.1% tank mismatch (deg), stretch | at most 2.5 | 0.64 |  |  |  |
-| block_frequency | qvco alone, band 4, vtune 0.6 V (GHz), project row | 5.6 to 6.2 | 5.887 | 5.756 | 5.803 | 5.997 |
-| phase_noise_total | at 1 MHz, Leeson with the gate and tail FM terms, estimate (dBc/Hz), project row | at most -105 | -109.2 |  |  |  |
-| model_band_overlap | least overlap of adjacent bands of the model (MHz), project row | at least 0 | 63 | 52 | 45 | 69 |
+| vtune_port_pole | least pole from vtune to the mean varactor gate (MHz), project row | at least 1.5 | 1.96 | 1.61 | 1.68 | 2.41 |
+| settling_error | frequency 30 ns after enable against 100 ns (%), project row | at most 0.1 | 0.017 | 0.011 |  |  |
+| vgs_loop_margin | phase margin of the bias block's Vgs/R loop (deg), project row | at least 60 | 80.1 | 84.9 | 85.0 | 74.0 |
+| vgs_loop_wrap_gain | Vgs/R loop gain where its phase wraps (dB), project row | at most -10 | -20.2 | -20.8 | -20.9 | -19.3 |
+| detune_sensitivity | I/Q phase per 0.1% tank mismatch (deg), stretch | at most 2.5 | 0.63 |  |  |  |
+| block_frequency | qvco alone, band 4, vtune 0.6 V (GHz), project row | 5.6 to 6.2 | 5.865 | 5.736 | 5.779 | 5.974 |
+| phase_noise_total | at 1 MHz, Leeson with the gate and tail FM terms, estimate (dBc/Hz), project row | at most -105 | -110.8 |  |  |  |
+| model_band_overlap | least overlap of adjacent bands of the model (MHz), project row | at least 0 | 54 | 45 | 41 | 60 |
 
-Trim code 0 is the design case for start-up: startup_trim0_t90 and startup_trim0_swing hold it to
+The iq runs were lengthened from 10 to 11 ns after that run, so that the slowest mismatch seed's
+read window is steady to a tenth of the script's refusal (doc/design_notes.rst); the iq figures
+above are from the 10 ns runs. Trim code 0 is the design case for start-up: startup_trim0_t90 and startup_trim0_swing hold it to
 the start-up and swing limits at slow and slow_cold in the two slowest cases (band 7 at vtune
 1.2 V and band 0 at vtune 0). The core tail at trim code 4 is 6.90 mA at tt, and the trim spans
 5.73 to 7.76 mA there (doc/datasheet.rst).
 
 Tuning gain, from the tuning bench of the same run (bands 0 and 7, vtune 0 to 1.2 V, steps of 0.1 V
 below 0.4 V and 0.2 V above): the frequency falls monotonically with vtune in bands 0 and 7 at
-every corner, with a least gain of 25 MHz/V (slow_cold, band 7, vtune 0 to 0.1 V) and a largest
-gain of 337 MHz/V (slow_cold). At tt the gain runs from 34 to 298 MHz/V. Bands 1 to 6 were not
-run on transistors across vtune and are shown monotonic by the model only; the datasheet compares
+every corner, with a least gain of 25 MHz/V (slow_cold, band 7) and a largest gain of 309 MHz/V
+(slow_cold). At tt the gain runs from 35 to 255 MHz/V. Bands 1 to 6 were not run on transistors
+across vtune and are shown monotonic by the model only; the datasheet compares
 the model's curves with the tuning bench at bands 0 and 7.
 
 The vtune pin is a resistive load, the same with en high and low: 47.8 to 61.4 kohm to 0.68 to
 0.71 V over the corners (vtune_port bench of the same run). The varactor dividers return to vref,
-a reference of the bias block that en never gates, so with en low the IP draws 40.5 uA at tt, 31.8
+a reference of the bias block that en never gates, so with en low the IP draws 40.6 uA at tt, 33.0
 uA at slow, 29.0 uA at slow_cold and 55.8 uA at fast, nearly all of it in the vref generator, and
 the varactor gates and the bank's off bits need not settle at enable.
 
