@@ -1077,7 +1077,10 @@ s. signoff queues the benches in the order of the rows, the locked rows first, s
 settling started after 1550 s and 1850 s and the last 130 s ran on two to four cores. The project
 rows are now ordered with settling, tuning and the trim code 0 start-up first, and `make signoff`
 runs the two configurations side by side. The iq runs then grew to 11 ns. A second clean-clone run
-of commit 00e931e was started with these changes and had not ended when this entry was written.
+of commit 00e931e with these changes ended '205 passed, 0 failed' in 2789 s (46 minutes), both
+configurations at SIGNOFF PASS: 2503 s for the rows, with signoff/qvco.toml beside them, and 240 s
+for the faults. The same two outside ngspice processes ran beside it, and the iq runs were 10%
+longer, so the reordering's gain was not separated from those by a run.
 
 The run time is still over the 40 minutes aimed at (signoff/pending, review_P7). The rows alone are
 about 2100 s of an idle machine's 8 cores, and the iq bench (68 runs of three transients) is more
