@@ -1055,8 +1055,100 @@ Before is the bench as it was, after the bench as it is, each by `signoff sim` a
 project's extraction of qvco (bias, buffers and inductors schematic). The sweep figures after were
 also read from the 10 ns runs cut at 6 ns, which gives the same numbers because a run's first 6 ns
 do not depend on its stop time.
-The corner-by-corner table of those runs was not written up; the rows of the clean-clone run in the
-next entry read every figure after the cuts at every corner.
+The iq figures after are from runs of 10 ns, which then grew to 11 ns; the rows of the clean-clone
+runs in the next entry read every figure after the cuts at every corner.
+
+The worst change over the runs of each sweep bench, read from the 10 ns runs over 3 to 6 ns
+against 7 to 10 ns, with the worst envelope spread of a 6 ns window:
+
+=====================================  ========  ========  =========  ========
+Sweeps, 10 ns against 6 ns             tt        slow      slow_cold  fast
+=====================================  ========  ========  =========  ========
+frequency, every run (%)               0.0018    0.0009    0.0016     0.0027
+tank amplitude, every run (%)          0.026     0.093     0.028      0.019
+envelope spread at 6 ns (%)            0.20      0.50      0.15       0.15
+=====================================  ========  ========  =========  ========
+
+The rows, before and after:
+
+=============================  =================  =================  =================  =================
+Row                            tt                 slow               slow_cold          fast
+=============================  =================  =================  =================  =================
+coverage_low (GHz)             5.4143 / 5.4143    5.2739 / 5.2740    5.2883 / 5.2883    5.5347 / 5.5348
+coverage_high (GHz)            6.4118 / 6.4118    6.3409 / 6.3409    6.3668 / 6.3668    6.4336 / 6.4336
+band_overlap (MHz)             65.17 / 65.08      50.44 / 50.39      44.19 / 44.11      73.19 / 73.08
+pushing (MHz)                  10.77 / 10.79      18.31 / 18.34      19.65 / 19.67      16.34 / 16.28
+tuning_monotonic (MHz/V)       -33.71 / -33.70    -41.43 / -41.36    -25.05 / -25.02    -29.43 / -29.41
+buffer_swing (Vpp)             0.5842 / 0.5845    0.4773 / 0.4777    0.4966 / 0.4968    0.6821 / 0.6823
+iq_phase (deg)                 0.025 / 0.024      0.046 / 0.042      0.069 / 0.065      0.098 / 0.101
+iq_phase_mismatch (deg)        2.76 / 2.761       3.324 / 3.322      3.39 / 3.386       2.32 / 2.316
+model_agreement (%)            0.0990 / 0.1006    0.0347 / 0.0355    0.0740 / 0.0733    0.1122 / 0.1139
+model_band_overlap (MHz)       62.83 / 62.82      52.06 / 52.04      44.91 / 44.89      69.45 / 69.41
+bias_startup (mA)              5.2076 / 5.2075    4.2236 / 4.2236    3.8669 / 3.8669    6.3556 / 6.3559
+=============================  =================  =================  =================  =================
+
+The buffer search chose the same band code at every corner and a vtune within 0.3 mV. The 16
+mismatch seeds at slow moved by at most 0.011 deg each. The mismatch figures before at tt,
+slow_cold and fast are those of the CI run of 3a31671, which was not rerun there, and bias_startup
+before is the same deck run by hand with its steps counted.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each was run by hand on a scratch copy: the patch applied, `make extracted`, then `signoff sim` of
+the row's bench at the four corners. The unpatched figures are the after column above.
+
+==============  ==================  =====================================  =================
+Fault           Row                 Patched, tt / slow / slow_cold / fast  CPU, four corners
+==============  ==================  =====================================  =================
+bank_bit        bank_monotonic      -27.7 / -31.4 / -31.5 / -24.0 fF       19 s
+bank_bit_model  model_band_overlap  -129.7 / -142.7 / -146.4 / -113.8 MHz  1675 s
+coupling_swap   iq_phase            90.01 / 90.00 / 90.00 / 90.03 deg      213 s
+==============  ==================  =====================================  =================
+
+The patched bank still fails band_overlap as well (-132 MHz at tt, entry above), but the coverage
+sweeps it needed took about 2200 s of CPU time for the four corners. Under coupling_swap the cores
+lock near 180 degrees, and the iq runs read that phase in a steady window.
+
+CPU time
+~~~~~~~~
+
+The CPU time is the user and system time of `signoff sim` and its ngspice processes for one bench
+at the four corners, one corner at a time, with at most two such processes side by side. The
+machine was shared with other work throughout, and in the last hour with a whole sign-off run, so
+single timings vary by 20% or more; the tuning bench after ran under that load and reads only 18%
+less. The accepted time steps that the runs write do not depend on the load, and give the ratio
+used for the estimate below.
+
+========================  ==============  =============  =====================
+Bench, four corners       CPU before (s)  CPU after (s)  Steps, after / before
+========================  ==============  =============  =====================
+iq, nominal and 16 seeds  about 9600      4289           0.493
+model                     2873            1773           0.626
+tuning                    1912            1565           0.600
+coverage                  2055            1062           0.600
+pushing                   831             454            0.600
+bias_startup              1180            489            0.507
+buffer                    264             203            0.600
+========================  ==============  =============  =====================
+
+The iq bench before was timed at slow alone (2403 s for the nominal run and 16 seeds) and is four
+times that. bias_startup counts rejected steps too, because they cost as much.
+
+Estimate
+~~~~~~~~
+
+Scaled bench by bench by the step ratio, the 23,450 s of deck time of the CI run of 3a31671 becomes
+13,860 s, and the benches that were not changed (settling, startup, qvco and the rest, 2314 s)
+stay. With about 800 s for startup_trim0 and bias_spread, that is 14,660 s, and at the measured
+3056 s of wall time for 23,450 s the rows would take about 1910 s, or 1810 s without the new
+benches. The longest single deck is a tuning corner, about 420 s. The faults need about 1210 s of
+CPU time against 4450 s. bank_bit and coupling_swap end within two minutes, and bank_bit_model,
+which runs the model bench two corners at a time with four ngspice processes each, takes two rounds
+of about 120 to 200 s, so 4.5 to 7 minutes with the build. With about 160 s for
+signoff/qvco.toml, the tests and the set-up, the whole `.ci/run` comes to about 39 to 42 minutes.
+This is an estimate from single-bench runs. No `.ci/run` or whole `signoff run` of these benches
+has been run. The clean-clone runs that came after are in the next entry.
 
 Sign-off run of the trim range and the wiring redraw
 ----------------------------------------------------
