@@ -11,7 +11,7 @@ TUNING_CORNERS := tt slow_cold fast
 COVERAGE_CORNERS := tt slow slow_cold fast
 MODEL_LOG ?= command.log
 
-.PHONY: all deps sim test test-scripts test-model layout-rules layout-resistance signoff pending crossings phase-noise-record clean layout extracted layout-png plots curves tuning-table wiring-estimate bias-spread
+.PHONY: all deps sim test test-parts test-scripts test-model layout-rules layout-resistance signoff pending crossings phase-noise-record clean layout extracted layout-png plots curves tuning-table wiring-estimate bias-spread
 
 all: test
 
@@ -22,9 +22,16 @@ sim: deps extracted
 	signoff sim signoff/intquadvco.toml qvco --corner tt
 	$(PYTHON) scripts/plot_outputs.py $(SIM_DIR)/qvco.txt build/qvco_outputs.png
 
-test: deps test-scripts layout-rules layout-resistance signoff pending
+# the script tests run beside the layout, its extraction and the sign-off runs, each target's
+# output printed whole when it ends; signoff/pending is printed last, whatever failed
+test: deps
+	@status=0; $(MAKE) --no-print-directory -k -j3 --output-sync=target test-parts || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
-test-scripts:
+test-parts: test-scripts layout-rules layout-resistance signoff
+
+# test_generated reads cells/band_bank.spice, which the extraction's rule may rewrite
+test-scripts: cells/band_bank.spice
 	$(PYTHON) -m pytest -q tests
 
 # the model's own testbench, also part of test-scripts

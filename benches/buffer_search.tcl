@@ -8,6 +8,8 @@ set tolerance 30e6
 set stop 6e-9
 set window [list [expr {$stop - 3e-9}] $stop]
 set most_runs 8
+source [file join $root benches ngspice.tcl]
+set step_max [sweep_step $root]
 
 # first guesses, corrected from each run; the frequency falls as vtune rises
 set band_step 150e6
@@ -23,7 +25,7 @@ foreach model {mosvar psp103 psp103_nqs r3_cmc} {
 close $init
 
 proc simulate {band vtune} {
-    global root run_dir stop env runs
+    global root run_dir stop env runs step_max
     incr runs
     set name [file join $run_dir "search$runs"]
     set deck [open $name.sp w]
@@ -35,7 +37,7 @@ proc simulate {band vtune} {
     puts $deck ".param sweep=1 band=$band vtune=$vtune"
     puts $deck ".control"
     puts $deck "save \$probes"
-    puts $deck "tran 2p $stop 0 2p"
+    puts $deck "tran 2p $stop 0 $step_max"
     puts $deck "wrdata $name.txt \$probes"
     puts $deck ".endc"
     puts $deck ".end"

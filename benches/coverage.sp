@@ -2,7 +2,7 @@ coverage over band codes and vtune
 .include fixture.spice
 .param sweep=1 t_sweep=6n
 
-.tran 2p {t_sweep} 0 2p
+.tran 2p {t_sweep} 0 {sweep_step}
 
 .control
 save $probes

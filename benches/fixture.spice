@@ -48,7 +48,15 @@ xload_qn q_n vdd 0 lo_load
 
 * tank thermal noise for start-up, seeded
 * 1.6 uA rms per 10 ps sample is about 7 pA/rtHz, the tank's own noise in the phase_noise bench at tt
-.param noise_step=10p noise_sigma=1.6u
+* a sweep run starts from its kick and carries no noise: every sample is a breakpoint after which
+* ngspice restarts at first order, which damps the tank (0.26% of swing at slow, band 0) and costs
+* a third more CPU time
+.param noise_step={sweep > 0 ? 1 : 10p} noise_sigma={sweep > 0 ? 0 : 1.6u}
+
+* maximum step of a sweep run: against a 0.5 ps reference, 1.5 ps reads the frequency 0.07 to
+* 0.11% low (slow, bands 0 and 7), as the 2 ps runs with the noise's restarts did, and the swing
+* within 0.02%; 2 ps without the restarts reads 0.14 to 0.20% low
+.param sweep_step=1.5p
 inoise_i xdut.i_tp xdut.i_tn trrandom(2 {noise_step} 0 {noise_sigma} 0)
 inoise_q xdut.q_tp xdut.q_tn trrandom(2 {noise_step} 0 {noise_sigma} 0)
 

@@ -8,7 +8,7 @@ vreplica_gate replica_gate 0 dc 0
 vreplica_drain replica_drain 0 dc 0
 xreplica replica_drain replica_gate 0 0 sg13_lv_nmos w=5u l=0.4u ng=1 m=64 pre_layout=0
 
-.tran 2p {t_sweep} 0 2p
+.tran 2p {t_sweep} 0 {sweep_step}
 
 .control
 set nodes = ( v(xdut.xqvco.xosc_i_xcore_sp) v(xdut.xqvco.xosc_i_xcore_sn) v(xdut.xqvco.xosc_i_xcore_tail) v(xdut.vbn_i) )

@@ -14,6 +14,8 @@ if {[info exists env(MODEL_PARALLEL)]} {
 
 set codes {0 1 2 3 4 5 6 7}
 set step 2p
+source [file join $root benches ngspice.tcl]
+set step_max [sweep_step $root]
 set sweep_stop 6n
 set vtune_points {0 0.3 0.6 0.9 1.2}
 
@@ -173,13 +175,13 @@ foreach share $level_shares bound [list [tcl::mathfunc::min {*}$estimates] [tcl:
 # driven runs and the whole circuit, in one queue
 
 proc driven {name code vtune amplitude frequency rotation} {
-    global step drive_stop
+    global step step_max drive_stop
     deck $name [list \
         [fragment model_drive] \
         ".param band=$code vtune=$vtune amplitude=$amplitude drive_freq=$frequency rotation=$rotation" \
         ".control" \
         "save \$drive_probes" \
-        "tran $step $drive_stop 0 $step" \
+        "tran $step $drive_stop 0 $step_max" \
         "wrdata $name.txt \$drive_probes" \
         ".endc"]
 }
@@ -191,7 +193,7 @@ foreach code $codes {
         ".param sweep=1 band=$code vtune=0.6" \
         ".control" \
         "save \$probes" \
-        "tran $step $sweep_stop 0 $step" \
+        "tran $step $sweep_stop 0 $step_max" \
         "wrdata model_sweep$code.txt \$probes" \
         ".endc"]]]
 }

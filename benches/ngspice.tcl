@@ -22,3 +22,15 @@ proc ngspice_log {name} {
     }
     return $text
 }
+
+# the maximum step of a sweep run, as fixture.spice sets it for the decks that .tran themselves
+proc sweep_step {root} {
+    set handle [open [file join $root benches fixture.spice]]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.param sweep_step=(\S+)$} $text -> step]} {
+        puts stderr "fixture.spice sets no sweep_step"
+        exit 1
+    }
+    return $step
+}

@@ -42,6 +42,7 @@ proc gates {instance} {
 
 source [file join $root benches ngspice.tcl]
 ngspice_folder $run_dir
+set step_max [sweep_step $root]
 
 proc deck {name title lines} {
     global env
@@ -94,7 +95,7 @@ foreach sweep $sweeps {
         ".param sweep=1 band=$band vtune=$level trim=$trim" \
         ".control" \
         "save \$probes $gate_probes" \
-        "tran 2p $stop 0 2p" \
+        "tran 2p $stop 0 $step_max" \
         "wrdata $name.txt \$probes $gate_probes" \
         ".endc"]]
 }

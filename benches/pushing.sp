@@ -2,7 +2,7 @@ pushing over supply at fixed band and vtune 0.6 V
 .include fixture.spice
 .param sweep=1 t_sweep=6n
 
-.tran 2p {t_sweep} 0 2p
+.tran 2p {t_sweep} 0 {sweep_step}
 
 .control
 save $probes

@@ -1178,3 +1178,77 @@ The run time is still over the 40 minutes aimed at (signoff/pending, review_P7).
 about 2100 s of an idle machine's 8 cores, and the iq bench (68 runs of three transients) is more
 than a third of them, so the next cut must come from the iq runs or from the whole circuit's cost
 per simulated ns rather than from scheduling.
+
+CI over 40 minutes on an idle machine
+-------------------------------------
+
+The clean-clone `.ci/run` of commit f3f8a5d (the design of 00e931e, documents only after it) ran
+on an idle 8-core machine on 2026-12-25 and ended '205 passed, 0 failed', both configurations at
+SIGNOFF PASS, in 2437 s: 57 s of set-up and script tests, 2033 s for the rows of
+signoff/intquadvco.toml with signoff/qvco.toml beside them, and 344 s for the planted faults. That
+is 37 s over the 40 minutes. The faults run side by side, two corners at a time each, and their
+time is that of bank_bit_model, whose model bench took 165 s a pair of corners. The rows kept the
+8 cores busy, 8 to 20 ngspice processes at a time, until the last 100 s, when the tuning and
+detune runs that start last ran on six to one core.
+
+Cause: the sweep runs carried the tank noise of the start-up runs. Each 10 ps noise sample is a
+breakpoint, after which ngspice restarts at first order with a tenth of the step, so a 6 ns sweep
+took about 4800 steps where its 2 ps maximum asks 3000, and the first-order steps damp the tank.
+A sweep starts from its kick, so the noise decides nothing there.
+
+One coverage run file of signoff's slow corner (bands 0 and 7, vtune 0 and 1.2 V, 6 ns, four
+runs), run by hand with one ngspice process each on an otherwise idle machine, against the same
+four runs at a 0.5 ps maximum step without noise:
+
+=================================  ====================  ===========  ===========  ===========
+Sweep runs                         frequency against     swing, band  CPU time,    CPU time
+                                   0.5 ps, four runs     0, vtune 0   four runs    against now
+=================================  ====================  ===========  ===========  ===========
+2 ps, noise every 10 ps (before)   -0.080 to -0.107%     0.8415 V     124 s        1
+2 ps, noise every 40 ps            -0.123 to -0.174%     0.8429 V     82 s         0.66
+2 ps, no noise                     -0.138 to -0.196%     0.8435 V     78 s         0.63
+1.6 ps, no noise                   -0.122%, one run      0.8438 V     80 s         0.65
+1.5 ps, no noise (now)             -0.074 to -0.106%     0.8438 V     82 s         0.66
+1 ps, no noise                     -0.028 to -0.040%     0.8438 V     146 s        1.18
+0.5 ps, no noise (reference)       0                     0.8437 V     not timed
+=================================  ====================  ===========  ===========  ===========
+
+Three of the four 1.6 ps runs wrote their last sample twice, which the scripts refuse as time
+that does not increase. None of the 107 waveforms of the 1.5 ps checks below did.
+
+Fix: sweep runs (sweep=1 in benches/fixture.spice) carry no noise source breakpoints and run at a
+1.5 ps maximum step (sweep_step in the fixture, read by the command benches through
+benches/ngspice.tcl): the frequency as close to the reference as before, the swing closer, a third
+less CPU time. This covers coverage, tuning, pushing, the buffer search, the model bench's sweeps
+and driven runs, the phase noise bench's kicked runs and headroom. The iq runs keep their 2 ps
+without noise, the start-up runs (qvco, startup, startup_trim0, settling, detune, bias_startup)
+keep their noise, which starts them. The crossings deck, which CI does not run, keeps its 2 ps
+sweeps, now without the noise too; doc/crossings.rst was recorded before the change. The rows at
+one corner each, before (the run of f3f8a5d) and
+after (`signoff sim` of each bench on the change, the project's extraction of qvco):
+
+=============================  ==========  ==================  ==================
+Row                            corner      before              after
+=============================  ==========  ==================  ==================
+coverage_low (GHz)             slow        5.28483             5.28516
+coverage_high (GHz)            slow        6.33441             6.33446
+band_overlap (MHz)             slow        48.075              48.048
+tuning_monotonic (MHz/V)       slow_cold   -24.853             -24.807
+pushing (MHz)                  fast        33.838              34.208
+buffer_swing (Vpp)             tt          0.61144             0.61168
+model_agreement (%)            tt          0.10245             0.10237
+model_band_overlap (MHz)       tt          54.009              53.957
+phase_noise_total (dBc/Hz)     tt          -110.796            -110.758
+=============================  ==========  ==================  ==================
+
+The model bench at tt took 181 s against 206 s for the deck before, the two run side by side:
+its driven runs are short and its bias and small-signal decks did not change.
+
+Tried and dropped: the iq runs at a 4 ps maximum step. At slow they took 3650 steps against 5520,
+but their CPU time summed over the 68 runs of the bench was not lower (5143 s against 4731 s of
+the CI run, both under full load), and the phase error of single runs moved by up to 0.076 deg
+(median 0.012 deg) against the 2 ps runs.
+
+The script tests now run beside the layout, its extraction and the sign-off runs (`make test`
+calls a second make with three jobs, each target's output printed whole), which takes their 37 s
+off the set-up.

@@ -158,8 +158,8 @@ whether they come from the schematic or the extracted block.
      - serious
      - qvco is simulated from the project's extraction (scripts/qvco_extracted.tcl: the
        schematic's devices, flattened with signoff's net names, with every capacitor of Magic's
-       netlist). Sweeps start kicked from the operating point and run 6 ns; the iq bench runs
-       three kicked runs of 11 ns.
+       netlist). Sweeps start kicked from the operating point without the tank noise, at a 1.5 ps
+       maximum step, and run 6 ns; the iq bench runs three kicked runs of 11 ns at 2 ps.
      - block_frequency in signoff/qvco.toml (Magic's netlist) and in signoff/intquadvco.toml (the
        project's), equal to six figures at all four corners (layout/README.md); .ci/run took 2072 s
        in a clean clone (design notes, sign-off run time)
