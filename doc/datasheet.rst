@@ -192,7 +192,7 @@ passives, 1.08 V, 125 C), slow_cold (the same at -40 C) and fast (ff, bcs passiv
 and each names the corner where it falls. Figures are at trim code 4 unless a row says otherwise. A
 row with a single corner was run there alone, because the specification states it there.
 
-A clean-clone `.ci/run` of commit 99a7757, on the present trim range, wiring and run lengths,
+A clean-clone `.ci/run` of commit 2e9e981, on the present trim range, wiring and run lengths,
 met every row at every corner; its figures are in the README. Run CI predates the present trim range and bias reference, which raised the core tail by about
 36% at tt (design notes). The rows of the main table come from run CI, except those marked T or
 B. The rows of run CI that were run again on run T read as follows, and the rest were not rerun:
@@ -450,6 +450,10 @@ saturation voltage is 0.28 to 0.29 V at 125 C against 0.17 to 0.18 V at -40 C. T
 
 Runs: build/signoff/headroom_slow and headroom_slow_cold (``signoff sim signoff/intquadvco.toml
 headroom --corner C --out ...``). The bench has no row, and tt and fast were not run.
+After the sweep runs lost the tank noise and moved to a 1.5 ps maximum step (design notes, CI over
+40 minutes on an idle machine), the bench was run again at slow alone on the project's extraction
+of commit 2e9e981: the tail margins read 0.090, 0.071 and 0.059 V at trim 4 and 0.057, 0.040 and
+0.029 V at trim 7 (bands 0, 4 and 7), within 1.5 mV of the table. slow_cold was not run again.
 
 Supply current
 ~~~~~~~~~~~~~~

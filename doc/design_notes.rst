@@ -1174,7 +1174,7 @@ configurations at SIGNOFF PASS: 2503 s for the rows, with signoff/qvco.toml besi
 for the faults. The same two outside ngspice processes ran beside it, and the iq runs were 10%
 longer, so the reordering's gain was not separated from those by a run.
 
-The run time is still over the 40 minutes aimed at (signoff/pending, review_P7). The rows alone are
+The run time was then still over the 40 minutes aimed at (signoff/pending listed it as review_P7 until the next entry). The rows alone are
 about 2100 s of an idle machine's 8 cores, and the iq bench (68 runs of three transients) is more
 than a third of them, so the next cut must come from the iq runs or from the whole circuit's cost
 per simulated ns rather than from scheduling.
@@ -1252,3 +1252,19 @@ the CI run, both under full load), and the phase error of single runs moved by u
 The script tests now run beside the layout, its extraction and the sign-off runs (`make test`
 calls a second make with three jobs, each target's output printed whole), which takes their 37 s
 off the set-up.
+
+The clean-clone `.ci/run` of commit 2e9e981, with the sweeps and the tests changed as above, in a
+clean clone with a copy of shared/ beside it and an empty HOME, on the otherwise idle 8-core
+machine on 2026-12-25, ended '205 passed, 0 failed' with both configurations at SIGNOFF PASS in
+2320 s (38.7 minutes): 15 s of set-up before the sign-off runs began (the script tests, 57 s, ran
+beside them), 2037 s for the rows of signoff/intquadvco.toml with signoff/qvco.toml beside them
+(249 s for its rows), and 268 s for the planted faults against 344 s. Every row was met at every
+corner, and the figures that moved against the run of f3f8a5d are those of the sweeps, by the
+amounts of the table above (README).
+
+The rows took as long as before although their sweeps took a third less CPU time, because the
+machine ran slower in this run: the iq and startup decks, which did not change, took 24 and 27%
+longer each than in the run of f3f8a5d with the same number of processes beside them (iq 5857 s
+against 4738 s summed over its 68 runs). The wall time of one run on this machine is therefore
+known to about a fifth, and 2320 s is 80 s inside the 40 minutes, not more. The figures in the
+README are those of this run.

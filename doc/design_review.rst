@@ -405,11 +405,14 @@ it lands.
      - The run time was budgeted rather than measured. The clean-clone CI took 52 minutes before
        any addition, and qvco on Magic's netlist costs 10 to 12 s of CPU per simulated ns.
      - minor
-     - The budget starts from measured times (design notes, CI ran 62 to 74 minutes, and Sign-off
-       run of the trim range and the wiring redraw): sweeps of 6 ns, iq runs of 11 ns without the
-       tank noise, shorter model runs, bank_bit aimed at bank_monotonic. The clean-clone run of
-       commit 99a7757 took 45 minutes against 4440 s before. Pending: 40 minutes.
-     - CI wall time in the design notes; pending: review_P7
+     - The budget starts from measured times (design notes, CI ran 62 to 74 minutes, Sign-off
+       run of the trim range and the wiring redraw, and CI over 40 minutes on an idle machine):
+       sweeps of 6 ns without the tank noise at a 1.5 ps maximum step, iq runs of 11 ns without
+       the tank noise, shorter model runs, bank_bit aimed at bank_monotonic, the script tests
+       beside the sign-off runs. The clean-clone run of commit 2e9e981 took 2320 s (38.7
+       minutes) against 4440 s before.
+     - CI wall time in the design notes: 2320 s for commit 2e9e981, within the 40 minutes by
+       80 s on a machine whose speed varied by about a fifth between runs
    * - P8
      - The budget listed the cores at 8.0 mA against 10.24 mA built, and the tail saturation
        voltage at most 0.2 V against 0.337 V at slow, where trim code 7 would use most of the 35 mV

@@ -24,7 +24,7 @@ control is a static pin.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 99a7757 on 2026-12-25
+The figures below come from one run of `.ci/run` in a clean clone of commit 2e9e981 on 2026-12-25
 (`signoff run signoff/intquadvco.toml`, its tables in build/signoff/intquadvco/spec/). qvco, both
 cores with their coupling devices, varactors, varactor dividers, band banks and cross wiring, is
 simulated from its extracted layout: the project's extraction build/qvco_extracted.spice, which
@@ -41,16 +41,16 @@ bcs passives, 1.32 V, -40 C).
 | function | output swing, band 4, vtune 0.6 V (Vpp) | at least 0.4 | 0.609 | 0.508 | 0.495 | 0.710 |
 | supply_current | supply current (mA) | at most 30 | 22.5 |  |  |  |
 | coverage_low | lowest frequency, all bands and vtune (GHz) | at most 5.6 | 5.407 | 5.285 | 5.285 | 5.501 |
-| coverage_high | highest frequency, all bands and vtune (GHz) | at least 6.2 | 6.376 | 6.334 | 6.377 | 6.378 |
+| coverage_high | highest frequency, all bands and vtune (GHz) | at least 6.2 | 6.375 | 6.334 | 6.378 | 6.377 |
 | band_overlap | least overlap of adjacent bands (MHz) | at least 0 | 58 | 48 | 41 | 63 |
 | startup | enable to 90% of final swing, bands 0 and 7, vtune 0 and 1.2 V (ns) | at most 20 |  | 11.9 | 9.4 |  |
 | startup_trim0_t90 | enable to 90% of final swing at trim 0, band 7 at vtune 1.2 V and band 0 at vtune 0 (ns), project row | at most 20 |  | 13.9 | 9.7 |  |
 | startup_trim0_swing | final buffer swing at trim 0, the same cases (Vpp), project row | at least 0.4 |  | 0.466 | 0.470 |  |
-| iq_phase | I/Q phase error, bands 0, 4 and 7, started in the wrong rotation (deg) | at most 5 | 0.093 | 0.036 | 0.043 | 0.100 |
-| iq_phase_mismatch | worst of 16 fixed mismatch seeds (deg) | at most 5 | 2.10 | 2.52 | 2.82 | 1.67 |
-| buffer_swing | buffer output at 6.2 GHz (Vpp) | at least 0.4 | 0.611 | 0.518 | 0.500 | 0.710 |
-| pushing | frequency shift, 1.08 to 1.32 V, bands 0, 4, 7 (MHz) | at most 120 | 29 | 19 | 15 | 34 |
-| model_agreement | model against transistors, worst of band codes 0 to 7 at vtune 0.6 V (%) | at most 1.5 | 0.102 | 0.174 | 0.152 | 0.283 |
+| iq_phase | I/Q phase error, bands 0, 4 and 7, started in the wrong rotation (deg) | at most 5 | 0.093 | 0.034 | 0.042 | 0.097 |
+| iq_phase_mismatch | worst of 16 fixed mismatch seeds (deg) | at most 5 | 2.10 | 2.52 | 2.82 | 1.68 |
+| buffer_swing | buffer output at 6.2 GHz (Vpp) | at least 0.4 | 0.612 | 0.518 | 0.500 | 0.710 |
+| pushing | frequency shift, 1.08 to 1.32 V, bands 0, 4, 7 (MHz) | at most 120 | 29 | 20 | 14 | 34 |
+| model_agreement | model against transistors, worst of band codes 0 to 7 at vtune 0.6 V (%) | at most 1.5 | 0.102 | 0.172 | 0.159 | 0.288 |
 | gm_agreement | negative conductance, .op against .ac (%) | at most 25 | 3.2 | 4.0 | 4.5 | 2.5 |
 | bias_startup | core tail after a 1 us supply ramp (mA) | at least 2 | 7.25 | 6.05 | 4.71 | 8.90 |
 | bias_loop | beta-multiplier loop gain (dB) | at most -2 | -5.0 | -5.3 | -4.9 | -5.3 |
@@ -67,9 +67,9 @@ bcs passives, 1.32 V, -40 C).
 | phase_noise_total | at 1 MHz, Leeson with the gate and tail FM terms, estimate (dBc/Hz), project row | at most -105 | -110.8 |  |  |  |
 | model_band_overlap | least overlap of adjacent bands of the model (MHz), project row | at least 0 | 54 | 45 | 41 | 60 |
 
-The iq runs were lengthened from 10 to 11 ns after that run, so that the slowest mismatch seed's
-read window is steady to a tenth of the script's refusal (doc/design_notes.rst); the iq figures
-above are from the 10 ns runs. Trim code 0 is the design case for start-up: startup_trim0_t90 and startup_trim0_swing hold it to
+Sweep runs (coverage, tuning, pushing, the buffer search and the model bench) start from their
+kick without the tank noise, at a 1.5 ps maximum step, and the iq runs are 11 ns at 2 ps
+(doc/design_notes.rst, CI over 40 minutes on an idle machine). Trim code 0 is the design case for start-up: startup_trim0_t90 and startup_trim0_swing hold it to
 the start-up and swing limits at slow and slow_cold in the two slowest cases (band 7 at vtune
 1.2 V and band 0 at vtune 0). The core tail at trim code 4 is 6.90 mA at tt, and the trim spans
 5.73 to 7.76 mA there (doc/datasheet.rst).
