@@ -5,10 +5,6 @@ iq phase at three bands, each kicked into the wrong rotation
 * full swing only 7 to 8 ns after the kick, so this run is 5 ns longer than the other sweeps
 .param sweep=1 rotation=-1 t_sweep=11n
 
-* the kick decides the start, so the tank noise is left out: its source breaks the time step at
-* every 10 ps sample, a third more steps for nothing that the phase error reads
-.param noise_sigma=0 noise_step=1
-
 .tran 2p {t_sweep} 0 2p
 
 .control

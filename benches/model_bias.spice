@@ -1,6 +1,6 @@
 * tanks at rest, with neither kick nor noise
 .include fixture.spice
-.param sweep=1 kick_peak=0 noise_sigma=0
+.param sweep=1 kick_peak=0
 
 .control
 set bias_probes = ( l.xdut.xinductor_i.lp#branch l.xdut.xinductor_i.ln#branch l.xdut.xinductor_q.lp#branch l.xdut.xinductor_q.ln#branch i(vsupply) )

@@ -1,7 +1,7 @@
 * floating sources across both tanks, so the common modes stay free; a source from each node
 * to ground sets the wrong amplitude. rotation 1 puts Q lagging I, -1 leading
 .include fixture.spice
-.param sweep=1 kick_peak=0 noise_sigma=0
+.param sweep=1 kick_peak=0
 .param amplitude=0.6 drive_freq=5.9g rotation=1 t_drive_ramp=0.5n
 vdrive_ramp drive_ramp 0 pwl(0 0 {t_drive_ramp} 1)
 bdrive_i xdut.i_tp xdut.i_tn v = v(drive_ramp) * {amplitude} * sin(2 * pi * {drive_freq} * time)

@@ -1,6 +1,6 @@
 * both tanks held by floating sources in quadrature, Q lagging I
 .include fixture.spice
-.param sweep=1 kick_peak=0 noise_sigma=0
+.param sweep=1 kick_peak=0
 vsmall_i xdut.i_tp xdut.i_tn dc 0 ac 1
 vsmall_q xdut.q_tp xdut.q_tn dc 0 ac 1 -90
 
