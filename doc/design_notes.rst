@@ -1268,3 +1268,11 @@ longer each than in the run of f3f8a5d with the same number of processes beside 
 against 4738 s summed over its 68 runs). The wall time of one run on this machine is therefore
 known to about a fifth, and 2320 s is 80 s inside the 40 minutes, not more. The figures in the
 README are those of this run.
+
+The clean-clone `.ci/run` of commit 5e8e291, which only drops the noise overrides of iq.sp and the
+model fragments that the fixture's sweep rule made redundant, ran the same way on 2026-12-25 and
+ended '205 passed, 0 failed', both configurations at SIGNOFF PASS, in 2425 s: 2098 s for the rows,
+315 s for the faults. All 153 figures of the rows equal those of the run of 2e9e981 to the digits
+signoff writes, so the two runs did the same work, and their wall times, 2320 and 2425 s, differ
+by the machine alone. The 40 minutes are therefore met in one of the two runs and missed by 25 s
+in the other; review_P7 stands in signoff/pending again with both figures.
