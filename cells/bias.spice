@@ -107,8 +107,8 @@ xlift_p lift en_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xlift_n lift en_n vss vss sg13_lv_nmos w=2u l=0.13u
 
 * filter bypass, released 0.75 to 1.9 us after enable
-* the timer runs on about 0.1 ua mirrored from pgate, so a slow supply ramp with en tied high holds
-* the bypass until the lines have settled; a fixed delay from en released it at 0.45 v on the line
+* the timer counts from the bias's start on about 0.1 ua mirrored from pgate; a fixed delay from en
+* released it at 0.45 v on the line
 xrelease_charge release pgate vdd vdd sg13_lv_pmos w=0.15u l=3u
 xrelease_c release vss cap_cmim w=16u l=16u
 xrelease_off release en_n vss vss sg13_lv_nmos w=1u l=0.13u

@@ -41,7 +41,8 @@ Pins
 Pin                     Direction       Description
 ======================= =============== ===============================================================
 vdd, vss                supply          1.08 to 1.32 V
-en                      input, static   high enables the bias, both cores and both buffers
+en                      input, static   high enables the bias, both cores and both buffers; raise it
+                                        after vdd has settled
 vtune                   input, analog   0 to 1.2 V from the loop filter, the frequency falls as vtune rises
                                         (a DC load of 48 to 61 kohm to 0.68 to 0.71 V, en high or low, and at
                                         least 1.6 MHz to the varactor gates; Band and tuning)
@@ -69,8 +70,13 @@ reach 90% of their final current within 4.9 ns at tt and 7.8 ns at slow, and 98%
 10.3 ns (the bias block alone with its tails held at 0.4 V, trim code 0, design notes), and the
 cores start from their own noise (start-up under Electrical
 characteristics). Each core tail gate then runs through a low-pass filter of about 25 kHz, which
-a bypass holds shorted until 0.75 to 2.6 us after the bias is up, so the filter slows neither
-start-up nor the settling of the frequency.
+a bypass holds shorted until 0.75 to 2.6 us after the bias is up, so the filter does not slow
+start-up.
+
+Start-up and settling count from en rising on a settled vdd. With en tied to vdd, start-up after a
+fast supply ramp fails the 20 ns of the startup row at slow_cold, and after a slow ramp the bypass
+releases before vdd is up, so the tails start high and the frequency, the supply current and the
+device voltages settle only through the filter.
 
 Band and tuning
 ~~~~~~~~~~~~~~~
@@ -275,9 +281,10 @@ the frequency falls at every step, at a slope of at least its magnitude. The pha
 an estimate (What was run and what was not).
 
 Peak device voltages were read at the crossings at 1.32 V and 125 C with trim 7 (tt_hot_high and
-ff_hot_high), where the swing is largest and the core tail reaches 10.2 mA, on the sources of run
-T (`signoff sim benches/crossings.toml crossings --corner C`). Each is the largest magnitude in core
-I and buffer I over the two crossings, and each falls at tt_hot_high.
+ff_hot_high) with en raised on a settled vdd, where the swing is largest and the core tail reaches
+10.2 mA, on the sources of run T (`signoff sim benches/crossings.toml crossings --corner C`). Each
+is the largest magnitude in core I and buffer I over the two crossings, and each falls at
+tt_hot_high.
 
 ================================================= =======
 Across                                            Peak

@@ -422,3 +422,9 @@ it lands.
        a tail saturation voltage of 0.28 V at trim 4 and 0.29 V at trim 7 at slow with the wider
        tail, leaving 59 and 29 mV in band 7.
      - headroom bench at trim codes 4 and 7, run at slow and slow_cold with `signoff sim`, no row
+   * - P9
+     - en tied to vdd: start-up at slow_cold misses 20 ns, and after a slow ramp the bypass
+       releases early, so the tails start high.
+     - minor
+     - None. en must rise on a settled vdd (pins, Enable).
+     - no bench

@@ -105,7 +105,7 @@ figures, the design budgets and the main curves.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| en | input, static | high enables bias, cores and buffers |
+| en | input, static | high enables the bias, both cores and both buffers; raise it after vdd has settled |
 | vtune | input, analog | 0 to 1.2 V from the loop filter, frequency falls as vtune rises |
 | band2, band1, band0 | input, static | band code, 0 is the highest band |
 | trim2, trim1, trim0 | input, static | core tail trim, about 0.29 mA a step at tt, code 4 gives 6.9 mA |
