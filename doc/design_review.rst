@@ -411,8 +411,9 @@ it lands.
        the tank noise, shorter model runs, bank_bit aimed at bank_monotonic, the script tests
        beside the sign-off runs. The clean-clone run of commit 2e9e981 took 2320 s (38.7
        minutes) against 4440 s before.
-     - CI wall time in the design notes: 2320 s for commit 2e9e981 and 2425 s for commit 5e8e291
-       (the same work, every figure equal); pending: review_P7, 40 minutes not met in every run
+     - CI wall time in the design notes: 2320 s for commit 2e9e981, 2425 s for commit 5e8e291 and
+       4049 s for commit 709165a (the same work); pending: review_P7, 40 minutes not met in every
+       run
    * - P8
      - The budget listed the cores at 8.0 mA against 10.24 mA built, and the tail saturation
        voltage at most 0.2 V against 0.337 V at slow, where trim code 7 would use most of the 35 mV
