@@ -1278,11 +1278,11 @@ by the machine alone. The 40 minutes are therefore met in one of the two runs an
 in the other; review_P7 stands in signoff/pending again with both figures.
 
 The clean-clone `.ci/run` of commit 709165a, which changes documents and one comment of the bias
-cell alone, ran the same way on 2026-12-25 (environment cut to PATH, the kit and flow variables, CI
+cell alone, ran the same way on 2026-12-25 (environment reduced to PATH, the kit and flow variables, CI
 and an empty HOME) with the machine otherwise idle and ended '205 passed, 0 failed', both
 configurations at SIGNOFF PASS, in 4049 s: 3511 s for the rows and 507 s for the faults. The whole
 `.ci/run` took 30,331 s of user and 223 s of system CPU time (GNU time over all its processes, the
 layout and tests included). Every figure of the README's table equals this run's to the digits
 shown, so the work was that of the runs of 2e9e981 and 5e8e291, and the rows took 1.7 times as long,
-on an 8-core machine of the same kind. The speed of this workplace's machines therefore varies by
-far more than a fifth between sessions, and the 40 minutes were missed.
+on an 8-core machine of the same kind. Nothing in the reduced environment is known to change run time,
+so the difference is taken to be the machine's, not shown to be. The 40 minutes were missed.
